@@ -97,5 +97,6 @@ echo "out_edge_ps = $&edge_ps"
 echo "out_high_ps = $&high_ps"
 echo "power_three_uw = $&power_uw"
 echo "span_ns = 80"
+rusage
 .endc
 .end

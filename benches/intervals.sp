@@ -10,7 +10,7 @@ intervals: whole circuit as transistors from a warm start, four intervals a set
 * levels are initial conditions typed in from the lock runs; a stale value costs cycles,
 * never correctness. A .param can't see the temperature and .ic takes no node, so a
 * behavioural source picks the level.
-blevel level 0 v = temper > 100 ? 0.719 : (vdd > 1.9 ? 0.670 : (temper < 0 ? 0.838 : 0.703))
+blevel level 0 v = temper > 100 ? 0.719 : (vdd > 1.9 ? 0.670 : (temper < 0 ? 0.838 : 0.707))
 swarm level xdut.vctrl hold 0 warm_switch
 vhold hold 0 pwl(0 1 {release} 1 {release + 10p} 0)
 .model warm_switch sw vt=0.5 vh=0.1 ron=10 roff=1e15
@@ -86,5 +86,6 @@ set num_threads=1
 save v(start) v(stop) v(valid) v(locked) v(vdda) v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(count7) v(code0) v(code1) v(code2) v(code3)
 run
 wrdata intervals.dat v(start) v(stop) v(valid) v(locked) v(vdda) v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(count7) v(code0) v(code1) v(code2) v(code3)
+rusage
 .endc
 .end

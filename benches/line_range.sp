@@ -142,5 +142,6 @@ set starved = "$&starved_span"
 echo "span_ns = 37"
 echo "fully_on_periods = $fully_on"
 echo "starved_periods = $starved"
+rusage
 .endc
 .end

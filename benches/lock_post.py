@@ -9,24 +9,26 @@ from measure.lock import lock_figures  # noqa: E402
 from measure.waveform import crossings, load_wrdata  # noqa: E402
 
 PERIOD = 4e-9
-RELEASE = 10e-9
 FAILED = 1e6
 
 
 def main():
+    # the waveform file's stem and the reset release in ns, as the deck sets them
+    stem, release = (sys.argv[1], float(sys.argv[2]) * 1e-9) if len(sys.argv) == 3 else ("lock", 10e-9)
     try:
-        time, wave = load_wrdata(Path(os.environ["SIGNOFF_DIR"]) / "lock.dat", ["s0", "s16", "vctrl", "locked", "vdda"])
+        time, wave = load_wrdata(Path(os.environ["SIGNOFF_DIR"]) / f"{stem}.dat", ["s0", "s16", "vctrl", "locked", "vdda"])
         level = np.median(wave["vdda"]) / 2
         launch = crossings(time, wave["s0"], level)
         arrival = crossings(time, wave["s16"], level)
-        cycles, phase = lock_figures(launch, arrival, PERIOD, RELEASE, time[-1])
+        cycles, phase = lock_figures(launch, arrival, PERIOD, release, time[-1])
         raised = crossings(time, wave["locked"], level)
     except (KeyError, OSError, ValueError) as error:
         print(f"lock_post: {error}", file=sys.stderr)
         print(f"lock_cycles = {FAILED}")
         print(f"phase_error_ps = {FAILED}")
         return 1
-    locked_cycles = (raised[0] - RELEASE) / PERIOD if len(raised) else (time[-1] - RELEASE) / PERIOD
+    locked_cycles = (raised[0] - release) / PERIOD if len(raised) else (time[-1] - release) / PERIOD
+    print(f"span_ns = {time[-1] * 1e9:.0f}")
     print(f"lock_cycles = {cycles:.0f}")
     print(f"phase_error_ps = {phase:.2f}")
     print(f"locked_cycles = {locked_cycles:.1f}")

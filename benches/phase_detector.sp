@@ -82,6 +82,7 @@ save v(tap0) v(tap16) v(early) v(clk_dll) v(vdda)
 run
 wrdata detector.txt v(tap0) v(tap16) v(early) v(clk_dll) v(vdda)
 echo "span_ns = 70"
+rusage
 .endc
 
 .end

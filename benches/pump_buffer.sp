@@ -81,6 +81,7 @@ foreach level mid low high
 end
 echo "phase_margin_deg = $&worst"
 echo "span_ns = 0"
+rusage
 .endc
 
 .end

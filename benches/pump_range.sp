@@ -118,6 +118,7 @@ echo "vctrl_floor = $&vctrl_floor"
 echo "vctrl_ceiling = $&vctrl_ceiling"
 echo "tracking_uw = $&tracking_uw"
 echo "span_ns = 420"
+rusage
 .endc
 
 .end

@@ -121,5 +121,6 @@ echo "line_power_mw = $&line_power"
 * TAP WAVEFORMS
 wrdata taps.dat v(vdda) v(s0) v(s1) v(s2) v(s3) v(s4) v(s5) v(s6) v(s7) v(s8) v(s9) v(s10) v(s11) v(s12) v(s13) v(s14) v(s15) v(s16)
 echo "span_ns = 13"
+rusage
 .endc
 .end

@@ -64,5 +64,6 @@ set wr_vecnames
 save ${saved}
 run
 wrdata ${output} ${saved}
+rusage
 .endc
 .end

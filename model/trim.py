@@ -44,17 +44,15 @@ def edge_between(start_phase, offset):
     return stop_phase < 0 or stop_phase >= BINS
 
 
-def majority(bits):
-    count = len(bits)
-    return [int(bits[k - 1] + bits[k] + bits[(k + 1) % count] >= 2) for k in range(count)]
-
-
 def decode(bits):
-    """Position of the rising front in the 16 sampled taps, after the circular majority."""
+    """Position of the rising front in the 16 sampled taps, by the logic's rule.
+
+    The front is a 1 after a 1 and before a 0 (circularly), which tolerates one bubble
+    on either side of it.
+    """
     if len(bits) != BINS or any(bit not in (0, 1) for bit in bits):
         raise DecodeError(f"expected {BINS} sampled bits, got {bits!r}")
-    corrected = majority(bits)
-    fronts = [k for k in range(BINS) if corrected[k] == 1 and corrected[(k + 1) % BINS] == 0]
+    fronts = [k for k in range(BINS) if bits[k - 1] == 1 and bits[k] == 1 and bits[(k + 1) % BINS] == 0]
     if len(fronts) != 1:
         raise DecodeError(f"{len(fronts)} fronts in {bits!r}")
     return fronts[0]

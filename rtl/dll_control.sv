@@ -16,7 +16,7 @@ module dll_control (
 );
 
   logic       rst_meta, rst_sync_n, toggle, toggle_meta, toggle_sync, toggle_last, alive;
-  logic       tap4, tap6, tap8, tap12, early_sample;
+  logic       tap4, tap6, tap8, tap12;
   logic       near, slower, slower_q, first, pulse, widest, narrowest;
   logic [2:0] width;                // on-time of 1, 2, 4, 8 or 16 sixteenths
   logic [1:0] run;
@@ -33,7 +33,6 @@ module dll_control (
     tap6         <= d6;
     tap8         <= d8;
     tap12        <= d12;
-    early_sample <= early;
   end
 
   // ACTIVITY
@@ -53,7 +52,11 @@ module dll_control (
   // near holds for a line between 2T/3 and 4T/3. Tap 6 is high from 4T/3 to 8T/3,
   // so a line near 2T with a short tap duty cycle is still sped up.
   assign near   = tap12 & ~tap4 & ~tap6;
-  assign slower = alive & (near ? early_sample : (~tap4 & ~tap8 & ~tap6));
+  // early is taken straight from the detector's latch, which changes only after
+  // clk_dll has risen and settles before the pump pulses start at tap 4. The
+  // registers below still take the previous decision, and the pump acts one cycle
+  // sooner, so the loop overshoots less.
+  assign slower = alive & (near ? early : (~tap4 & ~tap8 & ~tap6));
 
   // STEP
   // The step is the pump current (acq) and its on-time (width). The tracking step is

@@ -47,8 +47,8 @@ output high time for a 2 ns input high time at code 8, which is what the
 clock receiver sees at 250 MHz.
 
 Power of three receivers at tt, with one on the 250 MHz clock and two on
-10 MHz hits, is about 125 uW. About 60 uW of it charges the 70 fF output
-load, so the 0.1 mW estimate is exceeded by roughly a quarter.
+10 MHz hits, is about 111 uW (136 uW at ff_cold). About 60 uW of it charges
+the 70 fF output load, so the 0.1 mW estimate is exceeded by about a tenth.
 
 Design notes
 ------------

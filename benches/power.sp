@@ -1,0 +1,91 @@
+power: whole circuit as transistors from a warm start, one START and STOP pair in 100 ns
+.include ../spice/tdc_top.spice
+.include ../build/tdc_logic.spice
+
+.param period = 4n
+
+* WARM START
+* A bench switch holds vctrl at the corner's lock level until reset is released. The
+* levels are initial conditions typed in from the lock runs; a stale value costs cycles,
+* never correctness. A .param can't see the temperature and .ic takes no node, so a
+* behavioural source picks the level.
+blevel level 0 v = temper > 100 ? 0.719 : (vdd > 1.9 ? 0.670 : (temper < 0 ? 0.838 : 0.707))
+swarm level xdut.vctrl hold 0 warm_switch
+vhold hold 0 pwl(0 1 {release} 1 {release + 10p} 0)
+.model warm_switch sw vt=0.5 vh=0.1 ron=10 roff=1e15
+
+* SUPPLIES
+vdda vdda 0 {vdd}
+vddd vddd 0 {vdd}
+
+* REFERENCE CLOCK
+vclk clk_src 0 pulse(0 {vdd} 2n 100p 100p {period/2 - 100p} {period})
+rclk clk_src clk 50
+
+* HITS
+* One pair in the 100 ns window, so hits arrive at 10 MHz. LOCKED has risen by then.
+.param release = 0.1n
+.param span = 144n
+vstart start_src 0 pwl(0 0 101.675n 0 101.775n {vdd} 104.725n {vdd} 104.825n 0)
+vstop stop_src 0 pwl(0 0 104.925n 0 105.025n {vdd} 107.975n {vdd} 108.075n 0)
+rstart start_src start 50
+rstop stop_src stop 50
+
+* RESET
+* Low through the operating point, so the logic starts from its reset state.
+vreset rst_n 0 pwl(0 0 {release} 0 {release + 100p} {vdd})
+
+* TRIM AT MID CODE
+vtrim trim3 0 {vdd}
+rtrim0 trim0 0 1k
+rtrim1 trim1 0 1k
+rtrim2 trim2 0 1k
+
+xdut start stop clk trim0 trim1 trim2 trim3 rst_n count0 count1 count2 count3 count4 count5 count6 count7 code0 code1 code2 code3 valid over neg locked vdda vddd vss tdc_top
+vss vss 0 0
+
+* OUTPUT LOADS
+.subckt output_load in vgnd
+cload in vgnd 5f
+.ends
+xout_count0 count0 vss output_load
+xout_count1 count1 vss output_load
+xout_count2 count2 vss output_load
+xout_count3 count3 vss output_load
+xout_count4 count4 vss output_load
+xout_count5 count5 vss output_load
+xout_count6 count6 vss output_load
+xout_count7 count7 vss output_load
+xout_code0 code0 vss output_load
+xout_code1 code1 vss output_load
+xout_code2 code2 vss output_load
+xout_code3 code3 vss output_load
+xout_valid valid vss output_load
+xout_over over vss output_load
+xout_neg neg vss output_load
+xout_locked locked vss output_load
+
+.options klu reltol=3e-3
+.tran 50p {span}
+.meas tran analog_ma avg i(vdda) from=44n to=144n
+.meas tran logic_ma avg i(vddd) from=44n to=144n
+.meas tran locked_at_hit find v(locked) at=101.7n
+.control
+set num_threads=1
+save i(vdda) i(vddd) v(locked) v(vdda) v(valid)
+run
+let supply = v(vdda)[0]
+let total_mw = -(analog_ma + logic_ma) * supply * 1e3
+let analog_mw = -analog_ma * supply * 1e3
+let logic_mw = -logic_ma * supply * 1e3
+* a run whose hit finds the DLL unlocked measures nothing of interest
+if locked_at_hit < supply / 2
+  let total_mw = 999
+end
+print analog_mw logic_mw
+let power_mw = total_mw
+print power_mw
+echo "span_ns = 144"
+rusage
+.endc
+.end
