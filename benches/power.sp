@@ -5,13 +5,15 @@ power: whole circuit as transistors from a warm start, one START and STOP pair i
 .param period = 4n
 
 * WARM START
-* A bench switch holds vctrl at the corner's lock level until reset is released. The
-* levels are initial conditions typed in from the lock runs; a stale value costs cycles,
-* never correctness. A .param can't see the temperature and .ic takes no node, so a
+* A bench switch holds vctrl at the corner's lock level while reset is held for five
+* cycles with the clock running, so that vbp settles to its switching value first, and
+* opens 0.5 ns after the release, once the pump's reset pull-up is off. The levels are
+* initial conditions typed in from the lock runs; a stale value costs cycles, never
+* correctness. A .param can't see the temperature and .ic takes no node, so a
 * behavioural source picks the level.
-blevel level 0 v = temper > 100 ? 0.719 : (vdd > 1.9 ? 0.670 : (temper < 0 ? 0.838 : 0.707))
+blevel level 0 v = temper > 100 ? 0.722 : (vdd > 1.9 ? 0.670 : (temper < 0 ? 0.827 : 0.706))
 swarm level xdut.vctrl hold 0 warm_switch
-vhold hold 0 pwl(0 1 {release} 1 {release + 10p} 0)
+vhold hold 0 pwl(0 1 {release + 500p} 1 {release + 510p} 0)
 .model warm_switch sw vt=0.5 vh=0.1 ron=10 roff=1e15
 
 * SUPPLIES
@@ -24,15 +26,16 @@ rclk clk_src clk 50
 
 * HITS
 * One pair in the 100 ns window, so hits arrive at 10 MHz. LOCKED has risen by then.
-.param release = 0.1n
-.param span = 144n
-vstart start_src 0 pwl(0 0 101.675n 0 101.775n {vdd} 104.725n {vdd} 104.825n 0)
-vstop stop_src 0 pwl(0 0 104.925n 0 105.025n {vdd} 107.975n {vdd} 108.075n 0)
+.param release = 20.1n
+.param span = 172n
+vstart start_src 0 pwl(0 0 129.675n 0 129.775n {vdd} 132.725n {vdd} 132.825n 0)
+vstop stop_src 0 pwl(0 0 132.925n 0 133.025n {vdd} 135.975n {vdd} 136.075n 0)
 rstart start_src start 50
 rstop stop_src stop 50
 
 * RESET
-* Low through the operating point, so the logic starts from its reset state.
+* Low through the operating point and five cycles more, so the logic starts from its
+* reset state.
 vreset rst_n 0 pwl(0 0 {release} 0 {release + 100p} {vdd})
 
 * TRIM AT MID CODE
@@ -67,9 +70,9 @@ xout_locked locked vss output_load
 
 .options klu reltol=3e-3
 .tran 50p {span}
-.meas tran analog_ma avg i(vdda) from=44n to=144n
-.meas tran logic_ma avg i(vddd) from=44n to=144n
-.meas tran locked_at_hit find v(locked) at=101.7n
+.meas tran analog_ma avg i(vdda) from=72n to=172n
+.meas tran logic_ma avg i(vddd) from=72n to=172n
+.meas tran locked_at_hit find v(locked) at=129.7n
 .control
 set num_threads=1
 save i(vdda) i(vddd) v(locked) v(vdda) v(valid)
@@ -85,7 +88,7 @@ end
 print analog_mw logic_mw
 let power_mw = total_mw
 print power_mw
-echo "span_ns = 144"
+echo "span_ns = 172"
 rusage
 .endc
 .end

@@ -22,3 +22,9 @@ We made two changes:
 
 With both, the tt lock run recovers from the stall, and the slew no longer
 reaches the stall region.
+
+The short tap duty cycle remains a weakness: it narrows the range detector's window
+from below (near needs tap 12 still high at the tap 0 edge) and brings the stall
+closer to the lock level. A receiver whose pull-up is resistor-limited like its
+pull-down was tried for the clock; sized for the 0.7 V threshold of the next stage
+it broke the receiver's trim steps, and it was taken out again.
