@@ -14,7 +14,7 @@ power: whole circuit as transistors from a warm start, one START and STOP pair i
 blevel level 0 v = temper > 100 ? 0.722 : (vdd > 1.9 ? 0.670 : (temper < 0 ? 0.827 : 0.706))
 swarm level xdut.vctrl hold 0 warm_switch
 vhold hold 0 pwl(0 1 {release + 500p} 1 {release + 510p} 0)
-.model warm_switch sw vt=0.5 vh=0.1 ron=10 roff=1e15
+.model warm_switch sw vt=0.5 vh=0.1 ron=0.1 roff=1e15
 
 * SUPPLIES
 vdda vdda 0 {vdd}

@@ -23,7 +23,7 @@ xreceiver clk vss vss vss vdda clk_int vdda vss hit_receiver
 blevel level 0 v = temper > 100 ? 0.719 : (vdd > 1.9 ? 0.670 : (temper < 0 ? 0.838 : 0.703))
 swarm level vctrl hold 0 warm_switch
 vhold hold 0 pwl(0 1 {release} 1 {release + 10p} 0)
-.model warm_switch sw vt=0.5 vh=0.1 ron=10 roff=1e15
+.model warm_switch sw vt=0.5 vh=0.1 ron=0.1 roff=1e15
 swarmtwin level twin_vctrl hold 0 warm_switch
 xline clk_int vctrl vbp s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 s16
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 vdda vss delay_line

@@ -1,7 +1,7 @@
 // Conversion: hit codes, pairing of STOP with START, the 13-bit difference and its flags.
 module conversion #(
-  parameter int unsigned A_FIRST = 6,   // A0 is used for fronts A_FIRST..A_LAST, B0 elsewhere
-  parameter int unsigned A_LAST  = 13
+  parameter int unsigned A_FIRST = 3,   // A0 is used for fronts A_FIRST..A_LAST, B0 elsewhere
+  parameter int unsigned A_LAST  = 10
 ) (
   input  logic        clk,
   input  logic        rst_n,
