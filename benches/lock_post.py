@@ -20,7 +20,7 @@ def main():
         level = np.median(wave["vdda"]) / 2
         launch = crossings(time, wave["s0"], level)
         arrival = crossings(time, wave["s16"], level)
-        cycles, phase = lock_figures(launch, arrival, PERIOD, release, time[-1])
+        cycles, phase = lock_figures(launch, arrival, PERIOD, release)
         raised = crossings(time, wave["locked"], level)
     except (KeyError, OSError, ValueError) as error:
         print(f"lock_post: {error}", file=sys.stderr)
@@ -29,7 +29,9 @@ def main():
         return 1
     locked_cycles = (raised[0] - release) / PERIOD if len(raised) else (time[-1] - release) / PERIOD
     print(f"span_ns = {time[-1] * 1e9:.0f}")
-    print(f"lock_cycles = {cycles:.0f}")
+    # no lock within the run must fail the row whatever the run's length
+    print(f"lock_found = {int(cycles is not None)}")
+    print(f"lock_cycles = {FAILED if cycles is None else cycles:.0f}")
     print(f"phase_error_ps = {phase:.2f}")
     print(f"locked_cycles = {locked_cycles:.1f}")
     print(f"vctrl_final = {wave['vctrl'][-1]:.4f}")

@@ -11,7 +11,7 @@ power: whole circuit as transistors from a warm start, one START and STOP pair i
 * initial conditions typed in from the lock runs; a stale value costs cycles, never
 * correctness. A .param can't see the temperature and .ic takes no node, so a
 * behavioural source picks the level.
-blevel level 0 v = temper > 100 ? 0.722 : (vdd > 1.9 ? 0.670 : (temper < 0 ? 0.827 : 0.706))
+blevel level 0 v = temper > 100 ? 0.722 : (vdd > 1.9 ? 0.679 : (temper < 0 ? 0.827 : 0.706))
 swarm level xdut.vctrl hold 0 warm_switch
 vhold hold 0 pwl(0 1 {release + 500p} 1 {release + 510p} 0)
 .model warm_switch sw vt=0.5 vh=0.1 ron=0.1 roff=1e15
@@ -28,8 +28,8 @@ rclk clk_src clk 50
 * One pair in the 100 ns window, so hits arrive at 10 MHz. LOCKED has risen by then.
 .param release = 20.1n
 .param span = 172n
-vstart start_src 0 pwl(0 0 129.675n 0 129.775n {vdd} 132.725n {vdd} 132.825n 0)
-vstop stop_src 0 pwl(0 0 132.925n 0 133.025n {vdd} 135.975n {vdd} 136.075n 0)
+vstart start_src 0 pwl(0 0 141.675n 0 141.775n {vdd} 144.725n {vdd} 144.825n 0)
+vstop stop_src 0 pwl(0 0 144.925n 0 145.025n {vdd} 147.975n {vdd} 148.075n 0)
 rstart start_src start 50
 rstop stop_src stop 50
 
@@ -72,7 +72,7 @@ xout_locked locked vss output_load
 .tran 50p {span}
 .meas tran analog_ma avg i(vdda) from=72n to=172n
 .meas tran logic_ma avg i(vddd) from=72n to=172n
-.meas tran locked_at_hit find v(locked) at=129.7n
+.meas tran locked_at_hit find v(locked) at=141.7n
 .control
 set num_threads=1
 save i(vdda) i(vddd) v(locked) v(vdda) v(valid)

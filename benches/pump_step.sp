@@ -20,7 +20,7 @@ xreceiver clk vss vss vss vdda clk_int vdda vss hit_receiver
 * A bench switch holds vctrl at the corner's lock level until the release, as in the
 * whole-circuit warm starts. The line drifts for some 100 ns after the release as its
 * bias settles, so an identical twin that gets no pump events is the reference.
-blevel level 0 v = temper > 100 ? 0.719 : (vdd > 1.9 ? 0.670 : (temper < 0 ? 0.838 : 0.703))
+blevel level 0 v = temper > 100 ? 0.722 : (vdd > 1.9 ? 0.679 : (temper < 0 ? 0.827 : 0.706))
 swarm level vctrl hold 0 warm_switch
 vhold hold 0 pwl(0 1 {release} 1 {release + 10p} 0)
 .model warm_switch sw vt=0.5 vh=0.1 ron=0.1 roff=1e15

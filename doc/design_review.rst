@@ -36,8 +36,11 @@ the pending list in ``signoff/pending`` carries it.
    * - 3
      - Counter A's window had no margin at ss_cold, and a miss is a 16 LSB slip.
      - serious
-     - A0 is used for fronts 6 to 13 and B0 elsewhere, placed from slow, cold timing.
-     - Intervals sets with START bins 5, 6, 13 and 14 and hits 25 ps before clock
+     - A0 is used for fronts 3 to 10 and B0 elsewhere. The windows are placed from the
+       circuit's own timing, which moved them by three fronts from the first estimate
+       because the clock receiver's falling edge is early (see the note on counter
+       windows).
+     - Intervals sets with START fronts 2, 3, 10 and 11 and hits 25 ps before clock
        edges, at every corner (ss and ff corners pending).
    * - 4
      - With 8-bit stamps, 4081 LSB read 0xFFF while 4094 LSB read 4094.

@@ -34,13 +34,14 @@ def settled_from(errors, limit, window=8, hold=16):
     return first + window - 1
 
 
-def lock_figures(launch, arrival, period, release, span, limit=15e-12):
+def lock_figures(launch, arrival, period, release, limit=15e-12):
     """(lock_cycles, phase_error_ps): cycles from reset release to lock, and the mean
-    line delay less one period after lock. Without lock, lock_cycles is the span."""
+    line delay less one period after lock. Without lock, lock_cycles is None and the
+    phase error is that of the last 8 edges."""
     times, delays = line_delays(launch, arrival)
     errors = delays - period
     start = settled_from(errors, limit)
     if start is None:
-        return (span - release) / period, abs(np.mean(errors[-8:])) * 1e12
+        return None, abs(np.mean(errors[-8:])) * 1e12
     cycles = max(0.0, np.ceil((times[start] - release) / period))
     return cycles, abs(np.mean(errors[start:])) * 1e12

@@ -68,8 +68,8 @@ module dll_control (
   always_ff @(posedge clk_dll or negedge rst_sync_n)
     if (!rst_sync_n) begin
       first    <= 1'b1;
-      acq      <= 1'b1;
-      width    <= 3'd4;
+      acq      <= 1'b0;                 // acquire reference off in reset
+      width    <= 3'd0;
       run      <= '0;
       slower_q <= 1'b0;
     end else begin
