@@ -17,9 +17,9 @@ module dll_control (
 
   logic       rst_meta, rst_sync_n, toggle, toggle_meta, toggle_sync, toggle_last, alive;
   logic       tap4, tap6, tap8, tap12;
-  logic       near, slower, slower_q, first, pulse, widest, narrowest;
+  logic       near, slower, slower_q, first, pulse, widest, narrowest, persisted;
   logic [2:0] width;                // on-time of 1, 2, 4, 8 or 16 sixteenths
-  logic [1:0] run;
+  logic [2:0] run;                  // decisions in one direction since the last change
   logic [3:0] lock_count;
 
   // RESET SYNCHRONISER
@@ -61,7 +61,10 @@ module dll_control (
   // STEP
   // The step is the pump current (acq) and its on-time (width). The tracking step is
   // the tracking current for 1/16 of a period, the acquire step the acquire current
-  // for a whole period.
+  // for a whole period. It doubles after four decisions in one direction, or eight
+  // inside the window: the loop acts about two cycles after the edge it measures, so
+  // near lock four decisions are reached on every swing and the step would not settle.
+  assign persisted = run == (near ? 3'd7 : 3'd3);
   assign widest    = width == 3'd4;
   assign narrowest = width == 3'd0;
 
@@ -75,7 +78,7 @@ module dll_control (
     end else begin
       first    <= 1'b0;
       slower_q <= slower;
-      run      <= (first || slower != slower_q) ? 2'd0 : run + 2'd1;
+      run      <= (first || slower != slower_q || persisted) ? 3'd0 : run + 3'd1;
 
       if (first) begin
         acq   <= ~near;
@@ -86,7 +89,7 @@ module dll_control (
           acq   <= 1'b0;
           width <= 3'd4;
         end
-      end else if (run == 2'd3) begin
+      end else if (persisted) begin
         if (!widest)     width <= width + 3'd1;
         else if (!acq) begin
           acq   <= 1'b1;

@@ -30,7 +30,18 @@ procedure picks its code.
 
 ## Results
 
+Every figure below comes from the schematic (hand-written SPICE of the blocks and the
+synthesised logic as sky130_fd_sc_hd transistors) simulated in ngspice by the CI run
+of `signoff run signoff/tuned_taps.toml` named under the table. Nothing is drawn yet,
+so no figure comes from an extracted layout, although the specification asks for the
+extracted line in the lock, linearity and model rows. The model rows and the flow rows
+have no bench yet. Every unmet row stands in `signoff/pending` with its reason.
+
 RESULTS_TABLE
+
+The whole circuit holds TRANSISTORS transistors counted from the netlists by
+`make count` (logic COUNT_LOGIC, analog COUNT_ANALOG), against a budget of 4,000. The
+synthesised logic is most of it, and its 88 flip-flops alone hold about 2,300.
 
 ## Ports
 
@@ -67,7 +78,13 @@ machine and not part of this repository. Its last line is the verdict: only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in
 `signoff/pending`, the one list of unmet figures, which CI prints.
 
+## Simulation cost
+
 CPU_TABLE
+
+The per-bench time is ngspice's own report of its analyses in each run of the CI run
+above (`python3 tools/bench_cpu.py`); loading the models and the operating point
+come on top. The plan budgeted at most 25 CPU-minutes for any run and 480 in all.
 
 ## Layout of the repository
 
