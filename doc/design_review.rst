@@ -60,7 +60,9 @@ the pending list in ``signoff/pending`` carries it.
        the starving current took up to 200 cycles to acquire.
      - serious
      - Acquire current from a poly-resistor reference, steps that double on
-       persistence and halve on reversal over about 500:1.
+       persistence and halve on reversal over about 500:1. Inside the window the
+       step doubles after eight decisions instead of four, because the loop acts about
+       two cycles after the edge it measures.
      - lock bench at every corner.
    * - 7
      - Charge sharing from the pump's current-source nodes was several times the

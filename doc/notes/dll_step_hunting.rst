@@ -16,3 +16,10 @@ The loop then acted one cycle sooner and settled, but slowly: the error still
 swung by 500, 300, 150 and 80 ps in half-periods of about six cycles. The rest of
 the delay was vbp, which follows vctrl through the replica leg with a time constant
 of about two cycles. The replica now has two legs in parallel, which halves it.
+
+The runs after that still settled into a limit cycle of about 60 ps peak to peak at
+some seeds and at ss_hot and ff_cold: with about two cycles from a pump event to the
+decision that sees it, every swing lasted four decisions or more, so the step doubled
+on each swing and halved on each reversal. Inside the window the step now doubles only
+after eight decisions in one direction; outside it, where acquisition needs the speed,
+after four as before.
