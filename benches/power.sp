@@ -70,13 +70,13 @@ xout_locked locked vss output_load
 
 .options klu reltol=3e-3
 .tran 50p {span}
-.meas tran analog_ma avg i(vdda) from=72n to=172n
-.meas tran logic_ma avg i(vddd) from=72n to=172n
-.meas tran locked_at_hit find v(locked) at=141.7n
 .control
 set num_threads=1
 save i(vdda) i(vddd) v(locked) v(vdda) v(valid)
 run
+meas tran analog_ma avg i(vdda) from=72n to=172n
+meas tran logic_ma avg i(vddd) from=72n to=172n
+meas tran locked_at_hit find v(locked) at=141.7n
 let supply = v(vdda)[0]
 let total_mw = -(analog_ma + logic_ma) * supply * 1e3
 let analog_mw = -analog_ma * supply * 1e3
