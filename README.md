@@ -37,10 +37,47 @@ so no figure comes from an extracted layout, although the specification asks for
 extracted line in the lock, linearity and model rows. The model rows and the flow rows
 have no bench yet. Every unmet row stands in `signoff/pending` with its reason.
 
-RESULTS_TABLE
+Two runs made these figures, both from the schematic. The sign-off run (`bash .ci/run`)
+of commit baa1b7c on 2026-12-20 made every figure but the interval sets; in that run
+eight whole-circuit decks at once exhausted the machine's 24 GB and five interval runs
+were killed, so CI now runs at most six decks at once. The interval sets at tt come
+from `signoff sim signoff/tuned_taps.toml intervals --corner tt` on commit ed99aea,
+whose only change to the circuit's benches is a later start of the hits.
 
-The whole circuit holds TRANSISTORS transistors counted from the netlists by
-`make count` (logic COUNT_LOGIC, analog COUNT_ANALOG), against a budget of 4,000. The
+| Row | Limit | Result | Corners | Status |
+|---|---|---|---|---|
+| Fully-on line (line_range) | at most 0.8 T | 0.565 T | ss_hot | met |
+| Most-starved line (line_range) | at least 1.2 T | 1.381 T | ff_cold | met |
+| Most-starved line, project row | below 4 T | 3.41 T at ss_cold, 4.63 T at ss_hot | ss_cold | met at ss_cold |
+| Lock from reset (lock) | at most 200 cycles | 81 (tt), 83 (ss_cold), no lock (ss_hot, ff_cold) | all four | not met |
+| Static phase error (lock) | at most 15 ps | 0.03 (tt), 1.4 (ss_cold), 13.0 (ss_hot), 17.6 (ff_cold) | all four | not met |
+| Lock at slow, cold (stretch) | at most 100 cycles | 83 | ss_cold | met |
+| Tap DNL (taps, 20 samples) | at most 0.25 LSB | 0.249 LSB worst | tt | met |
+| Tap INL (taps, 3 sigma of 20) | at most 0.5 LSB | 0.36 LSB | tt | met |
+| Conversion error, sets 1 to 3 (intervals) | at most 1 LSB | 0 LSB, every result exact | tt | met |
+| Cycle slips (intervals) | 0 | 0 | tt | met at tt |
+| Latency (intervals) | at most 4 cycles | 3.27 cycles | tt | met at tt |
+| Trim residual (trim, +1.5 and -1.5 LSB) | at most 0.25 LSB | 0.13 LSB (codes 2 and 14) | tt | met |
+| Power (power) | at most 2.0 mW | 1.48 mW (0.86 analog, 0.61 logic) | tt | met |
+| Pump buffer phase margin | at least 60 degrees | 85.2 degrees worst | all four | met |
+| Line step per tracking event (pump_step) | at most 3 ps | 1.36 ps worst (ss_cold) | all four | met |
+| Trim step per code (hit_receiver) | at least 54 ps, monotonic | 61.6 ps worst (ff_cold) | all four | met |
+| Detector offset (phase_detector) | at most 3 ps | 0.58 ps worst | all four | met |
+| Acquire step (pump_range) | at least 25 mV | 23.9 (tt), 15.5 (ss_cold), 34.2 (ff_cold) | all four | not met |
+| Relock from vctrl = 0 V (relock) | lock, 15 ps | no lock | ss_hot | not met |
+| No false lock from 2.2 T (false_lock) | 15 ps | no lock | tt | not met |
+| Logic testbench (logic) | 0 failures, 0 unknown outputs | 84 checks passed, 0 unknown | none | met |
+
+The power figure was read from the measure lines of the bench's log, because that run
+printed no power_mw (its arithmetic used measures that the control section could not
+see); the bench was corrected afterwards and not run again. The interval sets at
+ss_hot, ss_cold and ff_cold were not run on the final timing: in the sign-off run
+above ss_hot set 1 converted every interval exactly with LOCKED high, and the other
+runs at those corners were killed or were still running when this was written. The
+trim, timing-noise and model rows have no model yet, and the flow rows no flow.
+
+The whole circuit holds 4,918 transistors counted from the netlists by `make count`
+(logic 4,252, analog 666), against a budget of 4,000. The
 synthesised logic is most of it, and its 88 flip-flops alone hold about 2,300.
 
 ## Ports
@@ -80,11 +117,31 @@ machine and not part of this repository. Its last line is the verdict: only
 
 ## Simulation cost
 
-CPU_TABLE
+| Bench | ngspice runs | analysis CPU (min) | per run (min) |
+|---|---|---|---|
+| line_range | 3 | 9.2 | 3.1 |
+| taps | 20 | 19.0 | 1.0 |
+| pump_buffer | 4 | 0.2 | 0.1 |
+| pump_range | 4 | 0.4 | 0.1 |
+| phase_detector | 4 | 6.6 | 1.7 |
+| hit_receiver | 4 | 5.9 | 1.5 |
+| pump_step | 4 | 28.1 | 7.0 |
+| lock | 4 | 100.6 | 25.2 |
+| relock | 1 | 12.8 | 12.8 |
+| false_lock | 1 | 11.8 | 11.8 |
+| intervals | 3 of 12 | 63.2 | 21.1 |
+| power | 1 | 20.7 | 20.7 |
+| trim | 4 decks | 43.1 | 43.1 for the bench |
 
-The per-bench time is ngspice's own report of its analyses in each run of the CI run
-above (`python3 tools/bench_cpu.py`); loading the models and the operating point
-come on top. The plan budgeted at most 25 CPU-minutes for any run and 480 in all.
+These are the runs of the sign-off run named above that ended normally, on a machine
+loaded with eight runs at once, so they overstate a quieter run. The twelve interval
+runs come to about 250 CPU-minutes, and the whole sign-off to about 510, which is
+above the plan's 480. The lock runs (600 ns each) and the trim bench exceed the plan's
+25 CPU-minutes a run. With six runs at once CI needs about 90 minutes on this 8-core
+machine. The logic testbench and pytest take seconds.
+
+The per-bench time is ngspice's own report of its analyses (`python3 tools/bench_cpu.py`,
+which CI prints at its end); loading the models comes on top.
 
 ## Layout of the repository
 
