@@ -1,0 +1,12 @@
+Sign-off runs killed for memory
+===============================
+
+The first complete sign-off run started eight ngspice runs at once, one for each
+core. A whole-circuit deck (about 4,900 transistors of kit models) holds about 3 GB,
+and with eight of them and the other runs the 24 GB machine ran out of memory: the
+kernel killed five interval runs, which then count as failures.
+
+CI now passes ``-j`` to ``signoff run`` with at most six runs at once. The same run
+showed a bench error: the power deck computed its figure from ``.meas`` results,
+which its control section can't see, so it printed no power_mw. The measures now run
+in the control section after the transient.
