@@ -70,10 +70,13 @@ whose only change to the circuit's benches is a later start of the hits.
 
 The power figure was read from the measure lines of the bench's log, because that run
 printed no power_mw (its arithmetic used measures that the control section could not
-see); the bench was corrected afterwards and not run again. The interval sets at
-ss_hot, ss_cold and ff_cold were not run on the final timing: in the sign-off run
-above ss_hot set 1 converted every interval exactly with LOCKED high, and the other
-runs at those corners were killed or were still running when this was written. The
+see); the bench was corrected afterwards and not run again. Of the interval sets at the
+other corners, `signoff sim` on the final timing ran ss_cold set 1 (0 LSB error, 0
+slips, 3.18 cycles) and ss_hot set 3 (0 LSB, 0 slips, 3.34 cycles) with LOCKED high at
+every hit. In the sign-off run above, ss_hot set 1 was exact with LOCKED high, and
+ff_cold set 2 read every interval exactly but LOCKED rose only at 184 ns, after the
+first hits, so the interval-error row is unmet there. The remaining runs at those
+corners were killed for memory and have not been repeated. The
 trim, timing-noise and model rows have no model yet, and the flow rows no flow.
 
 The whole circuit holds 4,918 transistors counted from the netlists by `make count`
