@@ -31,13 +31,13 @@ procedure picks its code.
 ## Results
 
 Every figure below comes from the schematic (hand-written SPICE of the blocks and the
-synthesised logic as sky130_fd_sc_hd transistors) simulated in ngspice by the CI run
-of `signoff run signoff/tuned_taps.toml` named under the table. Nothing is drawn yet,
+synthesised logic as sky130_fd_sc_hd transistors) simulated in ngspice by the runs
+named below. Nothing is drawn yet,
 so no figure comes from an extracted layout, although the specification asks for the
 extracted line in the lock, linearity and model rows. The model rows and the flow rows
 have no bench yet. Every unmet row stands in `signoff/pending` with its reason.
 
-Two runs made these figures, both from the schematic. The sign-off run (`bash .ci/run`)
+The sign-off run (`bash .ci/run`)
 of commit baa1b7c on 2026-12-20 made every figure but the interval sets; in that run
 eight whole-circuit decks at once exhausted the machine's 24 GB and five interval runs
 were killed, so CI now runs at most six decks at once. The interval sets at tt come
