@@ -73,7 +73,8 @@ printed no power_mw (its arithmetic used measures that the control section could
 see); the bench was corrected afterwards and not run again. Of the interval sets at the
 other corners, `signoff sim` on the final timing ran ss_cold set 1 (0 LSB error, 0
 slips, 3.18 cycles) and ss_hot set 3 (0 LSB, 0 slips, 3.34 cycles) with LOCKED high at
-every hit. In the sign-off run above, ss_hot set 1 was exact with LOCKED high, and
+every hit, and ff_cold set 1, where LOCKED was still low at six of the eight hits
+(0 slips, 2.87 cycles). In the sign-off run above, ss_hot set 1 was exact with LOCKED high, and
 ff_cold set 2 read every interval exactly but LOCKED rose only at 184 ns, after the
 first hits, so the interval-error row is unmet there. The remaining runs at those
 corners were killed for memory and have not been repeated. The
