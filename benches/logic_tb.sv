@@ -26,7 +26,7 @@ module logic_tb;
 
   tdc_logic dut (
     .clk, .rst_n, .start_hit, .stop_hit, .tap(line[15:0]), .clk_dll(line[0]), .early,
-    .d4(line[4]), .d5(line[5]), .d6(line[6]), .d8(line[8]), .d12(line[12]), .d15(line[15]),
+    .d4(line[4]), .d6(line[6]), .d8(line[8]), .d10(line[10]), .d12(line[12]), .d14(line[14]), .d15(line[15]),
     .count, .code, .valid, .over, .neg, .locked, .up, .dn, .acq
   );
 

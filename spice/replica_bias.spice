@@ -15,6 +15,6 @@ Xns2 vn vctrl vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps
 Xnb2 vn vdda vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * TRACKING CURRENT
-Xtrk itrk vbp vdda vdda sky130_fd_pr__pfet_01v8 w=0.7 l=1 ad=0.203 as=0.203 pd=1.98 ps=1.98  $ 2 uA at lock, 2 ps a pump event
+Xtrk itrk vbp vdda vdda sky130_fd_pr__pfet_01v8 w=0.7 l=2 ad=0.203 as=0.203 pd=1.98 ps=1.98  $ about 1 uA at lock, under 3 ps for a 2/16-period event
 
 .ends

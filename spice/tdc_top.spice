@@ -41,7 +41,7 @@ xdummy0 vss s16 vss vss vddd vddd dummy_q0 sky130_fd_sc_hd__dfxtp_1
 xdummy1 vss s16 vss vss vddd vddd dummy_q1 sky130_fd_sc_hd__dfxtp_1
 
 * LOGIC
-xlogic clk_int rst_n start_int stop_int s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 clk_dll early d4 d5 d6 d8 d12 d15
+xlogic clk_int rst_n start_int stop_int s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 clk_dll early d4 d6 d8 d10 d12 d14 d15
 + count0 count1 count2 count3 count4 count5 count6 count7 code0 code1 code2 code3 valid over neg locked up dn acq vddd vss tdc_logic
 
 * WIRE ESTIMATES
