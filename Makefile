@@ -5,7 +5,7 @@ RTL := rtl/sampler_bank.sv rtl/coarse_counter.sv rtl/hit_channel.sv rtl/conversi
        rtl/dll_control.sv rtl/tdc_logic.sv
 SPICE := $(wildcard spice/*.spice)
 
-.PHONY: all logic logic-bench test demo signoff count clean
+.PHONY: all logic logic-bench layout test demo signoff count clean
 
 all: logic
 
@@ -26,6 +26,12 @@ build/logic_tb.vvp: $(RTL) benches/logic_tb.sv
 
 logic-bench: build/logic_tb.vvp
 	vvp -n $<
+
+# LAYOUT
+build/layout/delay_line.gds: layout/delay_line.py
+	$(PYTHON) layout/delay_line.py $@
+
+layout: build/layout/delay_line.gds
 
 # TESTS
 test: logic logic-bench

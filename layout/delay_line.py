@@ -1,0 +1,463 @@
+import argparse
+from pathlib import Path
+
+import gdstk
+
+# LAYERS
+NWELL = (64, 20)
+DIFF = (65, 20)
+TAP = (65, 44)
+POLY = (66, 20)
+LICON = (66, 44)
+NPC = (95, 20)
+LI = (67, 20)
+MCON = (67, 44)
+MET1 = (68, 20)
+MET1_LABEL = (68, 5)
+VIA = (68, 44)
+MET2 = (69, 20)
+MET2_LABEL = (69, 5)
+NSDM = (93, 44)
+PSDM = (94, 20)
+
+# CELL FLOORPLAN
+# y in um from the bottom of a cell drawn in R0: vss rail, nmos strips, wiring gap,
+# pmos strips, vdda rail.
+HEIGHT = 7.7
+RAIL = 0.48
+N_BOTTOM = 1.2
+N_WIDTH = 1.25
+P_TOP = 6.47
+P_WIDTH = 2.5
+PAD_Y = 3.2  # gate contacts and the in, mid and out wires
+PIN_Y = 2.75  # s and d pins
+VN_STRAP = (2.68, 2.85)
+VP_STRAP = (3.55, 3.72)
+NWELL_BOTTOM = 3.2
+VCTRL_RAIL = (N_BOTTOM - 0.52, N_BOTTOM - 0.23)
+N_BAR = (N_BOTTOM - 0.55, N_BOTTOM - 0.2)
+VBP_RAIL = (P_TOP + 0.23, P_TOP + 0.52)
+P_BAR = (P_TOP + 0.2, P_TOP + 0.55)
+TIE_LOW = 0.75  # poly contact of a gate tied to vss
+TIE_HIGH = 6.98  # poly contact of a gate tied to vdda
+
+REGION = 0.36  # source or drain between gates, one licon column
+ENDCAP = 0.13
+WIRE = 0.23  # met1 signal width
+GAP = 1.5  # between cells in a row, room for jumpers and the fold
+SLOTS = 10  # a dummy, eight cells and a dummy in each row
+
+
+class Drawing:
+    def __init__(self, cell):
+        self.cell = cell
+
+    def rect(self, layer, x0, y0, x1, y1):
+        self.cell.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)),
+                                      layer=layer[0], datatype=layer[1]))
+
+    def square(self, layer, x, y, size):
+        self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def li(self, x, y0, y1):
+        self.rect(LI, x - 0.085, y0, x + 0.085, y1)
+
+    def mcon(self, x, y):
+        self.square(MCON, x, y, 0.17)
+        self.rect(MET1, x - 0.115, y - 0.145, x + 0.115, y + 0.145)
+
+    def via(self, x, y):
+        self.square(VIA, x, y, 0.15)
+        self.rect(MET1, x - 0.16, y - 0.13, x + 0.16, y + 0.13)
+        self.rect(MET2, x - 0.16, y - 0.13, x + 0.16, y + 0.13)
+
+    def poly_contact(self, x, y):
+        self.rect(POLY, x - 0.135, y - 0.165, x + 0.135, y + 0.165)
+        self.square(LICON, x, y, 0.17)
+        self.rect(NPC, x - 0.185, y - 0.185, x + 0.185, y + 0.185)
+        self.rect(LI, x - 0.085, y - 0.165, x + 0.085, y + 0.165)
+
+    def hwire(self, x0, x1, y, layer=MET1):
+        self.rect(layer, x0, y - WIRE / 2, x1, y + WIRE / 2)
+
+    def strip(self, x0, y0, width, items):
+        """Diffusion crossed by gates; items alternate region names and gate lengths.
+
+        Every region gets a licon column under an li stripe. Returns the regions'
+        centres, the gates' (left, right) and the right end.
+        """
+        regions, gates = [], []
+        x = x0
+        for index, item in enumerate(items):
+            if index % 2 == 0:
+                regions.append(x + REGION / 2)
+                x += REGION
+            else:
+                gates.append((x, x + item))
+                self.rect(POLY, x, y0 - ENDCAP, x + item, y0 + width + ENDCAP)
+                x += item
+        self.rect(DIFF, x0, y0, x, y0 + width)
+        count = int((width - 0.12 + 0.17) // 0.34)
+        span = 0.34 * count - 0.17
+        start = y0 + (width - span) / 2
+        for centre in regions:
+            for index in range(count):
+                bottom = start + 0.34 * index
+                self.rect(LICON, centre - 0.085, bottom, centre + 0.085, bottom + 0.17)
+            self.li(centre, start - 0.08, start + span + 0.08)
+        return regions, gates, x
+
+
+def length(items):
+    return sum(REGION if index % 2 == 0 else item for index, item in enumerate(items))
+
+
+def alternate(first, second, count, gate):
+    items = [first]
+    for index in range(count):
+        items += [gate, second if index % 2 == 0 else first]
+    return items
+
+
+# DELAY CELL
+def draw_cell(library):
+    cell = library.new_cell("delay_cell")
+    draw = Drawing(cell)
+    p_bottom = P_TOP - P_WIDTH
+    x = 0.4
+
+    # stage A bleeders
+    vp_left, vn_left, x = bleeders(draw, x, ["vdda", 2.0, "vpa"], ["vss", 4.0, "vna"])
+
+    # stage A: five pmos and four nmos starving fingers, the switch at the right
+    p_items = alternate("vdda", "vpa", 5, 1.0) + [0.15, "mid"]
+    n_items = alternate("vna", "vss", 4, 1.0) + [0.15, "mid"]
+    n_start = x + length(p_items) - length(n_items)
+    p_regions, p_gates, p_end = draw.strip(x, p_bottom, P_WIDTH, p_items)
+    n_regions, n_gates, _ = draw.strip(n_start, N_BOTTOM, N_WIDTH, n_items)
+    starving(draw, p_regions[:-1], p_gates[:-1], p_regions[0::2][:-1], n_regions[:-1], n_gates[:-1],
+             n_regions[1::2])
+    draw.rect(LI, vp_left - 0.085, VP_STRAP[0], p_regions[-2] + 0.085, VP_STRAP[1])
+    draw.rect(LI, vn_left - 0.085, VN_STRAP[0], n_regions[-2] + 0.085, VN_STRAP[1])
+    switch = p_gates[-1]
+    draw.rect(POLY, switch[0], N_BOTTOM + N_WIDTH, switch[1], p_bottom)
+    in_pad = switch[0] - 0.9
+    draw.rect(POLY, in_pad, PAD_Y - 0.165, switch[1], PAD_Y + 0.165)
+    draw.poly_contact(in_pad, PAD_Y)
+    draw.mcon(in_pad, PAD_Y)
+    draw.hwire(0, in_pad, PAD_Y)
+    mid = p_regions[-1]
+    drain(draw, mid)
+    x = p_end + 0.6
+
+    # stage B bleeders, two fingers each
+    vp_left, vn_left, x = bleeders(draw, x, ["vpb", 2.0, "vdda", 2.0, "vpb"], ["vnb", 4.0, "vss", 4.0, "vnb"])
+
+    # stage B: two switch fingers around the tap, then ten pmos and eight nmos starving fingers
+    p_items = ["vpb", 0.15, "out", 0.15] + alternate("vpb", "vdda", 10, 1.0)
+    n_items = ["vnb", 0.15, "out", 0.15] + alternate("vnb", "vss", 8, 1.0)
+    p_regions, p_gates, p_end = draw.strip(x, p_bottom, P_WIDTH, p_items)
+    n_regions, n_gates, n_end = draw.strip(x, N_BOTTOM, N_WIDTH, n_items)
+    starving(draw, p_regions[2:], p_gates[2:], p_regions[3::2], n_regions[2:], n_gates[2:], n_regions[3::2])
+    draw.li(p_regions[0], VP_STRAP[0], p_bottom + 0.5)
+    draw.li(n_regions[0], N_BOTTOM + 0.5, VN_STRAP[1])
+    draw.rect(LI, vp_left - 0.085, VP_STRAP[0], p_regions[-1] + 0.085, VP_STRAP[1])
+    draw.rect(LI, vn_left - 0.085, VN_STRAP[0], n_regions[-1] + 0.085, VN_STRAP[1])
+    for gate in p_gates[:2]:
+        draw.rect(POLY, gate[0], N_BOTTOM + N_WIDTH, gate[1], p_bottom)
+    mid_pad = p_gates[0][0] - 0.5
+    draw.rect(POLY, mid_pad, PAD_Y - 0.165, p_gates[1][1], PAD_Y + 0.165)
+    draw.poly_contact(mid_pad, PAD_Y)
+    draw.mcon(mid_pad, PAD_Y)
+    draw.hwire(mid, mid_pad, PAD_Y)
+    out = p_regions[1]
+    drain(draw, out)
+    x = max(p_end, n_end) + 0.6
+
+    # tap buffers, the sampler side last so that its pin sits by the right edge and
+    # s0 and s16 land side by side across the fold
+    pins = {}
+    for side in ("d", "s"):
+        x, pins[side] = buffer(draw, x, side)
+    width = x + 0.1
+    draw.hwire(out, width, PAD_Y)
+
+    # rails, taps and well
+    for y0, y1 in ((0, RAIL), (HEIGHT - RAIL, HEIGHT), VCTRL_RAIL, VBP_RAIL):
+        draw.rect(MET1, 0, y0, width, y1)
+    draw.rect(LI, 0, 0, width, RAIL)
+    draw.rect(LI, 0, HEIGHT - RAIL, width, HEIGHT)
+    # the ntap runs to the cell edge, where it merges with the turned row's
+    for y, implant, low, high in ((0.24, PSDM, 0.075, 0.405), (HEIGHT - 0.24, NSDM, HEIGHT - 0.405, HEIGHT)):
+        draw.rect(TAP, 0.2, low, width - 0.2, high)
+        draw.rect(implant, 0.075, low - 0.125, width - 0.075, high + 0.125)
+        position = 0.5
+        while position < width - 0.45:
+            draw.square(LICON, position, y, 0.17)
+            draw.mcon(position, y)
+            position += 0.5
+    # one implant band a strip row, because strips 0.3 to 0.6 um apart leave implant slivers
+    draw.rect(NSDM, 0.075, N_BOTTOM - 0.125, width - 0.075, N_BOTTOM + N_WIDTH + 0.125)
+    draw.rect(PSDM, 0.075, P_TOP - P_WIDTH - 0.125, width - 0.075, P_TOP + 0.125)
+    draw.rect(NWELL, -0.2, NWELL_BOTTOM, width + 0.2, HEIGHT + 0.2)
+    return cell, width, pins
+
+
+def bleeders(draw, x, p_items, n_items):
+    """Always-on devices of one stage: pmos with its gate at vss, nmos with its gate at vdda.
+
+    Each gate leaves in poly through the column that the other strip leaves empty,
+    so the li straps of the stage cross only poly.
+    """
+    p_regions, p_gates, p_end = draw.strip(x, P_TOP - 0.84, 0.84, p_items)
+    for index, centre in enumerate(p_regions):
+        if p_items[2 * index] == "vdda":
+            draw.li(centre, P_TOP - 0.5, HEIGHT)
+        else:
+            draw.li(centre, VP_STRAP[0], P_TOP - 0.5)
+    bar = P_TOP - 0.84 - ENDCAP
+    draw.rect(POLY, p_gates[0][0], bar - 0.3, p_gates[-1][1], bar)
+    draw.rect(POLY, p_gates[0][0], TIE_LOW, p_gates[0][0] + 0.4, bar)
+    draw.poly_contact(p_gates[0][0] + 0.2, TIE_LOW)
+    draw.li(p_gates[0][0] + 0.2, 0, TIE_LOW)
+    x = p_end + 0.6
+
+    n_regions, n_gates, n_end = draw.strip(x, N_BOTTOM, 0.84, n_items)
+    for index, centre in enumerate(n_regions):
+        if n_items[2 * index] == "vss":
+            draw.li(centre, 0, N_BOTTOM + 0.5)
+        else:
+            draw.li(centre, N_BOTTOM + 0.4, VN_STRAP[1])
+    bar = N_BOTTOM + 0.84 + ENDCAP
+    draw.rect(POLY, n_gates[0][0], bar, n_gates[-1][1], bar + 0.3)
+    leg = n_gates[-1][1] - 0.4
+    draw.rect(POLY, leg, bar, leg + 0.4, TIE_HIGH)
+    draw.poly_contact(leg + 0.2, TIE_HIGH)
+    draw.li(leg + 0.2, TIE_HIGH, HEIGHT)
+    vp_left = p_regions[-1] if p_items[0] == "vdda" else p_regions[0]
+    vn_left = n_regions[-1] if n_items[0] == "vss" else n_regions[0]
+    return vp_left, vn_left, n_end + 0.5
+
+
+def starving(draw, p_regions, p_gates, p_sources, n_regions, n_gates, n_sources):
+    """Starving fingers: gates joined by a bar under the bias rail, sources to the supply rail."""
+    for gate in p_gates:
+        draw.rect(POLY, gate[0], P_TOP, gate[1], P_BAR[0])
+    draw.rect(POLY, p_gates[0][0], P_BAR[0], p_gates[-1][1], P_BAR[1])
+    for gate in n_gates:
+        draw.rect(POLY, gate[0], N_BAR[1], gate[1], N_BOTTOM)
+    draw.rect(POLY, n_gates[0][0], N_BAR[0], n_gates[-1][1], N_BAR[1])
+    p_bar = (P_BAR[0] + P_BAR[1]) / 2
+    n_bar = (N_BAR[0] + N_BAR[1]) / 2
+    for centre in p_regions:
+        if centre in p_sources:
+            draw.li(centre, P_TOP - 0.5, HEIGHT)
+        else:
+            draw.li(centre, VP_STRAP[0], P_TOP - P_WIDTH + 0.5)
+            if p_gates[0][1] < centre < p_gates[-1][0]:
+                draw.poly_contact(centre, p_bar)
+                draw.mcon(centre, p_bar)
+    for centre in n_regions:
+        if centre in n_sources:
+            draw.li(centre, 0, N_BOTTOM + 0.5)
+        else:
+            draw.li(centre, N_BOTTOM + N_WIDTH - 0.5, VN_STRAP[1])
+            if n_gates[0][1] < centre < n_gates[-1][0]:
+                draw.poly_contact(centre, n_bar)
+                draw.mcon(centre, n_bar)
+
+
+def drain(draw, x):
+    """Output node of a stage, joined from the nmos strip to the pmos strip on met1."""
+    low, high = N_BOTTOM + 0.4, P_TOP - 0.4
+    draw.mcon(x, low)
+    draw.mcon(x, high)
+    draw.rect(MET1, x - 0.115, low, x + 0.115, high)
+
+
+def buffer(draw, x, side):
+    # first stage: nmos 1/0.6 and pmos 1.5/0.4 on one gate
+    n_regions, n_gates, n_end = draw.strip(x, N_BOTTOM, 1.0, ["vss", 0.6, "inner"])
+    p_regions, p_gates, p_end = draw.strip(x + 0.1, P_TOP - 1.5, 1.5, ["vdda", 0.4, "inner"])
+    draw.li(n_regions[0], 0, N_BOTTOM + 0.5)
+    draw.li(p_regions[0], P_TOP - 0.5, HEIGHT)
+    gate_x = (n_gates[0][0] + n_gates[0][1]) / 2
+    draw.rect(POLY, n_gates[0][0], N_BOTTOM + 1.0, n_gates[0][1], PAD_Y)
+    draw.rect(POLY, p_gates[0][0], PAD_Y, p_gates[0][1], P_TOP - 1.5)
+    draw.poly_contact(gate_x, PAD_Y)
+    draw.mcon(gate_x, PAD_Y)
+    inner_left = min(n_regions[1], p_regions[1]) - 0.085
+    inner_right = max(n_regions[1], p_regions[1]) + 0.085
+    draw.rect(LI, inner_left, N_BOTTOM + 0.3, inner_right, P_TOP - 0.3)
+    x = max(n_end, p_end) + 0.3
+
+    # second stage: nmos 0.65/0.15 and pmos 1.3/0.15, gate from the inner node
+    n_regions, n_gates, n_end = draw.strip(x, N_BOTTOM, 0.65, ["vss", 0.15, side])
+    p_regions, p_gates, p_end = draw.strip(x, P_TOP - 1.3, 1.3, ["vdda", 0.15, side])
+    draw.li(n_regions[0], 0, N_BOTTOM + 0.3)
+    draw.li(p_regions[0], P_TOP - 0.3, HEIGHT)
+    gate = n_gates[0]
+    draw.rect(POLY, gate[0], N_BOTTOM + 0.65, gate[1], P_TOP - 1.3)
+    pad = n_regions[0]
+    draw.rect(POLY, pad, PAD_Y - 0.165, gate[1], PAD_Y + 0.165)
+    draw.poly_contact(pad, PAD_Y)
+    draw.rect(LI, inner_left, PAD_Y - 0.165, pad + 0.085, PAD_Y + 0.165)
+    output = n_regions[1]
+    draw.li(output, N_BOTTOM + 0.3, P_TOP - 0.3)
+    draw.mcon(output, PIN_Y)
+    draw.via(output, PIN_Y)
+    return max(n_end, p_end) + 0.3, (output, PIN_Y)
+
+
+# LINE
+class Placer:
+    """Cells of both rows; row 2 is turned by 180 degrees and shares the vdda rail."""
+
+    def __init__(self, top, cell, width):
+        self.top = top
+        self.cell = cell
+        self.width = width
+        self.pitch = width + GAP
+        self.draw = Drawing(top)
+
+    def left(self, slot):
+        return slot * self.pitch
+
+    def place(self, row, slot):
+        if row == 1:
+            self.top.add(gdstk.Reference(self.cell, (self.left(slot), 0)))
+        else:
+            self.top.add(gdstk.Reference(self.cell, (self.left(slot) + self.width, 2 * HEIGHT), rotation=3.141592653589793))
+
+    def point(self, row, slot, x, y):
+        """A point given in the cell's own frame, in the line's frame."""
+        if row == 1:
+            return self.left(slot) + x, y
+        return self.left(slot) + self.width - x, 2 * HEIGHT - y
+
+    def span(self, row, y0, y1):
+        if row == 1:
+            return y0, y1
+        return 2 * HEIGHT - y1, 2 * HEIGHT - y0
+
+    def jumper(self, row, slot, y0, y1):
+        """Met1 across the gap after slot, between y0 and y1 of the cell's own frame."""
+        low, high = self.span(row, y0, y1)
+        self.draw.rect(MET1, self.left(slot) + self.width, low, self.left(slot + 1), high)
+
+
+def draw_line(library, cell, width, pins, open_tap=None):
+    top = library.new_cell("delay_line")
+    place = Placer(top, cell, width)
+    draw = place.draw
+
+    # row 1: input dummy, cells 1 to 8, end dummy; row 2 runs back: load dummy, cells 16 to 9, end dummy
+    names = {1: ["in"] + [str(k) for k in range(1, 9)] + ["end1"],
+             2: ["load"] + [str(k) for k in range(16, 8, -1)] + ["end2"]}
+    for row in (1, 2):
+        for slot in range(SLOTS):
+            place.place(row, slot)
+
+    # supplies and bias across every gap; the end dummies get no bias
+    signal = (PAD_Y - WIRE / 2, PAD_Y + WIRE / 2)
+    for row in (1, 2):
+        for slot in range(SLOTS - 1):
+            place.jumper(row, slot, 0, RAIL)
+            place.jumper(row, slot, HEIGHT - RAIL, HEIGHT)
+            if slot < SLOTS - 2:
+                place.jumper(row, slot, *VCTRL_RAIL)
+                place.jumper(row, slot, *VBP_RAIL)
+                place.jumper(row, slot, *signal)
+
+    # FOLD
+    # Tap 8 climbs on met2 in the gap after cell 8 to the input of cell 9 right above it.
+    x_fold = place.left(SLOTS - 2) + width + 0.4
+    edge = place.left(SLOTS - 2) + width
+    low, high = PAD_Y, 2 * HEIGHT - PAD_Y
+    for y in (low, high):
+        draw.hwire(edge, x_fold + 0.16, y)
+        draw.via(x_fold, y)
+    draw.rect(MET2, x_fold - 0.07, low, x_fold + 0.07, high)
+
+    # ROW-END DUMMIES
+    # Input held at vss through met2, starving gates tied off beside the cell.
+    end_left = place.left(SLOTS - 1)
+    tie_x = end_left - 0.4
+    draw.hwire(tie_x - 0.16, end_left, PAD_Y)
+    draw.via(tie_x, PAD_Y)
+    draw.via(tie_x, 0.24)
+    draw.rect(MET2, tie_x - 0.07, 0.24, tie_x + 0.07, PAD_Y)
+    draw.rect(MET1, tie_x - 0.16, 0, end_left, RAIL)
+    right = end_left + width
+    draw.rect(MET1, right, 0, right + 0.6, VCTRL_RAIL[1])
+    draw.rect(MET1, right, VBP_RAIL[0], right + 0.6, HEIGHT)
+    draw.rect(MET1, right, VCTRL_RAIL[0], right + 0.6, VCTRL_RAIL[1])
+    # row 2's end dummy is turned, so its input faces outward and its bias rails face the fold
+    y_in = 2 * HEIGHT - PAD_Y
+    tie_x = right + 0.4
+    draw.hwire(right, tie_x + 0.16, y_in)
+    draw.via(tie_x, y_in)
+    draw.via(tie_x, 2 * HEIGHT - 0.24)
+    draw.rect(MET2, tie_x - 0.07, y_in, tie_x + 0.07, 2 * HEIGHT - 0.24)
+    draw.rect(MET1, right, 2 * HEIGHT - RAIL, tie_x + 0.16, 2 * HEIGHT)
+    bias_x = end_left - 0.6
+    vctrl_low, vctrl_high = place.span(2, *VCTRL_RAIL)
+    vbp_low, vbp_high = place.span(2, *VBP_RAIL)
+    draw.rect(MET1, bias_x, vctrl_low, end_left, 2 * HEIGHT)
+    draw.rect(MET1, bias_x, HEIGHT, end_left, vbp_high)
+
+    # BOTH ROWS' BIAS AND VSS
+    # vctrl and vbp join at the input end, the two vss rails at the far end, all on met2.
+    for rail, x in ((VCTRL_RAIL, -0.9), (VBP_RAIL, -0.4)):
+        y = (rail[0] + rail[1]) / 2
+        for row in (1, 2):
+            low, high = place.span(row, *rail)
+            draw.rect(MET1, x - 0.16, low, 0, high)
+            draw.via(x, place.point(row, 0, 0, y)[1])
+        draw.rect(MET2, x - 0.07, y, x + 0.07, 2 * HEIGHT - y)
+    vss_x = right + 1.1
+    for y in (0.24, 2 * HEIGHT - 0.24):
+        draw.rect(MET1, right, y - 0.24, vss_x + 0.16, y + 0.24)
+        draw.via(vss_x, y)
+    draw.rect(MET2, vss_x - 0.07, 0.24, vss_x + 0.07, 2 * HEIGHT - 0.24)
+
+    # WELL
+    draw.rect(NWELL, -0.2, NWELL_BOTTOM, place.left(SLOTS - 1) + width + 0.2, 2 * HEIGHT - NWELL_BOTTOM)
+
+    # PINS
+    def label(text, layer, x, y):
+        top.add(gdstk.Label(text, (x, y), layer=layer[0], texttype=layer[1]))
+
+    label("clk_in", MET1_LABEL, 0.1, PAD_Y)
+    label("vctrl", MET1_LABEL, 0.5, (VCTRL_RAIL[0] + VCTRL_RAIL[1]) / 2)
+    label("vbp", MET1_LABEL, 0.5, (VBP_RAIL[0] + VBP_RAIL[1]) / 2)
+    label("vdda", MET1_LABEL, 0.5, HEIGHT)
+    label("vss", MET1_LABEL, 0.5, 0.24)
+    for row in (1, 2):
+        for slot, name in enumerate(names[row]):
+            if not name.isdigit() and name != "in":
+                continue
+            tap = "0" if name == "in" else name
+            if tap == open_tap:
+                continue
+            for side in ("s", "d"):
+                label(f"{side}{tap}", MET2_LABEL, *place.point(row, slot, *pins[side]))
+    return top
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("gds", type=Path)
+    args = parser.parse_args()
+    library = gdstk.Library("delay_line", unit=1e-6, precision=1e-9)
+    cell, width, pins = draw_cell(library)
+    top = draw_line(library, cell, width, pins)
+    args.gds.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(args.gds)
+    x0, y0 = top.bounding_box()[0]
+    x1, y1 = top.bounding_box()[1]
+    print(f"delay_cell {width:.2f} x {HEIGHT:.2f} um, delay_line {x1 - x0:.1f} x {y1 - y0:.1f} um")
+
+
+if __name__ == "__main__":
+    main()
