@@ -346,7 +346,7 @@ class Placer:
         self.draw.rect(MET1, self.left(slot) + self.width, low, self.left(slot + 1), high)
 
 
-def draw_line(library, cell, width, pins, open_tap=None):
+def draw_line(library, cell, width, pins):
     top = library.new_cell("delay_line")
     place = Placer(top, cell, width)
     draw = place.draw
@@ -438,8 +438,6 @@ def draw_line(library, cell, width, pins, open_tap=None):
             if not name.isdigit() and name != "in":
                 continue
             tap = "0" if name == "in" else name
-            if tap == open_tap:
-                continue
             for side in ("s", "d"):
                 label(f"{side}{tap}", MET2_LABEL, *place.point(row, slot, *pins[side]))
     return top
