@@ -42,8 +42,9 @@ def main():
     print(f"line_ns = {line_ns:.4f}")
     print(f"worst_bin = {bin_index}")
     print(f"worst_bin_dnl = {bin_dnl:.4f}")
-    if "SIGNOFF_SEED" in os.environ:
-        print(f"sample = {os.environ['SIGNOFF_SEED']}")
+    seed = os.environ.get("SIGNOFF_SEED", "")
+    if seed.isdigit():
+        print(f"sample = {seed}")
     print(f"dnl_lsb = {dnl:.4f}")
     print(f"inl_lsb = {inl:.4f}")
     return 0

@@ -77,3 +77,11 @@ def test_no_file_fails(tmp_path):
     code, figures = run_post(tmp_path)
     assert code != 0
     assert figures["dnl_lsb"] == 99
+
+
+def test_nominal_run_prints_no_sample(tmp_path):
+    write_taps(tmp_path / "taps.dat", [1e-9 + 250e-12 * k for k in range(17)])
+    code, figures = run_post(tmp_path, seed="none")
+    assert code == 0
+    assert "sample" not in figures
+    assert figures["dnl_lsb"] == pytest.approx(0, abs=1e-6)

@@ -52,6 +52,35 @@ t0 to t16 (line nodes)   7.68 fF        0.88 fF (t8)
 The sampler-side spread is far inside the 2 fF budget. The fold adds 0.88 fF
 to t8 alone.
 
+Drawn line too slow
+-------------------
+
+On the extracted line the fully-on delay at ss_hot is 0.970 periods, against
+0.694 on the schematic and a row of 0.8. At the tt lock level of the
+schematic (0.753 V) the extracted line is 6.43 ns long instead of 4.0 ns.
+Its tap linearity is unharmed (0.02 LSB of DNL without mismatch), and the
+most-starved line at ff_cold is 2.08 periods.
+
+The cause is wiring on the line's own nodes, not on the taps:
+
+- Every tap node carries 7.7 fF of met1, because the tap wire crosses the
+  second inverter's strips and the buffers, and the next cell's input wire
+  crosses the first inverter's bleeders and strips, about 35 um in all.
+- The starving source nodes carry 1.5 to 6.4 fF of li strap, which is
+  recharged every edge at lock. The longest is vpb, whose strap runs about
+  30 um over the second inverter's bleeders and strips.
+
+Both lengths follow from the cell width of 53.7 um. Of that, 24 um are
+bleeders placed side by side, because each bleeder's gate leaves through the
+column that the other strip leaves empty. The fix is a narrower cell:
+
+- Stack each stage's pmos and nmos bleeders in one column and tie their
+  gates across on met2.
+- Draw the starving devices as fewer, taller fingers, so the strips and the
+  straps shorten.
+- Keep each switch beside the wire that drives it, so the in, mid and out
+  wires stay short.
+
 Failures met while drawing
 --------------------------
 
