@@ -9,13 +9,13 @@ Xnsa vna vctrl vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 
 Xnla vna vdda vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ keeps edges moving at vctrl = 0.2 V
 
 * SECOND STARVED INVERTER
-* Twice the first stage, because the tap carries the next cell and two buffers with 0.6 um2 inputs.
-Xpsb vpb vbp vdda vdda sky130_fd_pr__pfet_01v8 w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-Xplb vpb vss vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=2 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-Xpb out mid vpb vdda sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-Xnb out mid vnb vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-Xnsb vnb vctrl vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xnlb vnb vdda vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=4 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* 1.4 times the first stage, because the tap carries the next cell and a buffer with 0.6 um2 inputs.
+Xpsb vpb vbp vdda vdda sky130_fd_pr__pfet_01v8 w=17.5 l=1 ad=5.075 as=5.075 pd=35.58 ps=35.58
+Xplb vpb vss vdda vdda sky130_fd_pr__pfet_01v8 w=1.18 l=2 ad=0.3422 as=0.3422 pd=2.94 ps=2.94
+Xpb out mid vpb vdda sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
+Xnb out mid vnb vss sky130_fd_pr__nfet_01v8 w=1.75 l=0.15 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
+Xnsb vnb vctrl vss vss sky130_fd_pr__nfet_01v8 w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+Xnlb vnb vdda vss vss sky130_fd_pr__nfet_01v8 w=1.18 l=4 ad=0.3422 as=0.3422 pd=2.94 ps=2.94
 
 * SAMPLER-SIDE TAP BUFFER
 Xsn1 sx out vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 0.6 um2, threshold sigma about 17 mV
@@ -24,8 +24,8 @@ Xsn2 s sx vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1
 Xsp2 s sx vdda vdda sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18  $ 2x for mobility
 
 * DETECTOR-SIDE TAP BUFFER
-Xdn1 dx out vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as the sampler side, so every tap sees the same load
-Xdp1 dx out vdda vdda sky130_fd_pr__pfet_01v8 w=1.5 l=0.4 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xdn1 dx out vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, times nothing that enters a result
+Xdp1 dx out vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xdn2 d dx vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 Xdp2 d dx vdda vdda sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
 
