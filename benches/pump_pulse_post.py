@@ -26,8 +26,9 @@ def step_figures(time, wave):
     times, delays, _ = line_delays(crossings(time, wave["s0"], level), crossings(time, wave["s16"], level))
     twin_times, twin, _ = line_delays(crossings(time, wave["r0"], level), crossings(time, wave["r16"], level))
     count = min(len(delays), len(twin))
-    if np.max(np.abs(times[:count] - twin_times[:count])) > 1e-12:
-        raise ValueError("the two lines are not launched together")
+    # the twin's taps carry lighter loads, so its launches may sit a fixed time apart
+    if np.ptp(times[:count] - twin_times[:count]) > 1e-12:
+        raise ValueError("the two lines are not launched by the same clock edges")
     times, difference = times[:count], delays[:count] - twin[:count]
     ups, downs = crossings(time, wave["up"], level), crossings(time, wave["dn"], level)
     if len(ups) == 0 or len(downs) == 0 or ups[-1] > downs[0]:

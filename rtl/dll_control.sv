@@ -17,7 +17,7 @@ module dll_control (
 );
 
   logic       rst_meta, rst_sync_n, toggle, toggle_meta, toggle_sync, toggle_last, alive;
-  logic       tap4, tap6, tap8, tap12;
+  logic       tap4, tap6, tap8, tap12, tap14;
   logic       near, slower, first, was_near, last_slower, seen_up, seen_dn;
   logic       up_en, dn_en, end8, end10, end14, whole, stop_tap;
   logic [1:0] phase;                // inside the window a decision every fourth cycle
@@ -36,6 +36,7 @@ module dll_control (
     tap6  <= d6;
     tap8  <= d8;
     tap12 <= d12;
+    tap14 <= d14;
   end
 
   // ACTIVITY
@@ -52,9 +53,11 @@ module dll_control (
   assign alive = toggle_sync ^ toggle_last;
 
   // RANGE DETECTOR
-  // near holds for a line between 2T/3 and 4T/3. Tap 6 is high from 4T/3 to 8T/3,
-  // so a line near 2T with a short tap duty cycle is still sped up.
-  assign near   = tap12 & ~tap4 & ~tap6;
+  // The taps are high for about 0.35 T, so tap 12 alone would open the window only
+  // 0.13 T below lock, and vbp's lag carries an acquiring line well past that. Tap 14
+  // opens it from about 0.74 T. Tap 6 is high from 4T/3 to 8T/3, so a line near 2T
+  // with a short tap duty cycle is still sped up.
+  assign near   = (tap12 | tap14) & ~tap4 & ~tap6;
   assign slower = alive & (near ? early : (~tap4 & ~tap8 & ~tap6));
 
   // STEP LADDER
