@@ -1,19 +1,25 @@
 * DETECTOR INPUT DUMMIES
-xdetdummy1 s1 vss vss vdda vdda detdummy_x1 sky130_fd_sc_hd__clkbuf_2
-xdetdummy2 s2 vss vss vdda vdda detdummy_x2 sky130_fd_sc_hd__clkbuf_2
-xdetdummy3 s3 vss vss vdda vdda detdummy_x3 sky130_fd_sc_hd__clkbuf_2
-xdetdummy4 s4 vss vss vdda vdda detdummy_x4 sky130_fd_sc_hd__clkbuf_2
-xdetdummy5 s5 vss vss vdda vdda detdummy_x5 sky130_fd_sc_hd__clkbuf_2
-xdetdummy6 s6 vss vss vdda vdda detdummy_x6 sky130_fd_sc_hd__clkbuf_2
-xdetdummy7 s7 vss vss vdda vdda detdummy_x7 sky130_fd_sc_hd__clkbuf_2
-xdetdummy8 s8 vss vss vdda vdda detdummy_x8 sky130_fd_sc_hd__clkbuf_2
-xdetdummy9 s9 vss vss vdda vdda detdummy_x9 sky130_fd_sc_hd__clkbuf_2
-xdetdummy10 s10 vss vss vdda vdda detdummy_x10 sky130_fd_sc_hd__clkbuf_2
-xdetdummy11 s11 vss vss vdda vdda detdummy_x11 sky130_fd_sc_hd__clkbuf_2
-xdetdummy12 s12 vss vss vdda vdda detdummy_x12 sky130_fd_sc_hd__clkbuf_2
-xdetdummy13 s13 vss vss vdda vdda detdummy_x13 sky130_fd_sc_hd__clkbuf_2
-xdetdummy14 s14 vss vss vdda vdda detdummy_x14 sky130_fd_sc_hd__clkbuf_2
-xdetdummy15 s15 vss vss vdda vdda detdummy_x15 sky130_fd_sc_hd__clkbuf_2
+.subckt detector_dummy tap vdda vss
+* The gates of the detector's input stage, the first inverter of its clkbuf_2, with
+* their channels on the rails so that the copy loads the tap without switching.
+xp vdda tap vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
+xn vss tap vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
+.ends
+xdetdummy1 s1 vdda vss detector_dummy
+xdetdummy2 s2 vdda vss detector_dummy
+xdetdummy3 s3 vdda vss detector_dummy
+xdetdummy4 s4 vdda vss detector_dummy
+xdetdummy5 s5 vdda vss detector_dummy
+xdetdummy6 s6 vdda vss detector_dummy
+xdetdummy7 s7 vdda vss detector_dummy
+xdetdummy8 s8 vdda vss detector_dummy
+xdetdummy9 s9 vdda vss detector_dummy
+xdetdummy10 s10 vdda vss detector_dummy
+xdetdummy11 s11 vdda vss detector_dummy
+xdetdummy12 s12 vdda vss detector_dummy
+xdetdummy13 s13 vdda vss detector_dummy
+xdetdummy14 s14 vdda vss detector_dummy
+xdetdummy15 s15 vdda vss detector_dummy
 
 * CLOCK PINS
 * The 36 flip-flops that clk_int clocks in the product, as the CLK input inverter of

@@ -77,9 +77,8 @@ xfloor high vss vss hold_src vss vss vctrl_floor vdda_floor vss pump_under_test
 xceiling high vss hold_src vss vss vss vctrl_ceiling vdda_ceiling vss pump_under_test
 .ic v(vctrl_ceiling)={vdd - 0.5}
 
-* LOCK LEVEL
-* The corner's lock level, read before the transient and set as vlock.
-blevel level 0 v = temper > 100 ? 0.722 : (vdd > 1.9 ? 0.679 : (temper < 0 ? 0.827 : 0.706))
+* The corner's lock level is read before the transient and set as vlock.
+.include lock_level.inc
 
 .options reltol=1e-5
 .tran 100p 120n
