@@ -9,13 +9,14 @@ Xnsa vna vctrl vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 
 Xnla vna vdda vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ keeps edges moving at vctrl = 0.2 V
 
 * SECOND STARVED INVERTER
-* 1.4 times the first stage, because the tap carries the next cell and a buffer with 0.6 um2 inputs.
-Xpsb vpb vbp vdda vdda sky130_fd_pr__pfet_01v8 w=17.5 l=1 ad=5.075 as=5.075 pd=35.58 ps=35.58
-Xplb vpb vss vdda vdda sky130_fd_pr__pfet_01v8 w=1.18 l=2 ad=0.3422 as=0.3422 pd=2.94 ps=2.94
-Xpb out mid vpb vdda sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
-Xnb out mid vnb vss sky130_fd_pr__nfet_01v8 w=1.75 l=0.15 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
-Xnsb vnb vctrl vss vss sky130_fd_pr__nfet_01v8 w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
-Xnlb vnb vdda vss vss sky130_fd_pr__nfet_01v8 w=1.18 l=4 ad=0.3422 as=0.3422 pd=2.94 ps=2.94
+* Starving devices 1.2 times the first stage's and a switch twice its size, because the
+* tap carries the next cell and a buffer with 0.6 um2 inputs.
+Xpsb vpb vbp vdda vdda sky130_fd_pr__pfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+Xplb vpb vss vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=2.8 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+Xpb out mid vpb vdda sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xnb out mid vnb vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+Xnsb vnb vctrl vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=16.08 ps=16.08
+Xnlb vnb vdda vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=5.6 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 * SAMPLER-SIDE TAP BUFFER
 Xsn1 sx out vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 0.6 um2, threshold sigma about 17 mV
