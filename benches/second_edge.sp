@@ -27,12 +27,14 @@ rclk clk_src clk 50
 * HITS
 * Two pairs, each input ringing once inside its channel's busy time, so every result
 * must come from the first edges. Pair A is 48 LSB with START ringing after 4.75 ns
-* and STOP after 3 ns; pair B is 20 LSB with START ringing after 2.75 ns, before STOP,
+* and STOP after 3 ns. Pair B is 20 LSB with START ringing after 2.75 ns, before STOP,
 * and STOP after 3.5 ns. Pair A's START lies 1225 ps after a rising reference edge at
 * the source and pair B's 3225 ps, beside the counter windows' edges. Every low time
 * is at least 1.25 ns, so the receivers pass each second edge to the logic.
+* LOCKED rises at about 144.4 ns at tt, so pair A starts in the cycle after it. If the
+* DLL locks later, the post script prints a failing error.
 .param release = 20.1n
-.param first = 143.225n
+.param first = 147.225n
 .param start_a = {first}
 .param stop_a = {first + 12n}
 .param start_b = {first + 38n}

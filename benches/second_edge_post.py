@@ -29,7 +29,7 @@ def figures(path):
     words = sample_words(time, [wave[name] for name in CODES + OUTPUTS], valids + PERIOD / 2, level)
     found = interval_figures(starts, stops, valids, words, PERIOD, LSB)
 
-    # Ringing edges that the receivers passed to the logic; an edge they swallowed
+    # Ringing edges that the receivers passed to the logic. An edge they swallowed
     # tests nothing.
     ringing = np.concatenate([start_edges, stop_edges]) > 1
     received = np.concatenate([start_received, stop_received])

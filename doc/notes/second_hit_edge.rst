@@ -54,7 +54,8 @@ second START, 48.4 from the first), because the second edge overwrote the patter
 and the captured counter bits of a stamp whose cycle count was already running.
 The logic testbench now sweeps a second edge on each channel in 100 ps steps from
 100 ps to 18 ns, and bursts of four edges, and the earlier RTL fails 258 of those
-cases. The second_edge bench shows the rule once on transistors at tt.
+cases. The second_edge bench shows the rule once on transistors at tt, where both
+pairs read exactly (48 and 20 LSB) with all four second edges at the logic's inputs.
 
 Synthesis of the START register
 -------------------------------
