@@ -7,7 +7,7 @@ SPICE := $(wildcard spice/*.spice)
 
 .PHONY: all logic logic-bench layout test demo signoff count clean
 
-all: logic
+all: logic layout
 
 # LOGIC
 # The DLL control alone serves the lock benches, whose only logic it is.
@@ -41,7 +41,8 @@ test: logic logic-bench
 demo: logic
 	signoff sim signoff/tuned_taps.toml intervals --corner tt
 
-signoff: logic
+signoff: logic layout
+	signoff run signoff/delay_line.toml
 	signoff run signoff/tuned_taps.toml
 
 count: logic
