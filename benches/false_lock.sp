@@ -8,7 +8,7 @@ false_lock: DLL started just above two periods with a short tap duty cycle, no r
 
 .param period = 4n
 .param release = 0.1n
-.param span = 400n
+.param span = 850n
 
 * SUPPLIES
 vdda vdda 0 {vdd}
@@ -40,7 +40,13 @@ xcontrol clk_dll rst_n early d4 d6 d8 d10 d12 d14 d15 up dn acq locked vddd vss 
 .control
 set num_threads=1
 save v(s0) v(s16) v(vctrl) v(locked) v(vdda) v(up) v(dn) v(acq) v(vbp)
+* The run ends 35 cycles after LOCKED rises, or at the end of the span without it.
+stop when v(locked) > 0.9
 run
+let tail_end = time[length(time) - 1] + 140n
+delete all
+stop when time > $&tail_end
+resume
 wrdata false_lock.dat v(s0) v(s16) v(vctrl) v(locked) v(vdda) v(up) v(dn) v(acq) v(vbp)
 rusage
 .endc

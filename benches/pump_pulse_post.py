@@ -9,6 +9,7 @@ from measure.lock import line_delays  # noqa: E402
 from measure.waveform import crossings, load_wrdata  # noqa: E402
 
 FAILED = 99.0
+PERIOD = 4e-9
 SETTLE = 12e-9    # launches this long after an event see vbp settled
 START = 10e-9     # the bias settles from the warm start first
 
@@ -23,8 +24,8 @@ def mean_delay(times, delays, start, end):
 def step_figures(time, wave):
     """Line delay moved per up event and per down event, in ps, against the twin."""
     level = np.median(wave["vdda"]) / 2
-    times, delays, _ = line_delays(crossings(time, wave["s0"], level), crossings(time, wave["s16"], level))
-    twin_times, twin, _ = line_delays(crossings(time, wave["r0"], level), crossings(time, wave["r16"], level))
+    times, delays, _ = line_delays(crossings(time, wave["s0"], level), crossings(time, wave["s16"], level), PERIOD)
+    twin_times, twin, _ = line_delays(crossings(time, wave["r0"], level), crossings(time, wave["r16"], level), PERIOD)
     count = min(len(delays), len(twin))
     # the twin's taps carry lighter loads, so its launches may sit a fixed time apart
     if np.ptp(times[:count] - twin_times[:count]) > 1e-12:

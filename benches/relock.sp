@@ -8,7 +8,7 @@ relock: DLL from a discharged loop capacitor and the shortest reset
 
 .param period = 4n
 .param release = 100n
-.param span = 500n
+.param span = 900n
 
 * SUPPLIES
 vdda vdda 0 {vdd}
@@ -36,7 +36,13 @@ xcontrol clk_dll rst_n early d4 d6 d8 d10 d12 d14 d15 up dn acq locked vddd vss 
 .control
 set num_threads=1
 save v(s0) v(s16) v(vctrl) v(locked) v(vdda) v(up) v(dn) v(acq) v(vbp)
+* The run ends 35 cycles after LOCKED rises, or at the end of the span without it.
+stop when v(locked) > 0.9
 run
+let tail_end = time[length(time) - 1] + 140n
+delete all
+stop when time > $&tail_end
+resume
 wrdata relock.dat v(s0) v(s16) v(vctrl) v(locked) v(vdda) v(up) v(dn) v(acq) v(vbp)
 rusage
 .endc

@@ -49,13 +49,14 @@ xraref aref_top aref vss sky130_fd_pr__res_high_po_0p35 l=50
 * wide for a low VGS, less supply spread of the current
 xmaref aref aref vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmaoff aref acq_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* 1:4, about 100 uA, so 31 mV a period on 8.2 pF at ss_cold
-xmadn asink aref vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 1:2, about 50 uA, 16 to 35 mV a period on 8.2 pF. At 1:4 the vctrl slew outran
+* vbp at tt, the line's pulses shrank and were lost, and the loop never found lock.
+xmadn asink aref vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmap apref aref vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * same width as the nfet, a low VSG keeps headroom at 1.62 V
 xmapd apref apref vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmapoff apref acq vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmaup asource apref vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=1 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmaup asource apref vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=1 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * ACQUIRE SWITCHES
 * A 0.15 um pfet off across 1.4 V leaks about 190 nA into vctrl at ff and 125 C,

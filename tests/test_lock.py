@@ -59,21 +59,40 @@ def test_late_lock_needs_hold():
 def test_lost_pulse_is_repaired():
     errors = [3e-12 * (-1) ** k for k in range(40)]
     launch, arrival = run(errors)
-    times, delays, lost = line_delays(launch, np.delete(arrival, [12, 13]))
+    times, delays, lost = line_delays(launch, np.delete(arrival, [12, 13]), PERIOD)
     assert lost == 2
     assert np.max(np.abs(delays - PERIOD)) < 4e-12
     assert times[12] == launch[14]
 
 
+def test_fast_speed_up_is_not_a_lost_pulse():
+    # a reset pull-up takes the line from 3.7 periods to 0.7 in a few cycles
+    errors = [11e-9 - 2e-9 * k for k in range(6)] + [-1.2e-9] * 30
+    launch, arrival = run(errors)
+    times, delays, lost = line_delays(launch, arrival, PERIOD)
+    assert lost == 0
+    assert np.allclose(delays - PERIOD, errors)
+
+
+def test_pulses_swallowed_before_the_release():
+    # a starved line passes only the launches from 5 on, then a reset makes it fully on
+    launch = 2e-9 + PERIOD * np.arange(40)
+    arrival = np.concatenate([launch[5:12] + 4.6 * PERIOD, launch[20:] + 0.7 * PERIOD])
+    times, delays, lost = line_delays(launch, arrival, PERIOD, fast_from=70e-9)
+    assert times[0] == launch[20]
+    assert np.allclose(delays, 0.7 * PERIOD)
+    assert lost == 0
+
+
 def test_swapped_edges_fail():
     launch, arrival = run([0.0] * 20)
     with pytest.raises(ValueError):
-        line_delays(arrival, launch)
+        line_delays(arrival, launch, PERIOD)
 
 
 def test_missing_edges_fail():
     with pytest.raises(ValueError):
-        line_delays([1e-9], [])
+        line_delays([1e-9], [], PERIOD)
 
 
 # WAVEFORM CASES
