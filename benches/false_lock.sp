@@ -27,7 +27,7 @@ xreceiver clk vss vss vss vdda clk_int vdda vss hit_receiver
 * vctrl where the line is about 2.2 periods long at tt (delay table), so the pump's
 * reset pull-up never acts.
 vreset rst_n 0 pwl(0 0 {release} 0 {release + 100p} {vdd})
-vstart start_level 0 0.52
+vstart start_level 0 0.60
 shold start_level vctrl hold 0 hold_switch
 vhold hold 0 pwl(0 1 {release} 1 {release + 10p} 0)
 .model hold_switch sw vt=0.5 vh=0.1 ron=10 roff=1e15
@@ -43,10 +43,14 @@ save v(s0) v(s16) v(vctrl) v(locked) v(vdda) v(up) v(dn) v(acq) v(vbp)
 * The run ends 35 cycles after LOCKED rises, or at the end of the span without it.
 stop when v(locked) > 0.9
 run
-let tail_end = time[length(time) - 1] + 140n
-delete all
-stop when time > $&tail_end
-resume
+* resume only a stopped run; resuming a finished one runs it again from the start
+let stopped_at = time[length(time) - 1]
+if stopped_at < 849n
+  let tail_end = stopped_at + 140n
+  delete all
+  stop when time > $&tail_end
+  resume
+end
 wrdata false_lock.dat v(s0) v(s16) v(vctrl) v(locked) v(vdda) v(up) v(dn) v(acq) v(vbp)
 rusage
 .endc

@@ -39,10 +39,14 @@ save v(s0) v(s16) v(vctrl) v(locked) v(vdda) v(up) v(dn) v(acq) v(vbp)
 * The run ends 35 cycles after LOCKED rises, or at the end of the span without it.
 stop when v(locked) > 0.9
 run
-let tail_end = time[length(time) - 1] + 140n
-delete all
-stop when time > $&tail_end
-resume
+* resume only a stopped run; resuming a finished one runs it again from the start
+let stopped_at = time[length(time) - 1]
+if stopped_at < 899n
+  let tail_end = stopped_at + 140n
+  delete all
+  stop when time > $&tail_end
+  resume
+end
 wrdata relock.dat v(s0) v(s16) v(vctrl) v(locked) v(vdda) v(up) v(dn) v(acq) v(vbp)
 rusage
 .endc

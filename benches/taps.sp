@@ -2,8 +2,7 @@ taps: delay line open loop at the tt lock level, tap linearity
 .include ../spice/delay_line.spice
 .include ../spice/replica_bias.spice
 
-* Level at which s16 - s0 is one period at tt, open loop
-.param vctrl_lock = 0.753
+.include lock_level.inc
 .param period = 4n
 
 * SUPPLIES
@@ -18,7 +17,7 @@ Rclk clk_src clk_pad 50
 Xdrive clk_pad 0 0 vdda vdda clk_in sky130_fd_sc_hd__buf_8
 
 * LINE AT LOCK LEVEL
-Vc vctrl 0 {vctrl_lock}
+Bc vctrl 0 v = v(level)
 Xbias vctrl vbp itrk vdda 0 replica_bias
 Xsink itrk itrk 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xline clk_in vctrl vbp
