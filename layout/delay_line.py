@@ -151,11 +151,11 @@ def draw_cell(library):
     x = p_end + 0.6
 
     # stage B bleeders, two fingers each
-    vp_left, vn_left, x = bleeders(draw, x, ["vpb", 2.0, "vdda", 2.0, "vpb"], ["vnb", 4.0, "vss", 4.0, "vnb"])
+    vp_left, vn_left, x = bleeders(draw, x, ["vpb", 2.8, "vdda", 2.8, "vpb"], ["vnb", 5.6, "vss", 5.6, "vnb"])
 
-    # stage B: two switch fingers around the tap, then ten pmos and eight nmos starving fingers
-    p_items = ["vpb", 0.15, "out", 0.15] + alternate("vpb", "vdda", 10, 1.0)
-    n_items = ["vnb", 0.15, "out", 0.15] + alternate("vnb", "vss", 8, 1.0)
+    # stage B: two switch fingers around the tap, then six pmos and six nmos starving fingers
+    p_items = ["vpb", 0.15, "out", 0.15] + alternate("vpb", "vdda", 6, 1.0)
+    n_items = ["vnb", 0.15, "out", 0.15] + alternate("vnb", "vss", 6, 1.0)
     p_regions, p_gates, p_end = draw.strip(x, p_bottom, P_WIDTH, p_items)
     n_regions, n_gates, n_end = draw.strip(x, N_BOTTOM, N_WIDTH, n_items)
     starving(draw, p_regions[2:], p_gates[2:], p_regions[3::2], n_regions[2:], n_gates[2:], n_regions[3::2])
@@ -275,17 +275,25 @@ def drain(draw, x):
     draw.rect(MET1, x - 0.115, low, x + 0.115, high)
 
 
+# first stage (w, l) of each tap buffer, nmos then pmos
+FIRST_STAGE = {"s": ((1.0, 0.6), (1.5, 0.4)), "d": ((0.42, 0.15), (0.84, 0.15))}
+
+
 def buffer(draw, x, side):
-    # first stage: nmos 1/0.6 and pmos 1.5/0.4 on one gate
-    n_regions, n_gates, n_end = draw.strip(x, N_BOTTOM, 1.0, ["vss", 0.6, "inner"])
-    p_regions, p_gates, p_end = draw.strip(x + 0.1, P_TOP - 1.5, 1.5, ["vdda", 0.4, "inner"])
+    # first stage, both gates on one centre line
+    (n_width, n_length), (p_width, p_length) = FIRST_STAGE[side]
+    p_x = x + (n_length - p_length) / 2
+    n_regions, n_gates, n_end = draw.strip(x, N_BOTTOM, n_width, ["vss", n_length, "inner"])
+    p_regions, p_gates, p_end = draw.strip(p_x, P_TOP - p_width, p_width, ["vdda", p_length, "inner"])
     draw.li(n_regions[0], 0, N_BOTTOM + 0.5)
     draw.li(p_regions[0], P_TOP - 0.5, HEIGHT)
-    gate_x = (n_gates[0][0] + n_gates[0][1]) / 2
-    draw.rect(POLY, n_gates[0][0], N_BOTTOM + 1.0, n_gates[0][1], PAD_Y)
-    draw.rect(POLY, p_gates[0][0], PAD_Y, p_gates[0][1], P_TOP - 1.5)
-    draw.poly_contact(gate_x, PAD_Y)
-    draw.mcon(gate_x, PAD_Y)
+    draw.rect(POLY, n_gates[0][0], N_BOTTOM + n_width, n_gates[0][1], PAD_Y)
+    draw.rect(POLY, p_gates[0][0], PAD_Y, p_gates[0][1], P_TOP - p_width)
+    # the gate contact sits over the source column, clear of the inner node's li
+    pad = n_regions[0]
+    draw.rect(POLY, pad, PAD_Y - 0.165, n_gates[0][1], PAD_Y + 0.165)
+    draw.poly_contact(pad, PAD_Y)
+    draw.mcon(pad, PAD_Y)
     inner_left = min(n_regions[1], p_regions[1]) - 0.085
     inner_right = max(n_regions[1], p_regions[1]) + 0.085
     draw.rect(LI, inner_left, N_BOTTOM + 0.3, inner_right, P_TOP - 0.3)
