@@ -21,31 +21,38 @@ NSDM = (93, 44)
 PSDM = (94, 20)
 
 # CELL FLOORPLAN
-# y in um from the bottom of a cell drawn in R0: vss rail, nmos strips, wiring gap,
-# pmos strips, vdda rail.
-HEIGHT = 7.7
+# y in um from the bottom of a cell drawn in R0: vss rail, nmos band with the vctrl rail
+# under its starving gates, wiring gap, pmos band with the vbp rail over its starving
+# gates, vdda rail.
 RAIL = 0.48
 N_BOTTOM = 1.2
-N_WIDTH = 1.25
-P_TOP = 6.47
-P_WIDTH = 2.5
-PAD_Y = 3.2  # gate contacts and the in, mid and out wires
-PIN_Y = 2.75  # s and d pins
-VN_STRAP = (2.68, 2.85)
-VP_STRAP = (3.55, 3.72)
-NWELL_BOTTOM = 3.2
+N_FINGER = 2.5  # nmos starving fingers and the stage B nmos switch
+N_TOP = N_BOTTOM + 2.79  # top of the two stacked nmos bleeders
+VN_STRAP = (N_TOP + 0.23, N_TOP + 0.4)
+PIN_Y = N_TOP + 0.3  # s and d pins
+PAD_Y = N_TOP + 0.75  # gate contacts, and the in, mid and out wires
+VP_STRAP = (N_TOP + 1.1, N_TOP + 1.27)
+NWELL_BOTTOM = PAD_Y
+P_BOTTOM = N_TOP + 1.52
+P_TOP = P_BOTTOM + 6.25  # two stage A pmos starving fingers
+HEIGHT = P_TOP + 1.23
 VCTRL_RAIL = (N_BOTTOM - 0.52, N_BOTTOM - 0.23)
 N_BAR = (N_BOTTOM - 0.55, N_BOTTOM - 0.2)
 VBP_RAIL = (P_TOP + 0.23, P_TOP + 0.52)
 P_BAR = (P_TOP + 0.2, P_TOP + 0.55)
-TIE_LOW = 0.75  # poly contact of a gate tied to vss
-TIE_HIGH = 6.98  # poly contact of a gate tied to vdda
 
 REGION = 0.36  # source or drain between gates, one licon column
+TIGHT = 0.31  # the same beside a 0.15 um switch gate, as in the kit's logic cells
 ENDCAP = 0.13
-WIRE = 0.23  # met1 signal width
+WIRE = 0.23  # met1
+SIGNAL = 0.2  # met2 of the in, mid and out wires
+SPACE = 0.4  # between strips
 GAP = 1.5  # between cells in a row, room for jumpers and the fold
 SLOTS = 10  # a dummy, eight cells and a dummy in each row
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
 
 
 class Drawing:
@@ -78,10 +85,11 @@ class Drawing:
         self.rect(LI, x - 0.085, y - 0.165, x + 0.085, y + 0.165)
 
     def hwire(self, x0, x1, y, layer=MET1):
-        self.rect(layer, x0, y - WIRE / 2, x1, y + WIRE / 2)
+        half = WIRE / 2 if layer == MET1 else SIGNAL / 2
+        self.rect(layer, x0, y - half, x1, y + half)
 
-    def strip(self, x0, y0, width, items):
-        """Diffusion crossed by gates; items alternate region names and gate lengths.
+    def strip(self, x0, y0, width, items, region=REGION):
+        """Diffusion crossed by vertical gates; items alternate region names and gate lengths.
 
         Every region gets a licon column under an li stripe. Returns the regions'
         centres, the gates' (left, right) and the right end.
@@ -90,8 +98,8 @@ class Drawing:
         x = x0
         for index, item in enumerate(items):
             if index % 2 == 0:
-                regions.append(x + REGION / 2)
-                x += REGION
+                regions.append(x + region / 2)
+                x += region
             else:
                 gates.append((x, x + item))
                 self.rect(POLY, x, y0 - ENDCAP, x + item, y0 + width + ENDCAP)
@@ -99,7 +107,7 @@ class Drawing:
         self.rect(DIFF, x0, y0, x, y0 + width)
         count = int((width - 0.12 + 0.17) // 0.34)
         span = 0.34 * count - 0.17
-        start = y0 + (width - span) / 2
+        start = snap(y0 + (width - span) / 2)
         for centre in regions:
             for index in range(count):
                 bottom = start + 0.34 * index
@@ -107,80 +115,91 @@ class Drawing:
             self.li(centre, start - 0.08, start + span + 0.08)
         return regions, gates, x
 
+    def column(self, x0, y0, width, items):
+        """The same turned upright: horizontal gates, items listed from the bottom up.
 
-def length(items):
-    return sum(REGION if index % 2 == 0 else item for index, item in enumerate(items))
-
-
-def alternate(first, second, count, gate):
-    items = [first]
-    for index in range(count):
-        items += [gate, second if index % 2 == 0 else first]
-    return items
+        Returns the regions' centres, the gates' (bottom, top) and the top end.
+        """
+        regions, gates = [], []
+        y = y0
+        for index, item in enumerate(items):
+            if index % 2 == 0:
+                regions.append(y + REGION / 2)
+                y += REGION
+            else:
+                gates.append((y, y + item))
+                self.rect(POLY, x0 - ENDCAP, y, x0 + width + ENDCAP, y + item)
+                y += item
+        self.rect(DIFF, x0, y0, x0 + width, y)
+        count = int((width - 0.12 + 0.17) // 0.34)
+        span = 0.34 * count - 0.17
+        start = snap(x0 + (width - span) / 2)
+        for centre in regions:
+            for index in range(count):
+                left = start + 0.34 * index
+                self.rect(LICON, left, centre - 0.085, left + 0.17, centre + 0.085)
+            self.rect(LI, start - 0.08, centre - 0.085, start + span + 0.08, centre + 0.085)
+        return regions, gates, y
 
 
 # DELAY CELL
+# From left to right: stage A switch, stage A starving fingers, the four bleeders, stage B
+# starving fingers with the stage B switch, and the two tap buffers. The in, mid and out
+# wires run on met2 along the wiring gap.
 def draw_cell(library):
     cell = library.new_cell("delay_cell")
     draw = Drawing(cell)
-    p_bottom = P_TOP - P_WIDTH
-    x = 0.4
 
-    # stage A bleeders
-    vp_left, vn_left, x = bleeders(draw, x, ["vdda", 2.0, "vpa"], ["vss", 4.0, "vna"])
+    # stage A switch
+    pad, mid, vpa, vna, x = switch(draw, 0.4, "vpa", "vna", 1.25, 0.625, "mid")
+    draw.hwire(0, pad, PAD_Y, MET2)
 
-    # stage A: five pmos and four nmos starving fingers, the switch at the right
-    p_items = alternate("vdda", "vpa", 5, 1.0) + [0.15, "mid"]
-    n_items = alternate("vna", "vss", 4, 1.0) + [0.15, "mid"]
-    n_start = x + length(p_items) - length(n_items)
-    p_regions, p_gates, p_end = draw.strip(x, p_bottom, P_WIDTH, p_items)
-    n_regions, n_gates, _ = draw.strip(n_start, N_BOTTOM, N_WIDTH, n_items)
-    starving(draw, p_regions[:-1], p_gates[:-1], p_regions[0::2][:-1], n_regions[:-1], n_gates[:-1],
-             n_regions[1::2])
-    draw.rect(LI, vp_left - 0.085, VP_STRAP[0], p_regions[-2] + 0.085, VP_STRAP[1])
-    draw.rect(LI, vn_left - 0.085, VN_STRAP[0], n_regions[-2] + 0.085, VN_STRAP[1])
-    switch = p_gates[-1]
-    draw.rect(POLY, switch[0], N_BOTTOM + N_WIDTH, switch[1], p_bottom)
-    in_pad = switch[0] - 0.9
-    draw.rect(POLY, in_pad, PAD_Y - 0.165, switch[1], PAD_Y + 0.165)
-    draw.poly_contact(in_pad, PAD_Y)
-    draw.mcon(in_pad, PAD_Y)
-    draw.hwire(0, in_pad, PAD_Y)
-    mid = p_regions[-1]
-    drain(draw, mid)
-    x = p_end + 0.6
+    # stage A starving, two fingers each
+    x += SPACE
+    p_items = ["vdda", 1.0, "vpa", 1.0, "vdda"]
+    n_items = ["vss", 1.0, "vna", 1.0, "vss"]
+    p_regions, p_gates, _ = draw.strip(x, P_BOTTOM, 6.25, p_items)
+    n_regions, n_gates, x = draw.strip(x, N_BOTTOM, N_FINGER, n_items)
+    starving(draw, p_items, p_regions, p_gates, n_items, n_regions, n_gates, P_BOTTOM + 6.25)
+    vpa.append(p_regions[1])
+    vna.append(n_regions[1])
 
-    # stage B bleeders, two fingers each
-    vp_left, vn_left, x = bleeders(draw, x, ["vpb", 2.8, "vdda", 2.8, "vpb"], ["vnb", 5.6, "vss", 5.6, "vnb"])
+    # bleeders of both stages in one column
+    x += SPACE
+    bleed, x = bleeders(draw, x)
+    vpa.append(bleed["vpa"])
+    vna.append(bleed["vna"])
+    vpb = [bleed["vpb"]]
+    vnb = [bleed["vnb"]]
 
-    # stage B: two switch fingers around the tap, then six pmos and six nmos starving fingers
-    p_items = ["vpb", 0.15, "out", 0.15] + alternate("vpb", "vdda", 6, 1.0)
-    n_items = ["vnb", 0.15, "out", 0.15] + alternate("vnb", "vss", 6, 1.0)
-    p_regions, p_gates, p_end = draw.strip(x, p_bottom, P_WIDTH, p_items)
-    n_regions, n_gates, n_end = draw.strip(x, N_BOTTOM, N_WIDTH, n_items)
-    starving(draw, p_regions[2:], p_gates[2:], p_regions[3::2], n_regions[2:], n_gates[2:], n_regions[3::2])
-    draw.li(p_regions[0], VP_STRAP[0], p_bottom + 0.5)
-    draw.li(n_regions[0], N_BOTTOM + 0.5, VN_STRAP[1])
-    draw.rect(LI, vp_left - 0.085, VP_STRAP[0], p_regions[-1] + 0.085, VP_STRAP[1])
-    draw.rect(LI, vn_left - 0.085, VN_STRAP[0], n_regions[-1] + 0.085, VN_STRAP[1])
-    for gate in p_gates[:2]:
-        draw.rect(POLY, gate[0], N_BOTTOM + N_WIDTH, gate[1], p_bottom)
-    mid_pad = p_gates[0][0] - 0.5
-    draw.rect(POLY, mid_pad, PAD_Y - 0.165, p_gates[1][1], PAD_Y + 0.165)
-    draw.poly_contact(mid_pad, PAD_Y)
-    draw.mcon(mid_pad, PAD_Y)
-    draw.hwire(mid, mid_pad, PAD_Y)
-    out = p_regions[1]
-    drain(draw, out)
-    x = max(p_end, n_end) + 0.6
+    # stage B starving, three fingers each
+    x += SPACE
+    p_items = ["vdda", 1.0, "vpb", 1.0, "vdda", 1.0, "vpb"]
+    n_items = ["vss", 1.0, "vnb", 1.0, "vss", 1.0, "vnb"]
+    p_regions, p_gates, _ = draw.strip(x, P_BOTTOM, 5.0, p_items)
+    n_regions, n_gates, x = draw.strip(x, N_BOTTOM, N_FINGER, n_items)
+    starving(draw, p_items, p_regions, p_gates, n_items, n_regions, n_gates, P_BOTTOM + 5.0)
+    vpb += [p_regions[1], p_regions[3]]
+    vnb += [n_regions[1], n_regions[3]]
+
+    # stage B switch
+    pad, out, p_sources, n_sources, x = switch(draw, x + SPACE, "vpb", "vnb", 2.5, 1.25, "out")
+    draw.hwire(mid, pad, PAD_Y, MET2)
+    vpb += p_sources
+    vnb += n_sources
+
+    # straps of the starving nodes
+    for nodes, strap in ((vpa, VP_STRAP), (vna, VN_STRAP), (vpb, VP_STRAP), (vnb, VN_STRAP)):
+        draw.rect(LI, min(nodes) - 0.085, strap[0], max(nodes) + 0.085, strap[1])
 
     # tap buffers, the sampler side last so that its pin sits by the right edge and
     # s0 and s16 land side by side across the fold
+    x += 0.6
     pins = {}
     for side in ("d", "s"):
         x, pins[side] = buffer(draw, x, side)
     width = x + 0.1
-    draw.hwire(out, width, PAD_Y)
+    draw.hwire(out, width, PAD_Y, MET2)
 
     # rails, taps and well
     for y0, y1 in ((0, RAIL), (HEIGHT - RAIL, HEIGHT), VCTRL_RAIL, VBP_RAIL):
@@ -197,82 +216,120 @@ def draw_cell(library):
             draw.mcon(position, y)
             position += 0.5
     # one implant band a strip row, because strips 0.3 to 0.6 um apart leave implant slivers
-    draw.rect(NSDM, 0.075, N_BOTTOM - 0.125, width - 0.075, N_BOTTOM + N_WIDTH + 0.125)
-    draw.rect(PSDM, 0.075, P_TOP - P_WIDTH - 0.125, width - 0.075, P_TOP + 0.125)
+    draw.rect(NSDM, 0.075, N_BOTTOM - 0.125, width - 0.075, N_TOP + 0.125)
+    draw.rect(PSDM, 0.075, P_BOTTOM - 0.125, width - 0.075, P_TOP + 0.125)
     draw.rect(NWELL, -0.2, NWELL_BOTTOM, width + 0.2, HEIGHT + 0.2)
     return cell, width, pins
 
 
-def bleeders(draw, x, p_items, n_items):
-    """Always-on devices of one stage: pmos with its gate at vss, nmos with its gate at vdda.
-
-    Each gate leaves in poly through the column that the other strip leaves empty,
-    so the li straps of the stage cross only poly.
+def switch(draw, x, p_source, n_source, p_width, n_width, node):
+    """Switch of one stage: two fingers a side around one drain, which halves the drain's
+    junction on the signal node. Both gates are joined at PAD_Y and contacted over the
+    left source. Returns the pad, the drain, the pmos and nmos sources and the right end.
     """
-    p_regions, p_gates, p_end = draw.strip(x, P_TOP - 0.84, 0.84, p_items)
-    for index, centre in enumerate(p_regions):
-        if p_items[2 * index] == "vdda":
-            draw.li(centre, P_TOP - 0.5, HEIGHT)
-        else:
-            draw.li(centre, VP_STRAP[0], P_TOP - 0.5)
-    bar = P_TOP - 0.84 - ENDCAP
-    draw.rect(POLY, p_gates[0][0], bar - 0.3, p_gates[-1][1], bar)
-    draw.rect(POLY, p_gates[0][0], TIE_LOW, p_gates[0][0] + 0.4, bar)
-    draw.poly_contact(p_gates[0][0] + 0.2, TIE_LOW)
-    draw.li(p_gates[0][0] + 0.2, 0, TIE_LOW)
-    x = p_end + 0.6
-
-    n_regions, n_gates, n_end = draw.strip(x, N_BOTTOM, 0.84, n_items)
-    for index, centre in enumerate(n_regions):
-        if n_items[2 * index] == "vss":
-            draw.li(centre, 0, N_BOTTOM + 0.5)
-        else:
-            draw.li(centre, N_BOTTOM + 0.4, VN_STRAP[1])
-    bar = N_BOTTOM + 0.84 + ENDCAP
-    draw.rect(POLY, n_gates[0][0], bar, n_gates[-1][1], bar + 0.3)
-    leg = n_gates[-1][1] - 0.4
-    draw.rect(POLY, leg, bar, leg + 0.4, TIE_HIGH)
-    draw.poly_contact(leg + 0.2, TIE_HIGH)
-    draw.li(leg + 0.2, TIE_HIGH, HEIGHT)
-    vp_left = p_regions[-1] if p_items[0] == "vdda" else p_regions[0]
-    vn_left = n_regions[-1] if n_items[0] == "vss" else n_regions[0]
-    return vp_left, vn_left, n_end + 0.5
-
-
-def starving(draw, p_regions, p_gates, p_sources, n_regions, n_gates, n_sources):
-    """Starving fingers: gates joined by a bar under the bias rail, sources to the supply rail."""
+    items = [p_source, 0.15, node, 0.15, p_source]
+    p_regions, p_gates, _ = draw.strip(x, P_BOTTOM, p_width, items, TIGHT)
+    items = [n_source, 0.15, node, 0.15, n_source]
+    n_regions, n_gates, end = draw.strip(x, N_TOP - n_width, n_width, items, TIGHT)
     for gate in p_gates:
-        draw.rect(POLY, gate[0], P_TOP, gate[1], P_BAR[0])
+        draw.rect(POLY, gate[0], N_TOP, gate[1], P_BOTTOM)
+    pad = p_regions[0]
+    draw.rect(POLY, pad, PAD_Y - 0.165, p_gates[-1][1], PAD_Y + 0.165)
+    draw.poly_contact(pad, PAD_Y)
+    draw.mcon(pad, PAD_Y)
+    draw.via(pad, PAD_Y)
+    for centre in (p_regions[0], p_regions[2]):
+        draw.li(centre, VP_STRAP[0], P_BOTTOM + 0.3)
+    for centre in (n_regions[0], n_regions[2]):
+        draw.li(centre, N_TOP - 0.3, VN_STRAP[1])
+
+    # drain joined from the nmos strip to the pmos strip on met1
+    drain = p_regions[1]
+    low, high = snap(N_TOP - n_width / 2), P_BOTTOM + 0.4
+    for y in (low, high):
+        draw.li(drain, y - 0.2, y + 0.2)
+        draw.mcon(drain, y)
+    draw.rect(MET1, drain - 0.115, low, drain + 0.115, high)
+    draw.via(drain, PAD_Y)
+    return pad, drain, [p_regions[0], p_regions[2]], [n_regions[0], n_regions[2]], end
+
+
+def starving(draw, p_items, p_regions, p_gates, n_items, n_regions, n_gates, p_top):
+    """Starving fingers: gates joined by a bar under the bias rail, sources to the supply rail,
+    drains to the strap in the wiring gap."""
+    for gate in p_gates:
+        draw.rect(POLY, gate[0], p_top, gate[1], P_BAR[0])
     draw.rect(POLY, p_gates[0][0], P_BAR[0], p_gates[-1][1], P_BAR[1])
     for gate in n_gates:
         draw.rect(POLY, gate[0], N_BAR[1], gate[1], N_BOTTOM)
     draw.rect(POLY, n_gates[0][0], N_BAR[0], n_gates[-1][1], N_BAR[1])
     p_bar = (P_BAR[0] + P_BAR[1]) / 2
     n_bar = (N_BAR[0] + N_BAR[1]) / 2
-    for centre in p_regions:
-        if centre in p_sources:
-            draw.li(centre, P_TOP - 0.5, HEIGHT)
+    for index, centre in enumerate(p_regions):
+        if p_items[2 * index] == "vdda":
+            draw.li(centre, p_top - 0.5, HEIGHT)
         else:
-            draw.li(centre, VP_STRAP[0], P_TOP - P_WIDTH + 0.5)
+            draw.li(centre, VP_STRAP[0], P_BOTTOM + 0.5)
             if p_gates[0][1] < centre < p_gates[-1][0]:
                 draw.poly_contact(centre, p_bar)
                 draw.mcon(centre, p_bar)
-    for centre in n_regions:
-        if centre in n_sources:
+    for index, centre in enumerate(n_regions):
+        if n_items[2 * index] == "vss":
             draw.li(centre, 0, N_BOTTOM + 0.5)
         else:
-            draw.li(centre, N_BOTTOM + N_WIDTH - 0.5, VN_STRAP[1])
+            draw.li(centre, N_BOTTOM + N_FINGER - 0.5, VN_STRAP[1])
             if n_gates[0][1] < centre < n_gates[-1][0]:
                 draw.poly_contact(centre, n_bar)
                 draw.mcon(centre, n_bar)
 
 
-def drain(draw, x):
-    """Output node of a stage, joined from the nmos strip to the pmos strip on met1."""
-    low, high = N_BOTTOM + 0.4, P_TOP - 0.4
-    draw.mcon(x, low)
-    draw.mcon(x, high)
-    draw.rect(MET1, x - 0.115, low, x + 0.115, high)
+def bleeders(draw, x):
+    """Always-on devices: pmos with the gate at vss, nmos with the gate at vdda.
+
+    The two nmos lie one above the other with their gates joined in poly, the two pmos
+    stand upright side by side. Each pair's gate reaches its rail on met1, and crosses
+    the bias rail on met2. Returns each drain's strap column and the right end.
+    """
+    # nmos: stage B by the vss rail, stage A above it
+    b_regions, b_gates, right = draw.strip(x, N_BOTTOM, 1.68, ["vss", 5.6, "vnb"])
+    a_regions, a_gates, _ = draw.strip(x, N_TOP - 0.84, 0.84, ["vna", 4.0, "vss"])
+    draw.rect(POLY, a_gates[0][0], N_BOTTOM + 1.68, a_gates[0][1], N_TOP - 0.84)
+    draw.li(b_regions[0], 0, N_BOTTOM + 0.5)
+    draw.li(b_regions[1], N_BOTTOM + 1.0, VN_STRAP[1])
+    draw.li(a_regions[0], N_TOP - 0.4, VN_STRAP[1])
+    draw.li(a_regions[1], 0, N_TOP - 0.4)  # over the stage B gate to vss
+    tie_x, tie_y = x + 5.2, N_TOP - 0.5
+    draw.rect(POLY, tie_x - 0.3, N_BOTTOM + 1.68, tie_x + 0.3, tie_y)
+    draw.poly_contact(tie_x, tie_y)
+    draw.mcon(tie_x, tie_y)
+    draw.rect(MET1, tie_x - 0.115, tie_y, tie_x + 0.115, P_TOP - 0.05)
+    draw.via(tie_x, P_TOP - 0.05)
+    draw.via(tie_x, HEIGHT - 0.24)
+    draw.rect(MET2, tie_x - 0.07, P_TOP - 0.05, tie_x + 0.07, HEIGHT - 0.24)
+    drains = {"vnb": b_regions[1], "vna": a_regions[0]}
+
+    # pmos: stage A at the left, stage B beside it, drains down to the straps
+    columns = {}
+    for node, left, width, length in (("vpa", x, 0.84, 2.0), ("vpb", x + 1.34, 1.68, 2.8)):
+        regions, gates, top = draw.column(left, P_BOTTOM, width, [node, length, "vdda"])
+        centre = left + width / 2
+        draw.li(centre, VP_STRAP[0], regions[0])
+        draw.li(centre, regions[1], HEIGHT)
+        drains[node] = centre
+        columns[node] = (left, width, gates[0])
+    a_left, a_width, a_gate = columns["vpa"]
+    b_left, b_width, b_gate = columns["vpb"]
+    draw.rect(POLY, a_left + a_width, a_gate[0], b_left, a_gate[1])
+    tie_x, tie_y = x + 3.5, P_BOTTOM + 1.5
+    draw.rect(POLY, b_left + b_width, tie_y - 0.165, tie_x, tie_y + 0.165)
+    draw.poly_contact(tie_x, tie_y)
+    draw.mcon(tie_x, tie_y)
+    low = VCTRL_RAIL[1] + 0.29
+    draw.rect(MET1, tie_x - 0.115, low, tie_x + 0.115, tie_y)
+    draw.via(tie_x, low)
+    draw.via(tie_x, 0.24)
+    draw.rect(MET2, tie_x - 0.07, 0.24, tie_x + 0.07, low)
+    return drains, right
 
 
 # first stage (w, l) of each tap buffer, nmos then pmos
@@ -283,35 +340,36 @@ def buffer(draw, x, side):
     # first stage, both gates on one centre line
     (n_width, n_length), (p_width, p_length) = FIRST_STAGE[side]
     p_x = x + (n_length - p_length) / 2
-    n_regions, n_gates, n_end = draw.strip(x, N_BOTTOM, n_width, ["vss", n_length, "inner"])
-    p_regions, p_gates, p_end = draw.strip(p_x, P_TOP - p_width, p_width, ["vdda", p_length, "inner"])
-    draw.li(n_regions[0], 0, N_BOTTOM + 0.5)
-    draw.li(p_regions[0], P_TOP - 0.5, HEIGHT)
-    draw.rect(POLY, n_gates[0][0], N_BOTTOM + n_width, n_gates[0][1], PAD_Y)
-    draw.rect(POLY, p_gates[0][0], PAD_Y, p_gates[0][1], P_TOP - p_width)
+    n_regions, n_gates, n_end = draw.strip(x, N_TOP - n_width, n_width, ["vss", n_length, "inner"])
+    p_regions, p_gates, p_end = draw.strip(p_x, P_BOTTOM, p_width, ["vdda", p_length, "inner"])
+    draw.li(n_regions[0], 0, N_TOP - 0.3)
+    draw.li(p_regions[0], P_BOTTOM + 0.3, HEIGHT)
+    draw.rect(POLY, n_gates[0][0], N_TOP, n_gates[0][1], PAD_Y)
+    draw.rect(POLY, p_gates[0][0], PAD_Y, p_gates[0][1], P_BOTTOM)
     # the gate contact sits over the source column, clear of the inner node's li
     pad = n_regions[0]
     draw.rect(POLY, pad, PAD_Y - 0.165, n_gates[0][1], PAD_Y + 0.165)
     draw.poly_contact(pad, PAD_Y)
     draw.mcon(pad, PAD_Y)
+    draw.via(pad, PAD_Y)
     inner_left = min(n_regions[1], p_regions[1]) - 0.085
     inner_right = max(n_regions[1], p_regions[1]) + 0.085
-    draw.rect(LI, inner_left, N_BOTTOM + 0.3, inner_right, P_TOP - 0.3)
+    draw.rect(LI, inner_left, N_TOP - 0.3, inner_right, P_BOTTOM + 0.3)
     x = max(n_end, p_end) + 0.3
 
     # second stage: nmos 0.65/0.15 and pmos 1.3/0.15, gate from the inner node
-    n_regions, n_gates, n_end = draw.strip(x, N_BOTTOM, 0.65, ["vss", 0.15, side])
-    p_regions, p_gates, p_end = draw.strip(x, P_TOP - 1.3, 1.3, ["vdda", 0.15, side])
-    draw.li(n_regions[0], 0, N_BOTTOM + 0.3)
-    draw.li(p_regions[0], P_TOP - 0.3, HEIGHT)
+    n_regions, n_gates, n_end = draw.strip(x, N_TOP - 0.65, 0.65, ["vss", 0.15, side])
+    p_regions, p_gates, p_end = draw.strip(x, P_BOTTOM, 1.3, ["vdda", 0.15, side])
+    draw.li(n_regions[0], 0, N_TOP - 0.3)
+    draw.li(p_regions[0], P_BOTTOM + 0.3, HEIGHT)
     gate = n_gates[0]
-    draw.rect(POLY, gate[0], N_BOTTOM + 0.65, gate[1], P_TOP - 1.3)
+    draw.rect(POLY, gate[0], N_TOP, gate[1], P_BOTTOM)
     pad = n_regions[0]
     draw.rect(POLY, pad, PAD_Y - 0.165, gate[1], PAD_Y + 0.165)
     draw.poly_contact(pad, PAD_Y)
     draw.rect(LI, inner_left, PAD_Y - 0.165, pad + 0.085, PAD_Y + 0.165)
     output = n_regions[1]
-    draw.li(output, N_BOTTOM + 0.3, P_TOP - 0.3)
+    draw.li(output, N_TOP - 0.3, P_BOTTOM + 0.3)
     draw.mcon(output, PIN_Y)
     draw.via(output, PIN_Y)
     return max(n_end, p_end) + 0.3, (output, PIN_Y)
@@ -348,10 +406,10 @@ class Placer:
             return y0, y1
         return 2 * HEIGHT - y1, 2 * HEIGHT - y0
 
-    def jumper(self, row, slot, y0, y1):
-        """Met1 across the gap after slot, between y0 and y1 of the cell's own frame."""
+    def jumper(self, row, slot, y0, y1, layer=MET1):
+        """Metal across the gap after slot, between y0 and y1 of the cell's own frame."""
         low, high = self.span(row, y0, y1)
-        self.draw.rect(MET1, self.left(slot) + self.width, low, self.left(slot + 1), high)
+        self.draw.rect(layer, self.left(slot) + self.width, low, self.left(slot + 1), high)
 
 
 def draw_line(library, cell, width, pins):
@@ -367,7 +425,7 @@ def draw_line(library, cell, width, pins):
             place.place(row, slot)
 
     # supplies and bias across every gap; the end dummies get no bias
-    signal = (PAD_Y - WIRE / 2, PAD_Y + WIRE / 2)
+    signal = (PAD_Y - SIGNAL / 2, PAD_Y + SIGNAL / 2)
     for row in (1, 2):
         for slot in range(SLOTS - 1):
             place.jumper(row, slot, 0, RAIL)
@@ -375,7 +433,7 @@ def draw_line(library, cell, width, pins):
             if slot < SLOTS - 2:
                 place.jumper(row, slot, *VCTRL_RAIL)
                 place.jumper(row, slot, *VBP_RAIL)
-                place.jumper(row, slot, *signal)
+                place.jumper(row, slot, *signal, MET2)
 
     # FOLD
     # Tap 8 climbs on met2 in the gap after cell 8 to the input of cell 9 right above it.
@@ -383,16 +441,14 @@ def draw_line(library, cell, width, pins):
     edge = place.left(SLOTS - 2) + width
     low, high = PAD_Y, 2 * HEIGHT - PAD_Y
     for y in (low, high):
-        draw.hwire(edge, x_fold + 0.16, y)
-        draw.via(x_fold, y)
-    draw.rect(MET2, x_fold - 0.07, low, x_fold + 0.07, high)
+        draw.hwire(edge, x_fold + 0.1, y, MET2)
+    draw.rect(MET2, x_fold - 0.1, low, x_fold + 0.1, high)
 
     # ROW-END DUMMIES
     # Input held at vss through met2, starving gates tied off beside the cell.
     end_left = place.left(SLOTS - 1)
     tie_x = end_left - 0.4
-    draw.hwire(tie_x - 0.16, end_left, PAD_Y)
-    draw.via(tie_x, PAD_Y)
+    draw.hwire(tie_x - 0.1, end_left, PAD_Y, MET2)
     draw.via(tie_x, 0.24)
     draw.rect(MET2, tie_x - 0.07, 0.24, tie_x + 0.07, PAD_Y)
     draw.rect(MET1, tie_x - 0.16, 0, end_left, RAIL)
@@ -403,8 +459,7 @@ def draw_line(library, cell, width, pins):
     # row 2's end dummy is turned, so its input faces outward and its bias rails face the fold
     y_in = 2 * HEIGHT - PAD_Y
     tie_x = right + 0.4
-    draw.hwire(right, tie_x + 0.16, y_in)
-    draw.via(tie_x, y_in)
+    draw.hwire(right, tie_x + 0.1, y_in, MET2)
     draw.via(tie_x, 2 * HEIGHT - 0.24)
     draw.rect(MET2, tie_x - 0.07, y_in, tie_x + 0.07, 2 * HEIGHT - 0.24)
     draw.rect(MET1, right, 2 * HEIGHT - RAIL, tie_x + 0.16, 2 * HEIGHT)
@@ -436,7 +491,7 @@ def draw_line(library, cell, width, pins):
     def label(text, layer, x, y):
         top.add(gdstk.Label(text, (x, y), layer=layer[0], texttype=layer[1]))
 
-    label("clk_in", MET1_LABEL, 0.1, PAD_Y)
+    label("clk_in", MET2_LABEL, 0.1, PAD_Y)
     label("vctrl", MET1_LABEL, 0.5, (VCTRL_RAIL[0] + VCTRL_RAIL[1]) / 2)
     label("vbp", MET1_LABEL, 0.5, (VBP_RAIL[0] + VBP_RAIL[1]) / 2)
     label("vdda", MET1_LABEL, 0.5, HEIGHT)
