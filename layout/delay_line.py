@@ -28,12 +28,12 @@ RAIL = 0.48
 N_BOTTOM = 1.2
 N_FINGER = 2.5  # nmos starving fingers and the stage B nmos switch
 N_TOP = N_BOTTOM + 2.79  # top of the two stacked nmos bleeders
-VN_STRAP = (N_TOP + 0.23, N_TOP + 0.4)
-PIN_Y = N_TOP + 0.3  # s and d pins
-PAD_Y = N_TOP + 0.75  # gate contacts, and the in, mid and out wires
-VP_STRAP = (N_TOP + 1.1, N_TOP + 1.27)
+PAD_Y = N_TOP + 0.35  # gate contacts, and the in, mid and out wires
 NWELL_BOTTOM = PAD_Y
-P_BOTTOM = N_TOP + 1.52
+P_BOTTOM = N_TOP + 0.7
+VN_Y = N_TOP - 0.9  # met2 straps of the starving nodes, kept clear of the signal wires
+VP_Y = P_BOTTOM + 1.0
+PIN_Y = P_BOTTOM + 0.9  # s and d pins
 P_TOP = P_BOTTOM + 6.25  # two stage A pmos starving fingers
 HEIGHT = P_TOP + 1.23
 VCTRL_RAIL = (N_BOTTOM - 0.52, N_BOTTOM - 0.23)
@@ -73,10 +73,11 @@ class Drawing:
         self.square(MCON, x, y, 0.17)
         self.rect(MET1, x - 0.115, y - 0.145, x + 0.115, y + 0.145)
 
-    def via(self, x, y):
+    def via(self, x, y, upright=False):
         self.square(VIA, x, y, 0.15)
-        self.rect(MET1, x - 0.16, y - 0.13, x + 0.16, y + 0.13)
-        self.rect(MET2, x - 0.16, y - 0.13, x + 0.16, y + 0.13)
+        half_x, half_y = (0.13, 0.16) if upright else (0.16, 0.13)
+        self.rect(MET1, x - half_x, y - half_y, x + half_x, y + half_y)
+        self.rect(MET2, x - half_x, y - half_y, x + half_x, y + half_y)
 
     def poly_contact(self, x, y):
         self.rect(POLY, x - 0.135, y - 0.165, x + 0.135, y + 0.165)
@@ -188,9 +189,12 @@ def draw_cell(library):
     vpb += p_sources
     vnb += n_sources
 
-    # straps of the starving nodes
-    for nodes, strap in ((vpa, VP_STRAP), (vna, VN_STRAP), (vpb, VP_STRAP), (vnb, VN_STRAP)):
-        draw.rect(LI, min(nodes) - 0.085, strap[0], max(nodes) + 0.085, strap[1])
+    # straps of the starving nodes, on met2 inside the bands to keep the wiring gap narrow
+    for nodes, y in ((vpa, VP_Y), (vna, VN_Y), (vpb, VP_Y), (vnb, VN_Y)):
+        for node in nodes:
+            draw.mcon(node, y)
+            draw.via(node, y)
+        draw.rect(MET2, min(nodes), y - 0.1, max(nodes), y + 0.1)
 
     # tap buffers, the sampler side last so that its pin sits by the right edge and
     # s0 and s16 land side by side across the fold
@@ -237,20 +241,15 @@ def switch(draw, x, p_source, n_source, p_width, n_width, node):
     draw.rect(POLY, pad, PAD_Y - 0.165, p_gates[-1][1], PAD_Y + 0.165)
     draw.poly_contact(pad, PAD_Y)
     draw.mcon(pad, PAD_Y)
-    draw.via(pad, PAD_Y)
-    for centre in (p_regions[0], p_regions[2]):
-        draw.li(centre, VP_STRAP[0], P_BOTTOM + 0.3)
+    draw.via(pad, PAD_Y, upright=True)
     for centre in (n_regions[0], n_regions[2]):
-        draw.li(centre, N_TOP - 0.3, VN_STRAP[1])
+        draw.li(centre, VN_Y - 0.2, N_TOP - 0.3)
 
-    # drain joined from the nmos strip to the pmos strip on met1
+    # drain joined across the gap in li
     drain = p_regions[1]
-    low, high = snap(N_TOP - n_width / 2), P_BOTTOM + 0.4
-    for y in (low, high):
-        draw.li(drain, y - 0.2, y + 0.2)
-        draw.mcon(drain, y)
-    draw.rect(MET1, drain - 0.115, low, drain + 0.115, high)
-    draw.via(drain, PAD_Y)
+    draw.li(drain, N_TOP - 0.3, P_BOTTOM + 0.3)
+    draw.mcon(drain, PAD_Y)
+    draw.via(drain, PAD_Y, upright=True)
     return pad, drain, [p_regions[0], p_regions[2]], [n_regions[0], n_regions[2]], end
 
 
@@ -269,7 +268,6 @@ def starving(draw, p_items, p_regions, p_gates, n_items, n_regions, n_gates, p_t
         if p_items[2 * index] == "vdda":
             draw.li(centre, p_top - 0.5, HEIGHT)
         else:
-            draw.li(centre, VP_STRAP[0], P_BOTTOM + 0.5)
             if p_gates[0][1] < centre < p_gates[-1][0]:
                 draw.poly_contact(centre, p_bar)
                 draw.mcon(centre, p_bar)
@@ -277,7 +275,7 @@ def starving(draw, p_items, p_regions, p_gates, n_items, n_regions, n_gates, p_t
         if n_items[2 * index] == "vss":
             draw.li(centre, 0, N_BOTTOM + 0.5)
         else:
-            draw.li(centre, N_BOTTOM + N_FINGER - 0.5, VN_STRAP[1])
+            draw.li(centre, N_BOTTOM + N_FINGER - 0.5, VN_Y + 0.2)
             if n_gates[0][1] < centre < n_gates[-1][0]:
                 draw.poly_contact(centre, n_bar)
                 draw.mcon(centre, n_bar)
@@ -292,12 +290,11 @@ def bleeders(draw, x):
     """
     # nmos: stage B by the vss rail, stage A above it
     b_regions, b_gates, right = draw.strip(x, N_BOTTOM, 1.68, ["vss", 5.6, "vnb"])
-    a_regions, a_gates, _ = draw.strip(x, N_TOP - 0.84, 0.84, ["vna", 4.0, "vss"])
+    a_regions, a_gates, _ = draw.strip(x, N_TOP - 0.84, 0.84, ["vss", 4.0, "vna"])
     draw.rect(POLY, a_gates[0][0], N_BOTTOM + 1.68, a_gates[0][1], N_TOP - 0.84)
-    draw.li(b_regions[0], 0, N_BOTTOM + 0.5)
-    draw.li(b_regions[1], N_BOTTOM + 1.0, VN_STRAP[1])
-    draw.li(a_regions[0], N_TOP - 0.4, VN_STRAP[1])
-    draw.li(a_regions[1], 0, N_TOP - 0.4)  # over the stage B gate to vss
+    draw.li(b_regions[0], 0, N_TOP - 0.4)
+    draw.li(b_regions[1], N_BOTTOM + 1.0, VN_Y + 0.2)
+    draw.li(a_regions[1], VN_Y - 0.2, N_TOP - 0.4)  # over the stage B gate to the strap
     tie_x, tie_y = x + 5.2, N_TOP - 0.5
     draw.rect(POLY, tie_x - 0.3, N_BOTTOM + 1.68, tie_x + 0.3, tie_y)
     draw.poly_contact(tie_x, tie_y)
@@ -306,14 +303,14 @@ def bleeders(draw, x):
     draw.via(tie_x, P_TOP - 0.05)
     draw.via(tie_x, HEIGHT - 0.24)
     draw.rect(MET2, tie_x - 0.07, P_TOP - 0.05, tie_x + 0.07, HEIGHT - 0.24)
-    drains = {"vnb": b_regions[1], "vna": a_regions[0]}
+    drains = {"vnb": b_regions[1], "vna": a_regions[1]}
 
     # pmos: stage A at the left, stage B beside it, drains down to the straps
     columns = {}
     for node, left, width, length in (("vpa", x, 0.84, 2.0), ("vpb", x + 1.34, 1.68, 2.8)):
         regions, gates, top = draw.column(left, P_BOTTOM, width, [node, length, "vdda"])
         centre = left + width / 2
-        draw.li(centre, VP_STRAP[0], regions[0])
+        draw.li(centre, regions[0], VP_Y + 0.2)
         draw.li(centre, regions[1], HEIGHT)
         drains[node] = centre
         columns[node] = (left, width, gates[0])
@@ -351,7 +348,7 @@ def buffer(draw, x, side):
     draw.rect(POLY, pad, PAD_Y - 0.165, n_gates[0][1], PAD_Y + 0.165)
     draw.poly_contact(pad, PAD_Y)
     draw.mcon(pad, PAD_Y)
-    draw.via(pad, PAD_Y)
+    draw.via(pad, PAD_Y, upright=True)
     inner_left = min(n_regions[1], p_regions[1]) - 0.085
     inner_right = max(n_regions[1], p_regions[1]) + 0.085
     draw.rect(LI, inner_left, N_TOP - 0.3, inner_right, P_BOTTOM + 0.3)
