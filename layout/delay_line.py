@@ -47,7 +47,8 @@ ENDCAP = 0.13
 WIRE = 0.23  # met1
 SIGNAL = 0.2  # met2 of the in, mid and out wires
 SPACE = 0.4  # between strips
-GAP = 1.5  # between cells in a row, room for jumpers and the fold
+GAP = 0.4  # between cells in a row
+FOLD_GAP = 1.5  # before each row's end dummy, room for the fold and the ties
 SLOTS = 10  # a dummy, eight cells and a dummy in each row
 
 
@@ -384,7 +385,7 @@ class Placer:
         self.draw = Drawing(top)
 
     def left(self, slot):
-        return slot * self.pitch
+        return slot * self.pitch + (FOLD_GAP - GAP if slot == SLOTS - 1 else 0)
 
     def place(self, row, slot):
         if row == 1:
