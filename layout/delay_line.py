@@ -31,8 +31,8 @@ N_TOP = N_BOTTOM + 2.79  # top of the two stacked nmos bleeders
 PAD_Y = N_TOP + 0.35  # gate contacts, and the in, mid and out wires
 NWELL_BOTTOM = PAD_Y
 P_BOTTOM = N_TOP + 0.7
-VN_Y = N_TOP - 0.9  # met2 straps of the starving nodes, kept clear of the signal wires
-VP_Y = P_BOTTOM + 1.0
+VN_Y = N_BOTTOM + 0.6  # met2 straps of the starving nodes, far from the signal wires
+VP_Y = P_BOTTOM + 4.75
 PIN_Y = P_BOTTOM + 0.9  # s and d pins
 P_TOP = P_BOTTOM + 6.25  # two stage A pmos starving fingers
 HEIGHT = P_TOP + 1.23
@@ -173,6 +173,7 @@ def draw_cell(library):
     vna.append(bleed["vna"])
     vpb = [bleed["vpb"]]
     vnb = [bleed["vnb"]]
+    risers = {bleed["vpa"], bleed["vpb"]}
 
     # stage B starving, three fingers each
     x += SPACE
@@ -191,9 +192,11 @@ def draw_cell(library):
     vnb += n_sources
 
     # straps of the starving nodes, on met2 inside the bands to keep the wiring gap narrow
+    # A coupling of 30 to 40 aF per um at 1 um loads the mid wire as much as the wire itself.
     for nodes, y in ((vpa, VP_Y), (vna, VN_Y), (vpb, VP_Y), (vnb, VN_Y)):
         for node in nodes:
-            draw.mcon(node, y)
+            if node not in risers:
+                draw.mcon(node, y)
             draw.via(node, y)
         draw.rect(MET2, min(nodes), y - 0.1, max(nodes), y + 0.1)
 
@@ -245,6 +248,8 @@ def switch(draw, x, p_source, n_source, p_width, n_width, node):
     draw.via(pad, PAD_Y, upright=True)
     for centre in (n_regions[0], n_regions[2]):
         draw.li(centre, VN_Y - 0.2, N_TOP - 0.3)
+    for centre in (p_regions[0], p_regions[2]):
+        draw.li(centre, P_BOTTOM + 0.3, VP_Y + 0.2)
 
     # drain joined across the gap in li
     drain = p_regions[1]
@@ -276,7 +281,6 @@ def starving(draw, p_items, p_regions, p_gates, n_items, n_regions, n_gates, p_t
         if n_items[2 * index] == "vss":
             draw.li(centre, 0, N_BOTTOM + 0.5)
         else:
-            draw.li(centre, N_BOTTOM + N_FINGER - 0.5, VN_Y + 0.2)
             if n_gates[0][1] < centre < n_gates[-1][0]:
                 draw.poly_contact(centre, n_bar)
                 draw.mcon(centre, n_bar)
@@ -311,7 +315,9 @@ def bleeders(draw, x):
     for node, left, width, length in (("vpa", x, 0.84, 2.0), ("vpb", x + 1.34, 1.68, 2.8)):
         regions, gates, top = draw.column(left, P_BOTTOM, width, [node, length, "vdda"])
         centre = left + width / 2
-        draw.li(centre, regions[0], VP_Y + 0.2)
+        # met1 riser, because the source's li climbs the same column
+        draw.mcon(centre, regions[0])
+        draw.rect(MET1, centre - 0.115, regions[0], centre + 0.115, VP_Y)
         draw.li(centre, regions[1], HEIGHT)
         drains[node] = centre
         columns[node] = (left, width, gates[0])
