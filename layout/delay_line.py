@@ -31,8 +31,10 @@ N_TOP = N_BOTTOM + 2.79  # top of the two stacked nmos bleeders
 PAD_Y = N_TOP + 0.35  # gate contacts, and the in, mid and out wires
 NWELL_BOTTOM = PAD_Y
 P_BOTTOM = N_TOP + 0.7
-VN_Y = N_BOTTOM + 0.6  # met2 straps of the starving nodes, far from the signal wires
-VP_Y = P_BOTTOM + 4.75
+VNB_Y = N_BOTTOM + 0.6  # met2 straps of the starving nodes
+VNA_Y = N_BOTTOM + 1.3
+VPB_Y = P_BOTTOM + 4.75
+VPA_Y = P_BOTTOM + 5.6
 PIN_Y = P_BOTTOM + 0.9  # s and d pins
 P_TOP = P_BOTTOM + 6.25  # two stage A pmos starving fingers
 HEIGHT = P_TOP + 1.23
@@ -152,28 +154,30 @@ def draw_cell(library):
     cell = library.new_cell("delay_cell")
     draw = Drawing(cell)
 
-    # stage A switch
-    pad, mid, vpa, vna, x = switch(draw, 0.4, "vpa", "vna", 1.25, 0.625, "mid")
-    draw.hwire(0, pad, PAD_Y, MET2)
-
     # stage A starving, two fingers each
-    x += SPACE
+    x = 0.4
     p_items = ["vdda", 1.0, "vpa", 1.0, "vdda"]
     n_items = ["vss", 1.0, "vna", 1.0, "vss"]
     p_regions, p_gates, _ = draw.strip(x, P_BOTTOM, 6.25, p_items)
     n_regions, n_gates, x = draw.strip(x, N_BOTTOM, N_FINGER, n_items)
     starving(draw, p_items, p_regions, p_gates, n_items, n_regions, n_gates, P_BOTTOM + 6.25)
-    vpa.append(p_regions[1])
-    vna.append(n_regions[1])
+    vpa = [p_regions[1]]
+    vna = [n_regions[1]]
 
-    # bleeders of both stages in one column
-    x += SPACE
-    bleed, x = bleeders(draw, x)
-    vpa.append(bleed["vpa"])
-    vna.append(bleed["vna"])
-    vpb = [bleed["vpb"]]
-    vnb = [bleed["vnb"]]
-    risers = {bleed["vpa"], bleed["vpb"]}
+    # both switches side by side, so that mid is a short li wire with no via
+    a_pad, a_drain, p_sources, n_sources, x = switch(draw, x + SPACE, "vpa", "vna", 1.25, 0.625, "mid",
+                                                   VPA_Y, VNA_Y)
+    draw.mcon(a_pad, PAD_Y)
+    draw.via(a_pad, PAD_Y, upright=True)
+    draw.hwire(0, a_pad, PAD_Y, MET2)
+    vpa += p_sources
+    vna += n_sources
+    b_pad, out, p_sources, n_sources, x = switch(draw, x + SPACE, "vpb", "vnb", 2.5, 1.25, "out", VPB_Y, VNB_Y)
+    draw.rect(LI, a_drain - 0.085, PAD_Y - 0.085, b_pad, PAD_Y + 0.085)
+    draw.mcon(out, PAD_Y)
+    draw.via(out, PAD_Y, upright=True)
+    vpb = p_sources
+    vnb = n_sources
 
     # stage B starving, three fingers each
     x += SPACE
@@ -185,15 +189,19 @@ def draw_cell(library):
     vpb += [p_regions[1], p_regions[3]]
     vnb += [n_regions[1], n_regions[3]]
 
-    # stage B switch
-    pad, out, p_sources, n_sources, x = switch(draw, x + SPACE, "vpb", "vnb", 2.5, 1.25, "out")
-    draw.hwire(mid, pad, PAD_Y, MET2)
-    vpb += p_sources
-    vnb += n_sources
+    # bleeders of both stages in one column
+    x += SPACE
+    bleed, x = bleeders(draw, x)
+    vpa.append(bleed["vpa"])
+    vna.append(bleed["vna"])
+    vpb.append(bleed["vpb"])
+    vnb.append(bleed["vnb"])
+    risers = {bleed["vpa"], bleed["vpb"]}
 
-    # straps of the starving nodes, on met2 inside the bands to keep the wiring gap narrow
-    # A coupling of 30 to 40 aF per um at 1 um loads the mid wire as much as the wire itself.
-    for nodes, y in ((vpa, VP_Y), (vna, VN_Y), (vpb, VP_Y), (vnb, VN_Y)):
+    # STRAPS
+    # Each starving node has its own met2 track, far from the signal wires in the gap: at
+    # 1 um a parallel strap adds 30 to 40 aF per um to the signal wire beside it.
+    for nodes, y in ((vpa, VPA_Y), (vna, VNA_Y), (vpb, VPB_Y), (vnb, VNB_Y)):
         for node in nodes:
             if node not in risers:
                 draw.mcon(node, y)
@@ -230,32 +238,31 @@ def draw_cell(library):
     return cell, width, pins
 
 
-def switch(draw, x, p_source, n_source, p_width, n_width, node):
+def switch(draw, x, p_source, n_source, p_width, n_width, node, p_strap, n_strap):
     """Switch of one stage: two fingers a side around one drain, which halves the drain's
-    junction on the signal node. Both gates are joined at PAD_Y and contacted over the
-    left source. Returns the pad, the drain, the pmos and nmos sources and the right end.
+    junction on the signal node. The gates are joined under the nmos strip, away from the
+    drain, and the left one is contacted at PAD_Y over the left source. Returns the pad,
+    the drain, the pmos and nmos sources and the right end.
     """
     items = [p_source, 0.15, node, 0.15, p_source]
     p_regions, p_gates, _ = draw.strip(x, P_BOTTOM, p_width, items, TIGHT)
     items = [n_source, 0.15, node, 0.15, n_source]
-    n_regions, n_gates, end = draw.strip(x, N_TOP - n_width, n_width, items, TIGHT)
+    n_bottom = N_TOP - n_width
+    n_regions, n_gates, end = draw.strip(x, n_bottom, n_width, items, TIGHT)
     for gate in p_gates:
         draw.rect(POLY, gate[0], N_TOP, gate[1], P_BOTTOM)
+    draw.rect(POLY, n_gates[0][0], n_bottom - ENDCAP - 0.3, n_gates[1][1], n_bottom - ENDCAP)
     pad = p_regions[0]
-    draw.rect(POLY, pad, PAD_Y - 0.165, p_gates[-1][1], PAD_Y + 0.165)
+    draw.rect(POLY, pad, PAD_Y - 0.165, p_gates[0][1], PAD_Y + 0.165)
     draw.poly_contact(pad, PAD_Y)
-    draw.mcon(pad, PAD_Y)
-    draw.via(pad, PAD_Y, upright=True)
     for centre in (n_regions[0], n_regions[2]):
-        draw.li(centre, VN_Y - 0.2, N_TOP - 0.3)
+        draw.li(centre, n_strap - 0.2, N_TOP - 0.3)
     for centre in (p_regions[0], p_regions[2]):
-        draw.li(centre, P_BOTTOM + 0.3, VP_Y + 0.2)
+        draw.li(centre, P_BOTTOM + 0.3, p_strap + 0.2)
 
     # drain joined across the gap in li
     drain = p_regions[1]
     draw.li(drain, N_TOP - 0.3, P_BOTTOM + 0.3)
-    draw.mcon(drain, PAD_Y)
-    draw.via(drain, PAD_Y, upright=True)
     return pad, drain, [p_regions[0], p_regions[2]], [n_regions[0], n_regions[2]], end
 
 
@@ -298,8 +305,8 @@ def bleeders(draw, x):
     a_regions, a_gates, _ = draw.strip(x, N_TOP - 0.84, 0.84, ["vss", 4.0, "vna"])
     draw.rect(POLY, a_gates[0][0], N_BOTTOM + 1.68, a_gates[0][1], N_TOP - 0.84)
     draw.li(b_regions[0], 0, N_TOP - 0.4)
-    draw.li(b_regions[1], N_BOTTOM + 1.0, VN_Y + 0.2)
-    draw.li(a_regions[1], VN_Y - 0.2, N_TOP - 0.4)  # over the stage B gate to the strap
+    draw.li(b_regions[1], N_BOTTOM + 1.0, VNB_Y + 0.2)
+    draw.li(a_regions[1], VNA_Y - 0.2, N_TOP - 0.4)  # over the stage B gate to the strap
     tie_x, tie_y = x + 5.2, N_TOP - 0.5
     draw.rect(POLY, tie_x - 0.3, N_BOTTOM + 1.68, tie_x + 0.3, tie_y)
     draw.poly_contact(tie_x, tie_y)
@@ -312,12 +319,12 @@ def bleeders(draw, x):
 
     # pmos: stage A at the left, stage B beside it, drains down to the straps
     columns = {}
-    for node, left, width, length in (("vpa", x, 0.84, 2.0), ("vpb", x + 1.34, 1.68, 2.8)):
+    for node, left, width, length, strap in (("vpa", x, 0.84, 2.0, VPA_Y), ("vpb", x + 1.34, 1.68, 2.8, VPB_Y)):
         regions, gates, top = draw.column(left, P_BOTTOM, width, [node, length, "vdda"])
         centre = left + width / 2
         # met1 riser, because the source's li climbs the same column
         draw.mcon(centre, regions[0])
-        draw.rect(MET1, centre - 0.115, regions[0], centre + 0.115, VP_Y)
+        draw.rect(MET1, centre - 0.115, regions[0], centre + 0.115, strap)
         draw.li(centre, regions[1], HEIGHT)
         drains[node] = centre
         columns[node] = (left, width, gates[0])
