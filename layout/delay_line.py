@@ -26,17 +26,16 @@ PSDM = (94, 20)
 # gates, vdda rail.
 RAIL = 0.48
 N_BOTTOM = 1.2
-N_FINGER = 2.5  # nmos starving fingers and the stage B nmos switch
-N_TOP = N_BOTTOM + 2.79  # top of the two stacked nmos bleeders
+N_TOP = N_BOTTOM + 6.32  # the stage B nmos bleeder standing upright
 PAD_Y = N_TOP + 0.35  # gate contacts, and the in, mid and out wires
 NWELL_BOTTOM = PAD_Y
 P_BOTTOM = N_TOP + 0.7
-VNB_Y = N_BOTTOM + 0.6  # met2 straps of the starving nodes
-VNA_Y = N_BOTTOM + 1.3
+VNA_Y = N_BOTTOM + 2.1  # met2 straps of the starving nodes
+VNB_Y = N_BOTTOM + 3.0
 VPB_Y = P_BOTTOM + 4.75
 VPA_Y = P_BOTTOM + 5.6
 PIN_Y = P_BOTTOM + 0.9  # s and d pins
-P_TOP = P_BOTTOM + 6.25  # two stage A pmos starving fingers
+P_TOP = P_BOTTOM + 7.5  # two stage B pmos starving fingers
 HEIGHT = P_TOP + 1.23
 VCTRL_RAIL = (N_BOTTOM - 0.52, N_BOTTOM - 0.23)
 N_BAR = (N_BOTTOM - 0.55, N_BOTTOM - 0.2)
@@ -159,7 +158,7 @@ def draw_cell(library):
     p_items = ["vdda", 1.0, "vpa", 1.0, "vdda"]
     n_items = ["vss", 1.0, "vna", 1.0, "vss"]
     p_regions, p_gates, _ = draw.strip(x, P_BOTTOM, 6.25, p_items)
-    n_regions, n_gates, x = draw.strip(x, N_BOTTOM, N_FINGER, n_items)
+    n_regions, n_gates, x = draw.strip(x, N_BOTTOM, 2.5, n_items)
     starving(draw, p_items, p_regions, p_gates, n_items, n_regions, n_gates, P_BOTTOM + 6.25)
     vpa = [p_regions[1]]
     vna = [n_regions[1]]
@@ -179,15 +178,15 @@ def draw_cell(library):
     vpb = p_sources
     vnb = n_sources
 
-    # stage B starving, three fingers each
+    # stage B starving, two fingers each
     x += SPACE
-    p_items = ["vdda", 1.0, "vpb", 1.0, "vdda", 1.0, "vpb"]
-    n_items = ["vss", 1.0, "vnb", 1.0, "vss", 1.0, "vnb"]
-    p_regions, p_gates, _ = draw.strip(x, P_BOTTOM, 5.0, p_items)
-    n_regions, n_gates, x = draw.strip(x, N_BOTTOM, N_FINGER, n_items)
-    starving(draw, p_items, p_regions, p_gates, n_items, n_regions, n_gates, P_BOTTOM + 5.0)
-    vpb += [p_regions[1], p_regions[3]]
-    vnb += [n_regions[1], n_regions[3]]
+    p_items = ["vdda", 1.0, "vpb", 1.0, "vdda"]
+    n_items = ["vss", 1.0, "vnb", 1.0, "vss"]
+    p_regions, p_gates, _ = draw.strip(x, P_BOTTOM, 7.5, p_items)
+    n_regions, n_gates, x = draw.strip(x, N_BOTTOM, 3.75, n_items)
+    starving(draw, p_items, p_regions, p_gates, n_items, n_regions, n_gates, P_BOTTOM + 7.5)
+    vpb.append(p_regions[1])
+    vnb.append(n_regions[1])
 
     # bleeders of both stages in one column
     x += SPACE
@@ -196,7 +195,7 @@ def draw_cell(library):
     vna.append(bleed["vna"])
     vpb.append(bleed["vpb"])
     vnb.append(bleed["vnb"])
-    risers = {bleed["vpa"], bleed["vpb"]}
+    risers = set(bleed.values())
 
     # STRAPS
     # Each starving node has its own met2 track, far from the signal wires in the gap: at
@@ -296,51 +295,49 @@ def starving(draw, p_items, p_regions, p_gates, n_items, n_regions, n_gates, p_t
 def bleeders(draw, x):
     """Always-on devices: pmos with the gate at vss, nmos with the gate at vdda.
 
-    The two nmos lie one above the other with their gates joined in poly, the two pmos
-    stand upright side by side. Each pair's gate reaches its rail on met1, and crosses
-    the bias rail on met2. Returns each drain's strap column and the right end.
+    Each stands upright, stage A at the left and stage B beside it, with both gates of a
+    kind joined in poly between them. The drains reach their straps on met1 risers,
+    because each source's li runs along the same column. Each pair's gate reaches its
+    rail on met1 and crosses the bias rail on met2. Returns the risers' columns and the
+    right end.
     """
-    # nmos: stage B by the vss rail, stage A above it
-    b_regions, b_gates, right = draw.strip(x, N_BOTTOM, 1.68, ["vss", 5.6, "vnb"])
-    a_regions, a_gates, _ = draw.strip(x, N_TOP - 0.84, 0.84, ["vss", 4.0, "vna"])
-    draw.rect(POLY, a_gates[0][0], N_BOTTOM + 1.68, a_gates[0][1], N_TOP - 0.84)
-    draw.li(b_regions[0], 0, N_TOP - 0.4)
-    draw.li(b_regions[1], N_BOTTOM + 1.0, VNB_Y + 0.2)
-    draw.li(a_regions[1], VNA_Y - 0.2, N_TOP - 0.4)  # over the stage B gate to the strap
-    tie_x, tie_y = x + 5.2, N_TOP - 0.5
-    draw.rect(POLY, tie_x - 0.3, N_BOTTOM + 1.68, tie_x + 0.3, tie_y)
-    draw.poly_contact(tie_x, tie_y)
-    draw.mcon(tie_x, tie_y)
-    draw.rect(MET1, tie_x - 0.115, tie_y, tie_x + 0.115, P_TOP - 0.05)
-    draw.via(tie_x, P_TOP - 0.05)
-    draw.via(tie_x, HEIGHT - 0.24)
-    draw.rect(MET2, tie_x - 0.07, P_TOP - 0.05, tie_x + 0.07, HEIGHT - 0.24)
-    drains = {"vnb": b_regions[1], "vna": a_regions[1]}
+    drains = {}
+    for kind, bottom, items in (("n", N_BOTTOM, (["vss", 4.0, "vna"], ["vss", 5.6, "vnb"])),
+                                ("p", P_BOTTOM, (["vpa", 2.0, "vdda"], ["vpb", 2.8, "vdda"]))):
+        gates = []
+        for left, width, column in ((x, 0.84, items[0]), (x + 1.54, 1.68, items[1])):
+            regions, (gate,), _ = draw.column(left, bottom, width, column)
+            centre = left + width / 2
+            source, drain = (regions[0], regions[1]) if kind == "n" else (regions[1], regions[0])
+            draw.li(centre, *((0, source) if kind == "n" else (source, HEIGHT)))
+            node = column[2] if kind == "n" else column[0]
+            strap = {"vna": VNA_Y, "vnb": VNB_Y, "vpa": VPA_Y, "vpb": VPB_Y}[node]
+            draw.mcon(centre, drain)
+            draw.rect(MET1, centre - 0.115, min(drain, strap), centre + 0.115, max(drain, strap))
+            drains[node] = centre
+            gates.append(gate)
+        draw.rect(POLY, x + 0.84, gates[0][0], x + 1.54, gates[0][1])
 
-    # pmos: stage A at the left, stage B beside it, drains down to the straps
-    columns = {}
-    for node, left, width, length, strap in (("vpa", x, 0.84, 2.0, VPA_Y), ("vpb", x + 1.34, 1.68, 2.8, VPB_Y)):
-        regions, gates, top = draw.column(left, P_BOTTOM, width, [node, length, "vdda"])
-        centre = left + width / 2
-        # met1 riser, because the source's li climbs the same column
-        draw.mcon(centre, regions[0])
-        draw.rect(MET1, centre - 0.115, regions[0], centre + 0.115, strap)
-        draw.li(centre, regions[1], HEIGHT)
-        drains[node] = centre
-        columns[node] = (left, width, gates[0])
-    a_left, a_width, a_gate = columns["vpa"]
-    b_left, b_width, b_gate = columns["vpb"]
-    draw.rect(POLY, a_left + a_width, a_gate[0], b_left, a_gate[1])
-    tie_x, tie_y = x + 3.5, P_BOTTOM + 1.5
-    draw.rect(POLY, b_left + b_width, tie_y - 0.165, tie_x, tie_y + 0.165)
-    draw.poly_contact(tie_x, tie_y)
-    draw.mcon(tie_x, tie_y)
-    low = VCTRL_RAIL[1] + 0.29
-    draw.rect(MET1, tie_x - 0.115, low, tie_x + 0.115, tie_y)
-    draw.via(tie_x, low)
-    draw.via(tie_x, 0.24)
-    draw.rect(MET2, tie_x - 0.07, 0.24, tie_x + 0.07, low)
-    return drains, right
+        # gate ties: nmos over the right column up to vdda, pmos between the columns down to vss
+        if kind == "n":
+            tie_x, tie_y = x + 3.7, bottom + 3.0
+            draw.rect(POLY, x + 3.22, tie_y - 0.165, tie_x, tie_y + 0.165)
+            draw.poly_contact(tie_x, tie_y)
+            draw.mcon(tie_x, tie_y)
+            draw.rect(MET1, tie_x - 0.115, tie_y, tie_x + 0.115, P_TOP - 0.05)
+            draw.via(tie_x, P_TOP - 0.05)
+            draw.via(tie_x, HEIGHT - 0.24)
+            draw.rect(MET2, tie_x - 0.07, P_TOP - 0.05, tie_x + 0.07, HEIGHT - 0.24)
+        else:
+            tie_x, tie_y = x + 1.19, bottom + 1.36
+            draw.poly_contact(tie_x, tie_y)
+            draw.mcon(tie_x, tie_y)
+            low = VCTRL_RAIL[1] + 0.29
+            draw.rect(MET1, tie_x - 0.115, low, tie_x + 0.115, tie_y)
+            draw.via(tie_x, low)
+            draw.via(tie_x, 0.24)
+            draw.rect(MET2, tie_x - 0.07, 0.24, tie_x + 0.07, low)
+    return drains, x + 3.9
 
 
 # first stage (w, l) of each tap buffer, nmos then pmos
