@@ -26,7 +26,8 @@ PSDM = (94, 20)
 # gates, vdda rail.
 RAIL = 0.48
 N_BOTTOM = 1.2
-N_TOP = N_BOTTOM + 6.32  # the stage B nmos bleeder standing upright
+LIFT = 0.5  # starving fingers and bleeders kept back from the wiring gap
+N_TOP = N_BOTTOM + 6.32 + LIFT  # the stage B nmos bleeder standing upright
 PAD_Y = N_TOP + 0.35  # gate contacts, and the in, mid and out wires
 NWELL_BOTTOM = PAD_Y
 P_BOTTOM = N_TOP + 0.7
@@ -35,7 +36,7 @@ VNB_Y = N_BOTTOM + 3.0
 VPB_Y = P_BOTTOM + 4.75
 VPA_Y = P_BOTTOM + 5.6
 PIN_Y = P_BOTTOM + 0.9  # s and d pins
-P_TOP = P_BOTTOM + 7.5  # two stage B pmos starving fingers
+P_TOP = P_BOTTOM + LIFT + 7.5  # two stage B pmos starving fingers
 HEIGHT = P_TOP + 1.23
 VCTRL_RAIL = (N_BOTTOM - 0.52, N_BOTTOM - 0.23)
 N_BAR = (N_BOTTOM - 0.55, N_BOTTOM - 0.2)
@@ -48,7 +49,7 @@ ENDCAP = 0.13
 WIRE = 0.23  # met1
 SIGNAL = 0.2  # met2 of the in, mid and out wires
 SPACE = 0.4  # between strips
-GAP = 0.4  # between cells in a row
+GAP = 0.3  # between cells in a row
 FOLD_GAP = 1.5  # before each row's end dummy, room for the fold and the ties
 SLOTS = 10  # a dummy, eight cells and a dummy in each row
 
@@ -154,12 +155,12 @@ def draw_cell(library):
     draw = Drawing(cell)
 
     # stage A starving, two fingers each
-    x = 0.4
+    x = 0.2
     p_items = ["vdda", 1.0, "vpa", 1.0, "vdda"]
     n_items = ["vss", 1.0, "vna", 1.0, "vss"]
-    p_regions, p_gates, _ = draw.strip(x, P_BOTTOM, 6.25, p_items)
+    p_regions, p_gates, _ = draw.strip(x, P_BOTTOM + LIFT, 6.25, p_items)
     n_regions, n_gates, x = draw.strip(x, N_BOTTOM, 2.5, n_items)
-    starving(draw, p_items, p_regions, p_gates, n_items, n_regions, n_gates, P_BOTTOM + 6.25)
+    starving(draw, p_items, p_regions, p_gates, n_items, n_regions, n_gates, P_BOTTOM + LIFT + 6.25)
     vpa = [p_regions[1]]
     vna = [n_regions[1]]
 
@@ -182,9 +183,9 @@ def draw_cell(library):
     x += SPACE
     p_items = ["vdda", 1.0, "vpb", 1.0, "vdda"]
     n_items = ["vss", 1.0, "vnb", 1.0, "vss"]
-    p_regions, p_gates, _ = draw.strip(x, P_BOTTOM, 7.5, p_items)
+    p_regions, p_gates, _ = draw.strip(x, P_BOTTOM + LIFT, 7.5, p_items)
     n_regions, n_gates, x = draw.strip(x, N_BOTTOM, 3.75, n_items)
-    starving(draw, p_items, p_regions, p_gates, n_items, n_regions, n_gates, P_BOTTOM + 7.5)
+    starving(draw, p_items, p_regions, p_gates, n_items, n_regions, n_gates, P_TOP)
     vpb.append(p_regions[1])
     vnb.append(n_regions[1])
 
@@ -213,7 +214,7 @@ def draw_cell(library):
     pins = {}
     for side in ("d", "s"):
         x, pins[side] = buffer(draw, x, side)
-    width = x + 0.1
+    width = x - 0.1
     draw.hwire(out, width, PAD_Y, MET2)
 
     # rails, taps and well
@@ -303,7 +304,7 @@ def bleeders(draw, x):
     """
     drains = {}
     for kind, bottom, items in (("n", N_BOTTOM, (["vss", 4.0, "vna"], ["vss", 5.6, "vnb"])),
-                                ("p", P_BOTTOM, (["vpa", 2.0, "vdda"], ["vpb", 2.8, "vdda"]))):
+                                ("p", P_BOTTOM + LIFT, (["vpa", 2.0, "vdda"], ["vpb", 2.8, "vdda"]))):
         gates = []
         for left, width, column in ((x, 0.84, items[0]), (x + 1.54, 1.68, items[1])):
             regions, (gate,), _ = draw.column(left, bottom, width, column)
