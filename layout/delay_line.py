@@ -47,7 +47,7 @@ REGION = 0.36  # source or drain between gates, one licon column
 TIGHT = 0.31  # the same beside a 0.15 um switch gate, as in the kit's logic cells
 ENDCAP = 0.13
 WIRE = 0.23  # met1
-SIGNAL = 0.2  # met2 of the in, mid and out wires
+SIGNAL = 0.14  # met2 of the in, mid and out wires
 SPACE = 0.4  # between strips
 GAP = 0.3  # between cells in a row
 FOLD_GAP = 1.5  # before each row's end dummy, room for the fold and the ties
@@ -210,7 +210,7 @@ def draw_cell(library):
 
     # tap buffers, the sampler side last so that its pin sits by the right edge and
     # s0 and s16 land side by side across the fold
-    x += 0.6
+    x += SPACE
     pins = {}
     for side in ("d", "s"):
         x, pins[side] = buffer(draw, x, side)
@@ -306,7 +306,7 @@ def bleeders(draw, x):
     for kind, bottom, items in (("n", N_BOTTOM, (["vss", 4.0, "vna"], ["vss", 5.6, "vnb"])),
                                 ("p", P_BOTTOM + LIFT, (["vpa", 2.0, "vdda"], ["vpb", 2.8, "vdda"]))):
         gates = []
-        for left, width, column in ((x, 0.84, items[0]), (x + 1.54, 1.68, items[1])):
+        for left, width, column in ((x, 0.84, items[0]), (x + 1.81, 1.68, items[1])):
             regions, (gate,), _ = draw.column(left, bottom, width, column)
             centre = left + width / 2
             source, drain = (regions[0], regions[1]) if kind == "n" else (regions[1], regions[0])
@@ -317,12 +317,11 @@ def bleeders(draw, x):
             draw.rect(MET1, centre - 0.115, min(drain, strap), centre + 0.115, max(drain, strap))
             drains[node] = centre
             gates.append(gate)
-        draw.rect(POLY, x + 0.84, gates[0][0], x + 1.54, gates[0][1])
+        draw.rect(POLY, x + 0.84, gates[0][0], x + 1.81, gates[0][1])
 
-        # gate ties: nmos over the right column up to vdda, pmos between the columns down to vss
+        # gate ties, both between the columns: nmos up to vdda, pmos down to vss
         if kind == "n":
-            tie_x, tie_y = x + 3.7, bottom + 3.0
-            draw.rect(POLY, x + 3.22, tie_y - 0.165, tie_x, tie_y + 0.165)
+            tie_x, tie_y = x + 1.535, bottom + 3.0
             draw.poly_contact(tie_x, tie_y)
             draw.mcon(tie_x, tie_y)
             draw.rect(MET1, tie_x - 0.115, tie_y, tie_x + 0.115, P_TOP - 0.05)
@@ -330,7 +329,7 @@ def bleeders(draw, x):
             draw.via(tie_x, HEIGHT - 0.24)
             draw.rect(MET2, tie_x - 0.07, P_TOP - 0.05, tie_x + 0.07, HEIGHT - 0.24)
         else:
-            tie_x, tie_y = x + 1.19, bottom + 1.36
+            tie_x, tie_y = x + 1.16, bottom + 1.36
             draw.poly_contact(tie_x, tie_y)
             draw.mcon(tie_x, tie_y)
             low = VCTRL_RAIL[1] + 0.29
@@ -338,7 +337,7 @@ def bleeders(draw, x):
             draw.via(tie_x, low)
             draw.via(tie_x, 0.24)
             draw.rect(MET2, tie_x - 0.07, 0.24, tie_x + 0.07, low)
-    return drains, x + 3.9
+    return drains, x + 3.49
 
 
 # first stage (w, l) of each tap buffer, nmos then pmos
@@ -349,8 +348,8 @@ def buffer(draw, x, side):
     # first stage, both gates on one centre line
     (n_width, n_length), (p_width, p_length) = FIRST_STAGE[side]
     p_x = x + (n_length - p_length) / 2
-    n_regions, n_gates, n_end = draw.strip(x, N_TOP - n_width, n_width, ["vss", n_length, "inner"])
-    p_regions, p_gates, p_end = draw.strip(p_x, P_BOTTOM, p_width, ["vdda", p_length, "inner"])
+    n_regions, n_gates, n_end = draw.strip(x, N_TOP - n_width, n_width, ["vss", n_length, "inner"], TIGHT)
+    p_regions, p_gates, p_end = draw.strip(p_x, P_BOTTOM, p_width, ["vdda", p_length, "inner"], TIGHT)
     draw.li(n_regions[0], 0, N_TOP - 0.3)
     draw.li(p_regions[0], P_BOTTOM + 0.3, HEIGHT)
     draw.rect(POLY, n_gates[0][0], N_TOP, n_gates[0][1], PAD_Y)
@@ -364,11 +363,11 @@ def buffer(draw, x, side):
     inner_left = min(n_regions[1], p_regions[1]) - 0.085
     inner_right = max(n_regions[1], p_regions[1]) + 0.085
     draw.rect(LI, inner_left, N_TOP - 0.3, inner_right, P_BOTTOM + 0.3)
-    x = max(n_end, p_end) + 0.3
+    x = max(n_end, p_end) + 0.27
 
     # second stage: nmos 0.65/0.15 and pmos 1.3/0.15, gate from the inner node
-    n_regions, n_gates, n_end = draw.strip(x, N_TOP - 0.65, 0.65, ["vss", 0.15, side])
-    p_regions, p_gates, p_end = draw.strip(x, P_BOTTOM, 1.3, ["vdda", 0.15, side])
+    n_regions, n_gates, n_end = draw.strip(x, N_TOP - 0.65, 0.65, ["vss", 0.15, side], TIGHT)
+    p_regions, p_gates, p_end = draw.strip(x, P_BOTTOM, 1.3, ["vdda", 0.15, side], TIGHT)
     draw.li(n_regions[0], 0, N_TOP - 0.3)
     draw.li(p_regions[0], P_BOTTOM + 0.3, HEIGHT)
     gate = n_gates[0]
@@ -381,7 +380,7 @@ def buffer(draw, x, side):
     draw.li(output, N_TOP - 0.3, P_BOTTOM + 0.3)
     draw.mcon(output, PIN_Y)
     draw.via(output, PIN_Y)
-    return max(n_end, p_end) + 0.3, (output, PIN_Y)
+    return max(n_end, p_end) + 0.27, (output, PIN_Y)
 
 
 # LINE

@@ -33,9 +33,9 @@ def main():
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
 
-    # input end only: the whole line is 35 times wider than it is tall
-    view.zoom_box(db.DBox(-2, -0.5, 112, 16))
-    view.save_image(png, 1400, 200)
+    # input end only: the input dummy and cells 1 to 3 below, the load dummy and cells 16 to 14 above
+    view.zoom_box(db.DBox(-1.5, -0.5, 78, 36.5))
+    view.save_image(png, 1400, 652)
 
 
 if __name__ == "__main__":
