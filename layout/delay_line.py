@@ -365,18 +365,24 @@ def buffer(draw, x, side):
     draw.rect(LI, inner_left, N_TOP - 0.3, inner_right, P_BOTTOM + 0.3)
     x = max(n_end, p_end) + 0.27
 
-    # second stage: nmos 0.65/0.15 and pmos 1.3/0.15, gate from the inner node
-    n_regions, n_gates, n_end = draw.strip(x, N_TOP - 0.65, 0.65, ["vss", 0.15, side], TIGHT)
-    p_regions, p_gates, p_end = draw.strip(x, P_BOTTOM, 1.3, ["vdda", 0.15, side], TIGHT)
-    draw.li(n_regions[0], 0, N_TOP - 0.3)
-    draw.li(p_regions[0], P_BOTTOM + 0.3, HEIGHT)
+    # second stage: nmos 0.65/0.15 and pmos 1.3/0.15, output on the left
+    # The gate is contacted under the nmos strip, so that the inner node, which swings
+    # against the tap, has no li under the tap wire.
+    n_inner = n_regions[1]
+    n_bottom = N_TOP - 0.65
+    n_regions, n_gates, n_end = draw.strip(x, n_bottom, 0.65, [side, 0.15, "vss"], TIGHT)
+    p_regions, p_gates, p_end = draw.strip(x, P_BOTTOM, 1.3, [side, 0.15, "vdda"], TIGHT)
+    draw.li(n_regions[1], 0, N_TOP - 0.3)
+    draw.li(p_regions[1], P_BOTTOM + 0.3, HEIGHT)
     gate = n_gates[0]
     draw.rect(POLY, gate[0], N_TOP, gate[1], P_BOTTOM)
-    pad = n_regions[0]
-    draw.rect(POLY, pad, PAD_Y - 0.165, gate[1], PAD_Y + 0.165)
-    draw.poly_contact(pad, PAD_Y)
-    draw.rect(LI, inner_left, PAD_Y - 0.165, pad + 0.085, PAD_Y + 0.165)
-    output = n_regions[1]
+    output = n_regions[0]
+    contact_y = n_bottom - 0.4
+    draw.rect(POLY, gate[0], contact_y, gate[1], n_bottom)
+    draw.rect(POLY, output, contact_y - 0.165, gate[1], contact_y + 0.165)
+    draw.poly_contact(output, contact_y)
+    draw.li(n_inner, contact_y, N_TOP - 0.3)
+    draw.rect(LI, n_inner - 0.085, contact_y - 0.085, output, contact_y + 0.085)
     draw.li(output, N_TOP - 0.3, P_BOTTOM + 0.3)
     draw.mcon(output, PIN_Y)
     draw.via(output, PIN_Y)
