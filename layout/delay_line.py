@@ -26,7 +26,7 @@ PSDM = (94, 20)
 # gates, vdda rail.
 RAIL = 0.48
 N_BOTTOM = 1.2
-LIFT = 0.5  # starving fingers and bleeders kept back from the wiring gap
+LIFT = 1.0  # starving fingers and bleeders kept back from the wiring gap
 N_TOP = N_BOTTOM + 6.32 + LIFT  # the stage B nmos bleeder standing upright
 PAD_Y = N_TOP + 0.35  # gate contacts, and the in, mid and out wires
 NWELL_BOTTOM = PAD_Y
@@ -252,7 +252,7 @@ def switch(draw, x, p_source, n_source, p_width, n_width, node, p_strap, n_strap
     for gate in p_gates:
         draw.rect(POLY, gate[0], N_TOP, gate[1], P_BOTTOM)
     draw.rect(POLY, n_gates[0][0], n_bottom - ENDCAP - 0.3, n_gates[1][1], n_bottom - ENDCAP)
-    pad = p_regions[0]
+    pad = p_regions[0] - 0.25  # clear of the drain
     draw.rect(POLY, pad, PAD_Y - 0.165, p_gates[0][1], PAD_Y + 0.165)
     draw.poly_contact(pad, PAD_Y)
     for centre in (n_regions[0], n_regions[2]):
