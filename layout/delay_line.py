@@ -44,10 +44,9 @@ VBP_RAIL = (P_TOP + 0.23, P_TOP + 0.52)
 P_BAR = (P_TOP + 0.2, P_TOP + 0.55)
 
 REGION = 0.36  # source or drain between gates, one licon column
-TIGHT = 0.31  # the same beside a 0.15 um switch gate, as in the kit's logic cells
+TIGHT = 0.31  # the same beside a short gate, as in the kit's logic cells
 ENDCAP = 0.13
-WIRE = 0.23  # met1
-SIGNAL = 0.14  # met2 of the in, mid and out wires
+SIGNAL = 0.14  # met2 of the in and out wires
 SPACE = 0.4  # between strips
 GAP = 0.3  # between cells in a row
 FOLD_GAP = 1.5  # before each row's end dummy, room for the fold and the ties
@@ -88,9 +87,8 @@ class Drawing:
         self.rect(NPC, x - 0.185, y - 0.185, x + 0.185, y + 0.185)
         self.rect(LI, x - 0.085, y - 0.165, x + 0.085, y + 0.165)
 
-    def hwire(self, x0, x1, y, layer=MET1):
-        half = WIRE / 2 if layer == MET1 else SIGNAL / 2
-        self.rect(layer, x0, y - half, x1, y + half)
+    def hwire(self, x0, x1, y):
+        self.rect(MET2, x0, y - SIGNAL / 2, x1, y + SIGNAL / 2)
 
     def strip(self, x0, y0, width, items, region=REGION):
         """Diffusion crossed by vertical gates; items alternate region names and gate lengths.
@@ -147,9 +145,9 @@ class Drawing:
 
 
 # DELAY CELL
-# From left to right: stage A switch, stage A starving fingers, the four bleeders, stage B
-# starving fingers with the stage B switch, and the two tap buffers. The in, mid and out
-# wires run on met2 along the wiring gap.
+# From left to right the cell holds the stage A starving fingers, both switches, the stage B
+# starving fingers, the bleeders and the two tap buffers. The tap wire runs on met2 along
+# the wiring gap, and every starving node has its own met2 strap inside the bands.
 def draw_cell(library):
     cell = library.new_cell("delay_cell")
     draw = Drawing(cell)
@@ -169,7 +167,7 @@ def draw_cell(library):
                                                    VPA_Y, VNA_Y)
     draw.mcon(a_pad, PAD_Y)
     draw.via(a_pad, PAD_Y, upright=True)
-    draw.hwire(0, a_pad, PAD_Y, MET2)
+    draw.hwire(0, a_pad, PAD_Y)
     vpa += p_sources
     vna += n_sources
     b_pad, out, p_sources, n_sources, x = switch(draw, x + SPACE, "vpb", "vnb", 2.5, 1.25, "out", VPB_Y, VNB_Y)
@@ -199,8 +197,8 @@ def draw_cell(library):
     risers = set(bleed.values())
 
     # STRAPS
-    # Each starving node has its own met2 track, far from the signal wires in the gap: at
-    # 1 um a parallel strap adds 30 to 40 aF per um to the signal wire beside it.
+    # Keep the straps well inside the bands. Running 1 um from a signal wire, a strap adds
+    # 30 to 40 aF per um to it.
     for nodes, y in ((vpa, VPA_Y), (vna, VNA_Y), (vpb, VPB_Y), (vnb, VNB_Y)):
         for node in nodes:
             if node not in risers:
@@ -215,7 +213,7 @@ def draw_cell(library):
     for side in ("d", "s"):
         x, pins[side] = buffer(draw, x, side)
     width = x - 0.1
-    draw.hwire(out, width, PAD_Y, MET2)
+    draw.hwire(out, width, PAD_Y)
 
     # rails, taps and well
     for y0, y1 in ((0, RAIL), (HEIGHT - RAIL, HEIGHT), VCTRL_RAIL, VBP_RAIL):
@@ -241,8 +239,8 @@ def draw_cell(library):
 def switch(draw, x, p_source, n_source, p_width, n_width, node, p_strap, n_strap):
     """Switch of one stage: two fingers a side around one drain, which halves the drain's
     junction on the signal node. The gates are joined under the nmos strip, away from the
-    drain, and the left one is contacted at PAD_Y over the left source. Returns the pad,
-    the drain, the pmos and nmos sources and the right end.
+    drain, and the left one is contacted at PAD_Y left of the strips. Returns the pad, the
+    drain, the pmos and nmos sources and the right end.
     """
     items = [p_source, 0.15, node, 0.15, p_source]
     p_regions, p_gates, _ = draw.strip(x, P_BOTTOM, p_width, items, TIGHT)
@@ -252,7 +250,7 @@ def switch(draw, x, p_source, n_source, p_width, n_width, node, p_strap, n_strap
     for gate in p_gates:
         draw.rect(POLY, gate[0], N_TOP, gate[1], P_BOTTOM)
     draw.rect(POLY, n_gates[0][0], n_bottom - ENDCAP - 0.3, n_gates[1][1], n_bottom - ENDCAP)
-    pad = p_regions[0] - 0.25  # clear of the drain
+    pad = p_regions[0] - 0.25
     draw.rect(POLY, pad, PAD_Y - 0.165, p_gates[0][1], PAD_Y + 0.165)
     draw.poly_contact(pad, PAD_Y)
     for centre in (n_regions[0], n_regions[2]):
@@ -267,8 +265,7 @@ def switch(draw, x, p_source, n_source, p_width, n_width, node, p_strap, n_strap
 
 
 def starving(draw, p_items, p_regions, p_gates, n_items, n_regions, n_gates, p_top):
-    """Starving fingers: gates joined by a bar under the bias rail, sources to the supply rail,
-    drains to the strap in the wiring gap."""
+    """Starving fingers: gates joined by a bar under the bias rail, sources to the supply rail."""
     for gate in p_gates:
         draw.rect(POLY, gate[0], p_top, gate[1], P_BAR[0])
     draw.rect(POLY, p_gates[0][0], P_BAR[0], p_gates[-1][1], P_BAR[1])
@@ -280,17 +277,15 @@ def starving(draw, p_items, p_regions, p_gates, n_items, n_regions, n_gates, p_t
     for index, centre in enumerate(p_regions):
         if p_items[2 * index] == "vdda":
             draw.li(centre, p_top - 0.5, HEIGHT)
-        else:
-            if p_gates[0][1] < centre < p_gates[-1][0]:
-                draw.poly_contact(centre, p_bar)
-                draw.mcon(centre, p_bar)
+        elif p_gates[0][1] < centre < p_gates[-1][0]:
+            draw.poly_contact(centre, p_bar)
+            draw.mcon(centre, p_bar)
     for index, centre in enumerate(n_regions):
         if n_items[2 * index] == "vss":
             draw.li(centre, 0, N_BOTTOM + 0.5)
-        else:
-            if n_gates[0][1] < centre < n_gates[-1][0]:
-                draw.poly_contact(centre, n_bar)
-                draw.mcon(centre, n_bar)
+        elif n_gates[0][1] < centre < n_gates[-1][0]:
+            draw.poly_contact(centre, n_bar)
+            draw.mcon(centre, n_bar)
 
 
 def bleeders(draw, x):
@@ -455,14 +450,14 @@ def draw_line(library, cell, width, pins):
     edge = place.left(SLOTS - 2) + width
     low, high = PAD_Y, 2 * HEIGHT - PAD_Y
     for y in (low, high):
-        draw.hwire(edge, x_fold + 0.1, y, MET2)
+        draw.hwire(edge, x_fold + 0.1, y)
     draw.rect(MET2, x_fold - 0.1, low, x_fold + 0.1, high)
 
     # ROW-END DUMMIES
     # Input held at vss through met2, starving gates tied off beside the cell.
     end_left = place.left(SLOTS - 1)
     tie_x = end_left - 0.4
-    draw.hwire(tie_x - 0.1, end_left, PAD_Y, MET2)
+    draw.hwire(tie_x - 0.1, end_left, PAD_Y)
     draw.via(tie_x, 0.24)
     draw.rect(MET2, tie_x - 0.07, 0.24, tie_x + 0.07, PAD_Y)
     draw.rect(MET1, tie_x - 0.16, 0, end_left, RAIL)
@@ -473,7 +468,7 @@ def draw_line(library, cell, width, pins):
     # row 2's end dummy is turned, so its input faces outward and its bias rails face the fold
     y_in = 2 * HEIGHT - PAD_Y
     tie_x = right + 0.4
-    draw.hwire(right, tie_x + 0.1, y_in, MET2)
+    draw.hwire(right, tie_x + 0.1, y_in)
     draw.via(tie_x, 2 * HEIGHT - 0.24)
     draw.rect(MET2, tie_x - 0.07, y_in, tie_x + 0.07, 2 * HEIGHT - 0.24)
     draw.rect(MET1, right, 2 * HEIGHT - RAIL, tie_x + 0.16, 2 * HEIGHT)
