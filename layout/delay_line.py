@@ -198,7 +198,7 @@ def draw_cell(library):
 
     # STRAPS
     # Keep the straps well inside the bands. Running 1 um from a signal wire, a strap adds
-    # 30 to 40 aF per um to it.
+    # 20 to 40 aF per um to it.
     for nodes, y in ((vpa, VPA_Y), (vna, VNA_Y), (vpb, VPB_Y), (vnb, VNB_Y)):
         for node in nodes:
             if node not in risers:

@@ -112,10 +112,10 @@ of this configuration are met, but two figures outside them are not:
 
 The starved line is far more sensitive to the signal wiring than the fully-on
 line. At ss_cold it is 3.13 periods without the extracted wiring on tap and mid,
-and 4.45 without the wiring on the starving nodes, which therefore help. The
-drawn wiring is already near what the devices fix, so the ceiling has to come
-from the cell itself, for example from the bleeders, while the ff_cold floor
-keeps its margin (1.89 against 1.2).
+and 4.45 without the wiring on the starving nodes, so that wiring helps here.
+Little of the tap's wiring is left to remove, so the ceiling has to come from
+the cell itself, for example from the bleeders, while the ff_cold floor keeps
+its margin (1.89 against 1.2).
 
 Drawn line too slow
 -------------------
@@ -127,8 +127,8 @@ schematic and a row of 0.8.
 The cause was capacitance on the two signal nodes of each cell. Removing the
 extracted wiring on tap and mid alone gave 0.66 periods, and removing it on the
 starving nodes alone gave 0.94. Per fF on every cell, mid cost 0.048 periods and
-the tap 0.035, while the starving nodes cost almost nothing, because at full
-speed they sit at the rails.
+the tap 0.035, while a fF on a starving node cost about a sixth as much, because
+at full speed those nodes stay near the rails.
 
 The fix moved wiring from the signal nodes onto the starving nodes:
 
@@ -139,7 +139,7 @@ The fix moved wiring from the signal nodes onto the starving nodes:
 - A switch of one finger a side put twice the drain junction on the tap, which
   alone slowed the line by about 0.05 periods. Two fingers around one drain
   fixed it.
-- Straps running 1 um from the signal wire added 30 to 40 aF per um to it. The
+- Straps running 1 um from the signal wire added 20 to 40 aF per um to it. The
   straps moved deep into the bands, and the starving fingers moved 1 um back
   from the gap.
 
@@ -155,7 +155,7 @@ Wiring gap of 0.7 um, straps inside the bands      0.860
 Straps away from the signal wires                  0.842
 Switches side by side, mid in li                   0.815
 Upright bleeders, two-finger stage B starving      0.805
-Fingers 0.5 um back from the gap, 0.3 um margins   0.803
+Fingers 0.5 um back from the gap, cells 0.3 apart  0.803
 Tighter buffers and bleeder column, thinner tap    0.800
 Buffer second stage contacted away from the tap    0.799
 Gate contacts off the drains, fingers 1 um back    0.797
