@@ -21,31 +21,40 @@ NSDM = (93, 44)
 PSDM = (94, 20)
 
 # CELL FLOORPLAN
-# y in um from the bottom of a cell drawn in R0: vss rail, nmos strips, wiring gap,
-# pmos strips, vdda rail.
-HEIGHT = 7.7
+# y in um from the bottom of a cell drawn in R0: vss rail, nmos band with the vctrl rail
+# under its starving gates, wiring gap, pmos band with the vbp rail over its starving
+# gates, vdda rail.
 RAIL = 0.48
 N_BOTTOM = 1.2
-N_WIDTH = 1.25
-P_TOP = 6.47
-P_WIDTH = 2.5
-PAD_Y = 3.2  # gate contacts and the in, mid and out wires
-PIN_Y = 2.75  # s and d pins
-VN_STRAP = (2.68, 2.85)
-VP_STRAP = (3.55, 3.72)
-NWELL_BOTTOM = 3.2
+LIFT = 1.0  # starving fingers and bleeders kept back from the wiring gap
+N_TOP = N_BOTTOM + 6.32 + LIFT  # the stage B nmos bleeder standing upright
+PAD_Y = N_TOP + 0.35  # gate contacts, and the in, mid and out wires
+NWELL_BOTTOM = PAD_Y
+P_BOTTOM = N_TOP + 0.7
+VNA_Y = N_BOTTOM + 2.1  # met2 straps of the starving nodes
+VNB_Y = N_BOTTOM + 3.0
+VPB_Y = P_BOTTOM + 4.75
+VPA_Y = P_BOTTOM + 5.6
+PIN_Y = P_BOTTOM + 0.9  # s and d pins
+P_TOP = P_BOTTOM + LIFT + 7.5  # two stage B pmos starving fingers
+HEIGHT = P_TOP + 1.23
 VCTRL_RAIL = (N_BOTTOM - 0.52, N_BOTTOM - 0.23)
 N_BAR = (N_BOTTOM - 0.55, N_BOTTOM - 0.2)
 VBP_RAIL = (P_TOP + 0.23, P_TOP + 0.52)
 P_BAR = (P_TOP + 0.2, P_TOP + 0.55)
-TIE_LOW = 0.75  # poly contact of a gate tied to vss
-TIE_HIGH = 6.98  # poly contact of a gate tied to vdda
 
 REGION = 0.36  # source or drain between gates, one licon column
+TIGHT = 0.31  # the same beside a short gate, as in the kit's logic cells
 ENDCAP = 0.13
-WIRE = 0.23  # met1 signal width
-GAP = 1.5  # between cells in a row, room for jumpers and the fold
+SIGNAL = 0.14  # met2 of the in and out wires
+SPACE = 0.4  # between strips
+GAP = 0.3  # between cells in a row
+FOLD_GAP = 1.5  # before each row's end dummy, room for the fold and the ties
 SLOTS = 10  # a dummy, eight cells and a dummy in each row
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
 
 
 class Drawing:
@@ -66,10 +75,11 @@ class Drawing:
         self.square(MCON, x, y, 0.17)
         self.rect(MET1, x - 0.115, y - 0.145, x + 0.115, y + 0.145)
 
-    def via(self, x, y):
+    def via(self, x, y, upright=False):
         self.square(VIA, x, y, 0.15)
-        self.rect(MET1, x - 0.16, y - 0.13, x + 0.16, y + 0.13)
-        self.rect(MET2, x - 0.16, y - 0.13, x + 0.16, y + 0.13)
+        half_x, half_y = (0.13, 0.16) if upright else (0.16, 0.13)
+        self.rect(MET1, x - half_x, y - half_y, x + half_x, y + half_y)
+        self.rect(MET2, x - half_x, y - half_y, x + half_x, y + half_y)
 
     def poly_contact(self, x, y):
         self.rect(POLY, x - 0.135, y - 0.165, x + 0.135, y + 0.165)
@@ -77,11 +87,11 @@ class Drawing:
         self.rect(NPC, x - 0.185, y - 0.185, x + 0.185, y + 0.185)
         self.rect(LI, x - 0.085, y - 0.165, x + 0.085, y + 0.165)
 
-    def hwire(self, x0, x1, y, layer=MET1):
-        self.rect(layer, x0, y - WIRE / 2, x1, y + WIRE / 2)
+    def hwire(self, x0, x1, y):
+        self.rect(MET2, x0, y - SIGNAL / 2, x1, y + SIGNAL / 2)
 
-    def strip(self, x0, y0, width, items):
-        """Diffusion crossed by gates; items alternate region names and gate lengths.
+    def strip(self, x0, y0, width, items, region=REGION):
+        """Diffusion crossed by vertical gates; items alternate region names and gate lengths.
 
         Every region gets a licon column under an li stripe. Returns the regions'
         centres, the gates' (left, right) and the right end.
@@ -90,8 +100,8 @@ class Drawing:
         x = x0
         for index, item in enumerate(items):
             if index % 2 == 0:
-                regions.append(x + REGION / 2)
-                x += REGION
+                regions.append(x + region / 2)
+                x += region
             else:
                 gates.append((x, x + item))
                 self.rect(POLY, x, y0 - ENDCAP, x + item, y0 + width + ENDCAP)
@@ -99,7 +109,7 @@ class Drawing:
         self.rect(DIFF, x0, y0, x, y0 + width)
         count = int((width - 0.12 + 0.17) // 0.34)
         span = 0.34 * count - 0.17
-        start = y0 + (width - span) / 2
+        start = snap(y0 + (width - span) / 2)
         for centre in regions:
             for index in range(count):
                 bottom = start + 0.34 * index
@@ -107,79 +117,102 @@ class Drawing:
             self.li(centre, start - 0.08, start + span + 0.08)
         return regions, gates, x
 
+    def column(self, x0, y0, width, items):
+        """The same turned upright: horizontal gates, items listed from the bottom up.
 
-def length(items):
-    return sum(REGION if index % 2 == 0 else item for index, item in enumerate(items))
-
-
-def alternate(first, second, count, gate):
-    items = [first]
-    for index in range(count):
-        items += [gate, second if index % 2 == 0 else first]
-    return items
+        Returns the regions' centres, the gates' (bottom, top) and the top end.
+        """
+        regions, gates = [], []
+        y = y0
+        for index, item in enumerate(items):
+            if index % 2 == 0:
+                regions.append(y + REGION / 2)
+                y += REGION
+            else:
+                gates.append((y, y + item))
+                self.rect(POLY, x0 - ENDCAP, y, x0 + width + ENDCAP, y + item)
+                y += item
+        self.rect(DIFF, x0, y0, x0 + width, y)
+        count = int((width - 0.12 + 0.17) // 0.34)
+        span = 0.34 * count - 0.17
+        start = snap(x0 + (width - span) / 2)
+        for centre in regions:
+            for index in range(count):
+                left = start + 0.34 * index
+                self.rect(LICON, left, centre - 0.085, left + 0.17, centre + 0.085)
+            self.rect(LI, start - 0.08, centre - 0.085, start + span + 0.08, centre + 0.085)
+        return regions, gates, y
 
 
 # DELAY CELL
+# From left to right the cell holds the stage A starving fingers, both switches, the stage B
+# starving fingers, the bleeders and the two tap buffers. The tap wire runs on met2 along
+# the wiring gap, and every starving node has its own met2 strap inside the bands.
 def draw_cell(library):
     cell = library.new_cell("delay_cell")
     draw = Drawing(cell)
-    p_bottom = P_TOP - P_WIDTH
-    x = 0.4
 
-    # stage A bleeders
-    vp_left, vn_left, x = bleeders(draw, x, ["vdda", 2.0, "vpa"], ["vss", 4.0, "vna"])
+    # stage A starving, two fingers each
+    x = 0.2
+    p_items = ["vdda", 1.0, "vpa", 1.0, "vdda"]
+    n_items = ["vss", 1.0, "vna", 1.0, "vss"]
+    p_regions, p_gates, _ = draw.strip(x, P_BOTTOM + LIFT, 6.25, p_items)
+    n_regions, n_gates, x = draw.strip(x, N_BOTTOM, 2.5, n_items)
+    starving(draw, p_items, p_regions, p_gates, n_items, n_regions, n_gates, P_BOTTOM + LIFT + 6.25)
+    vpa = [p_regions[1]]
+    vna = [n_regions[1]]
 
-    # stage A: five pmos and four nmos starving fingers, the switch at the right
-    p_items = alternate("vdda", "vpa", 5, 1.0) + [0.15, "mid"]
-    n_items = alternate("vna", "vss", 4, 1.0) + [0.15, "mid"]
-    n_start = x + length(p_items) - length(n_items)
-    p_regions, p_gates, p_end = draw.strip(x, p_bottom, P_WIDTH, p_items)
-    n_regions, n_gates, _ = draw.strip(n_start, N_BOTTOM, N_WIDTH, n_items)
-    starving(draw, p_regions[:-1], p_gates[:-1], p_regions[0::2][:-1], n_regions[:-1], n_gates[:-1],
-             n_regions[1::2])
-    draw.rect(LI, vp_left - 0.085, VP_STRAP[0], p_regions[-2] + 0.085, VP_STRAP[1])
-    draw.rect(LI, vn_left - 0.085, VN_STRAP[0], n_regions[-2] + 0.085, VN_STRAP[1])
-    switch = p_gates[-1]
-    draw.rect(POLY, switch[0], N_BOTTOM + N_WIDTH, switch[1], p_bottom)
-    in_pad = switch[0] - 0.9
-    draw.rect(POLY, in_pad, PAD_Y - 0.165, switch[1], PAD_Y + 0.165)
-    draw.poly_contact(in_pad, PAD_Y)
-    draw.mcon(in_pad, PAD_Y)
-    draw.hwire(0, in_pad, PAD_Y)
-    mid = p_regions[-1]
-    drain(draw, mid)
-    x = p_end + 0.6
+    # both switches side by side, so that mid is a short li wire with no via
+    a_pad, a_drain, p_sources, n_sources, x = switch(draw, x + SPACE, "vpa", "vna", 1.25, 0.625, "mid",
+                                                   VPA_Y, VNA_Y)
+    draw.mcon(a_pad, PAD_Y)
+    draw.via(a_pad, PAD_Y, upright=True)
+    draw.hwire(0, a_pad, PAD_Y)
+    vpa += p_sources
+    vna += n_sources
+    b_pad, out, p_sources, n_sources, x = switch(draw, x + SPACE, "vpb", "vnb", 2.5, 1.25, "out", VPB_Y, VNB_Y)
+    draw.rect(LI, a_drain - 0.085, PAD_Y - 0.085, b_pad, PAD_Y + 0.085)
+    draw.mcon(out, PAD_Y)
+    draw.via(out, PAD_Y, upright=True)
+    vpb = p_sources
+    vnb = n_sources
 
-    # stage B bleeders, two fingers each
-    vp_left, vn_left, x = bleeders(draw, x, ["vpb", 2.0, "vdda", 2.0, "vpb"], ["vnb", 4.0, "vss", 4.0, "vnb"])
+    # stage B starving, two fingers each
+    x += SPACE
+    p_items = ["vdda", 1.0, "vpb", 1.0, "vdda"]
+    n_items = ["vss", 1.0, "vnb", 1.0, "vss"]
+    p_regions, p_gates, _ = draw.strip(x, P_BOTTOM + LIFT, 7.5, p_items)
+    n_regions, n_gates, x = draw.strip(x, N_BOTTOM, 3.75, n_items)
+    starving(draw, p_items, p_regions, p_gates, n_items, n_regions, n_gates, P_TOP)
+    vpb.append(p_regions[1])
+    vnb.append(n_regions[1])
 
-    # stage B: two switch fingers around the tap, then ten pmos and eight nmos starving fingers
-    p_items = ["vpb", 0.15, "out", 0.15] + alternate("vpb", "vdda", 10, 1.0)
-    n_items = ["vnb", 0.15, "out", 0.15] + alternate("vnb", "vss", 8, 1.0)
-    p_regions, p_gates, p_end = draw.strip(x, p_bottom, P_WIDTH, p_items)
-    n_regions, n_gates, n_end = draw.strip(x, N_BOTTOM, N_WIDTH, n_items)
-    starving(draw, p_regions[2:], p_gates[2:], p_regions[3::2], n_regions[2:], n_gates[2:], n_regions[3::2])
-    draw.li(p_regions[0], VP_STRAP[0], p_bottom + 0.5)
-    draw.li(n_regions[0], N_BOTTOM + 0.5, VN_STRAP[1])
-    draw.rect(LI, vp_left - 0.085, VP_STRAP[0], p_regions[-1] + 0.085, VP_STRAP[1])
-    draw.rect(LI, vn_left - 0.085, VN_STRAP[0], n_regions[-1] + 0.085, VN_STRAP[1])
-    for gate in p_gates[:2]:
-        draw.rect(POLY, gate[0], N_BOTTOM + N_WIDTH, gate[1], p_bottom)
-    mid_pad = p_gates[0][0] - 0.5
-    draw.rect(POLY, mid_pad, PAD_Y - 0.165, p_gates[1][1], PAD_Y + 0.165)
-    draw.poly_contact(mid_pad, PAD_Y)
-    draw.mcon(mid_pad, PAD_Y)
-    draw.hwire(mid, mid_pad, PAD_Y)
-    out = p_regions[1]
-    drain(draw, out)
-    x = max(p_end, n_end) + 0.6
+    # bleeders of both stages in one column
+    x += SPACE
+    bleed, x = bleeders(draw, x)
+    vpa.append(bleed["vpa"])
+    vna.append(bleed["vna"])
+    vpb.append(bleed["vpb"])
+    vnb.append(bleed["vnb"])
+    risers = set(bleed.values())
+
+    # STRAPS
+    # Keep the straps well inside the bands. Running 1 um from a signal wire, a strap adds
+    # 20 to 40 aF per um to it.
+    for nodes, y in ((vpa, VPA_Y), (vna, VNA_Y), (vpb, VPB_Y), (vnb, VNB_Y)):
+        for node in nodes:
+            if node not in risers:
+                draw.mcon(node, y)
+            draw.via(node, y)
+        draw.rect(MET2, min(nodes), y - 0.1, max(nodes), y + 0.1)
 
     # tap buffers, the sampler side last so that its pin sits by the right edge and
     # s0 and s16 land side by side across the fold
+    x += SPACE
     pins = {}
     for side in ("d", "s"):
         x, pins[side] = buffer(draw, x, side)
-    width = x + 0.1
+    width = x - 0.1
     draw.hwire(out, width, PAD_Y)
 
     # rails, taps and well
@@ -197,116 +230,158 @@ def draw_cell(library):
             draw.mcon(position, y)
             position += 0.5
     # one implant band a strip row, because strips 0.3 to 0.6 um apart leave implant slivers
-    draw.rect(NSDM, 0.075, N_BOTTOM - 0.125, width - 0.075, N_BOTTOM + N_WIDTH + 0.125)
-    draw.rect(PSDM, 0.075, P_TOP - P_WIDTH - 0.125, width - 0.075, P_TOP + 0.125)
+    draw.rect(NSDM, 0.075, N_BOTTOM - 0.125, width - 0.075, N_TOP + 0.125)
+    draw.rect(PSDM, 0.075, P_BOTTOM - 0.125, width - 0.075, P_TOP + 0.125)
     draw.rect(NWELL, -0.2, NWELL_BOTTOM, width + 0.2, HEIGHT + 0.2)
     return cell, width, pins
 
 
-def bleeders(draw, x, p_items, n_items):
-    """Always-on devices of one stage: pmos with its gate at vss, nmos with its gate at vdda.
-
-    Each gate leaves in poly through the column that the other strip leaves empty,
-    so the li straps of the stage cross only poly.
+def switch(draw, x, p_source, n_source, p_width, n_width, node, p_strap, n_strap):
+    """Switch of one stage: two fingers a side around one drain, which halves the drain's
+    junction on the signal node. The gates are joined under the nmos strip, away from the
+    drain, and the left one is contacted at PAD_Y left of the strips. Returns the pad, the
+    drain, the pmos and nmos sources and the right end.
     """
-    p_regions, p_gates, p_end = draw.strip(x, P_TOP - 0.84, 0.84, p_items)
-    for index, centre in enumerate(p_regions):
-        if p_items[2 * index] == "vdda":
-            draw.li(centre, P_TOP - 0.5, HEIGHT)
-        else:
-            draw.li(centre, VP_STRAP[0], P_TOP - 0.5)
-    bar = P_TOP - 0.84 - ENDCAP
-    draw.rect(POLY, p_gates[0][0], bar - 0.3, p_gates[-1][1], bar)
-    draw.rect(POLY, p_gates[0][0], TIE_LOW, p_gates[0][0] + 0.4, bar)
-    draw.poly_contact(p_gates[0][0] + 0.2, TIE_LOW)
-    draw.li(p_gates[0][0] + 0.2, 0, TIE_LOW)
-    x = p_end + 0.6
+    items = [p_source, 0.15, node, 0.15, p_source]
+    p_regions, p_gates, _ = draw.strip(x, P_BOTTOM, p_width, items, TIGHT)
+    items = [n_source, 0.15, node, 0.15, n_source]
+    n_bottom = N_TOP - n_width
+    n_regions, n_gates, end = draw.strip(x, n_bottom, n_width, items, TIGHT)
+    for gate in p_gates:
+        draw.rect(POLY, gate[0], N_TOP, gate[1], P_BOTTOM)
+    draw.rect(POLY, n_gates[0][0], n_bottom - ENDCAP - 0.3, n_gates[1][1], n_bottom - ENDCAP)
+    pad = p_regions[0] - 0.25
+    draw.rect(POLY, pad, PAD_Y - 0.165, p_gates[0][1], PAD_Y + 0.165)
+    draw.poly_contact(pad, PAD_Y)
+    for centre in (n_regions[0], n_regions[2]):
+        draw.li(centre, n_strap - 0.2, N_TOP - 0.3)
+    for centre in (p_regions[0], p_regions[2]):
+        draw.li(centre, P_BOTTOM + 0.3, p_strap + 0.2)
 
-    n_regions, n_gates, n_end = draw.strip(x, N_BOTTOM, 0.84, n_items)
-    for index, centre in enumerate(n_regions):
-        if n_items[2 * index] == "vss":
-            draw.li(centre, 0, N_BOTTOM + 0.5)
-        else:
-            draw.li(centre, N_BOTTOM + 0.4, VN_STRAP[1])
-    bar = N_BOTTOM + 0.84 + ENDCAP
-    draw.rect(POLY, n_gates[0][0], bar, n_gates[-1][1], bar + 0.3)
-    leg = n_gates[-1][1] - 0.4
-    draw.rect(POLY, leg, bar, leg + 0.4, TIE_HIGH)
-    draw.poly_contact(leg + 0.2, TIE_HIGH)
-    draw.li(leg + 0.2, TIE_HIGH, HEIGHT)
-    vp_left = p_regions[-1] if p_items[0] == "vdda" else p_regions[0]
-    vn_left = n_regions[-1] if n_items[0] == "vss" else n_regions[0]
-    return vp_left, vn_left, n_end + 0.5
+    # drain joined across the gap in li
+    drain = p_regions[1]
+    draw.li(drain, N_TOP - 0.3, P_BOTTOM + 0.3)
+    return pad, drain, [p_regions[0], p_regions[2]], [n_regions[0], n_regions[2]], end
 
 
-def starving(draw, p_regions, p_gates, p_sources, n_regions, n_gates, n_sources):
+def starving(draw, p_items, p_regions, p_gates, n_items, n_regions, n_gates, p_top):
     """Starving fingers: gates joined by a bar under the bias rail, sources to the supply rail."""
     for gate in p_gates:
-        draw.rect(POLY, gate[0], P_TOP, gate[1], P_BAR[0])
+        draw.rect(POLY, gate[0], p_top, gate[1], P_BAR[0])
     draw.rect(POLY, p_gates[0][0], P_BAR[0], p_gates[-1][1], P_BAR[1])
     for gate in n_gates:
         draw.rect(POLY, gate[0], N_BAR[1], gate[1], N_BOTTOM)
     draw.rect(POLY, n_gates[0][0], N_BAR[0], n_gates[-1][1], N_BAR[1])
     p_bar = (P_BAR[0] + P_BAR[1]) / 2
     n_bar = (N_BAR[0] + N_BAR[1]) / 2
-    for centre in p_regions:
-        if centre in p_sources:
-            draw.li(centre, P_TOP - 0.5, HEIGHT)
-        else:
-            draw.li(centre, VP_STRAP[0], P_TOP - P_WIDTH + 0.5)
-            if p_gates[0][1] < centre < p_gates[-1][0]:
-                draw.poly_contact(centre, p_bar)
-                draw.mcon(centre, p_bar)
-    for centre in n_regions:
-        if centre in n_sources:
+    for index, centre in enumerate(p_regions):
+        if p_items[2 * index] == "vdda":
+            draw.li(centre, p_top - 0.5, HEIGHT)
+        elif p_gates[0][1] < centre < p_gates[-1][0]:
+            draw.poly_contact(centre, p_bar)
+            draw.mcon(centre, p_bar)
+    for index, centre in enumerate(n_regions):
+        if n_items[2 * index] == "vss":
             draw.li(centre, 0, N_BOTTOM + 0.5)
+        elif n_gates[0][1] < centre < n_gates[-1][0]:
+            draw.poly_contact(centre, n_bar)
+            draw.mcon(centre, n_bar)
+
+
+def bleeders(draw, x):
+    """Always-on devices: pmos with the gate at vss, nmos with the gate at vdda.
+
+    Each stands upright, stage A at the left and stage B beside it, with both gates of a
+    kind joined in poly between them. The drains reach their straps on met1 risers,
+    because each source's li runs along the same column. Each pair's gate reaches its
+    rail on met1 and crosses the bias rail on met2. Returns the risers' columns and the
+    right end.
+    """
+    drains = {}
+    for kind, bottom, items in (("n", N_BOTTOM, (["vss", 4.0, "vna"], ["vss", 5.6, "vnb"])),
+                                ("p", P_BOTTOM + LIFT, (["vpa", 2.0, "vdda"], ["vpb", 2.8, "vdda"]))):
+        gates = []
+        for left, width, column in ((x, 0.84, items[0]), (x + 1.81, 1.68, items[1])):
+            regions, (gate,), _ = draw.column(left, bottom, width, column)
+            centre = left + width / 2
+            source, drain = (regions[0], regions[1]) if kind == "n" else (regions[1], regions[0])
+            draw.li(centre, *((0, source) if kind == "n" else (source, HEIGHT)))
+            node = column[2] if kind == "n" else column[0]
+            strap = {"vna": VNA_Y, "vnb": VNB_Y, "vpa": VPA_Y, "vpb": VPB_Y}[node]
+            draw.mcon(centre, drain)
+            draw.rect(MET1, centre - 0.115, min(drain, strap), centre + 0.115, max(drain, strap))
+            drains[node] = centre
+            gates.append(gate)
+        draw.rect(POLY, x + 0.84, gates[0][0], x + 1.81, gates[0][1])
+
+        # gate ties, both between the columns: nmos up to vdda, pmos down to vss
+        if kind == "n":
+            tie_x, tie_y = x + 1.535, bottom + 3.0
+            draw.poly_contact(tie_x, tie_y)
+            draw.mcon(tie_x, tie_y)
+            draw.rect(MET1, tie_x - 0.115, tie_y, tie_x + 0.115, P_TOP - 0.05)
+            draw.via(tie_x, P_TOP - 0.05)
+            draw.via(tie_x, HEIGHT - 0.24)
+            draw.rect(MET2, tie_x - 0.07, P_TOP - 0.05, tie_x + 0.07, HEIGHT - 0.24)
         else:
-            draw.li(centre, N_BOTTOM + N_WIDTH - 0.5, VN_STRAP[1])
-            if n_gates[0][1] < centre < n_gates[-1][0]:
-                draw.poly_contact(centre, n_bar)
-                draw.mcon(centre, n_bar)
+            tie_x, tie_y = x + 1.16, bottom + 1.36
+            draw.poly_contact(tie_x, tie_y)
+            draw.mcon(tie_x, tie_y)
+            low = VCTRL_RAIL[1] + 0.29
+            draw.rect(MET1, tie_x - 0.115, low, tie_x + 0.115, tie_y)
+            draw.via(tie_x, low)
+            draw.via(tie_x, 0.24)
+            draw.rect(MET2, tie_x - 0.07, 0.24, tie_x + 0.07, low)
+    return drains, x + 3.49
 
 
-def drain(draw, x):
-    """Output node of a stage, joined from the nmos strip to the pmos strip on met1."""
-    low, high = N_BOTTOM + 0.4, P_TOP - 0.4
-    draw.mcon(x, low)
-    draw.mcon(x, high)
-    draw.rect(MET1, x - 0.115, low, x + 0.115, high)
+# first stage (w, l) of each tap buffer, nmos then pmos
+FIRST_STAGE = {"s": ((1.0, 0.6), (1.5, 0.4)), "d": ((0.42, 0.15), (0.84, 0.15))}
 
 
 def buffer(draw, x, side):
-    # first stage: nmos 1/0.6 and pmos 1.5/0.4 on one gate
-    n_regions, n_gates, n_end = draw.strip(x, N_BOTTOM, 1.0, ["vss", 0.6, "inner"])
-    p_regions, p_gates, p_end = draw.strip(x + 0.1, P_TOP - 1.5, 1.5, ["vdda", 0.4, "inner"])
-    draw.li(n_regions[0], 0, N_BOTTOM + 0.5)
-    draw.li(p_regions[0], P_TOP - 0.5, HEIGHT)
-    gate_x = (n_gates[0][0] + n_gates[0][1]) / 2
-    draw.rect(POLY, n_gates[0][0], N_BOTTOM + 1.0, n_gates[0][1], PAD_Y)
-    draw.rect(POLY, p_gates[0][0], PAD_Y, p_gates[0][1], P_TOP - 1.5)
-    draw.poly_contact(gate_x, PAD_Y)
-    draw.mcon(gate_x, PAD_Y)
+    # first stage, both gates on one centre line
+    (n_width, n_length), (p_width, p_length) = FIRST_STAGE[side]
+    p_x = x + (n_length - p_length) / 2
+    n_regions, n_gates, n_end = draw.strip(x, N_TOP - n_width, n_width, ["vss", n_length, "inner"], TIGHT)
+    p_regions, p_gates, p_end = draw.strip(p_x, P_BOTTOM, p_width, ["vdda", p_length, "inner"], TIGHT)
+    draw.li(n_regions[0], 0, N_TOP - 0.3)
+    draw.li(p_regions[0], P_BOTTOM + 0.3, HEIGHT)
+    draw.rect(POLY, n_gates[0][0], N_TOP, n_gates[0][1], PAD_Y)
+    draw.rect(POLY, p_gates[0][0], PAD_Y, p_gates[0][1], P_BOTTOM)
+    # the gate contact sits over the source column, clear of the inner node's li
+    pad = n_regions[0]
+    draw.rect(POLY, pad, PAD_Y - 0.165, n_gates[0][1], PAD_Y + 0.165)
+    draw.poly_contact(pad, PAD_Y)
+    draw.mcon(pad, PAD_Y)
+    draw.via(pad, PAD_Y, upright=True)
     inner_left = min(n_regions[1], p_regions[1]) - 0.085
     inner_right = max(n_regions[1], p_regions[1]) + 0.085
-    draw.rect(LI, inner_left, N_BOTTOM + 0.3, inner_right, P_TOP - 0.3)
-    x = max(n_end, p_end) + 0.3
+    draw.rect(LI, inner_left, N_TOP - 0.3, inner_right, P_BOTTOM + 0.3)
+    x = max(n_end, p_end) + 0.27
 
-    # second stage: nmos 0.65/0.15 and pmos 1.3/0.15, gate from the inner node
-    n_regions, n_gates, n_end = draw.strip(x, N_BOTTOM, 0.65, ["vss", 0.15, side])
-    p_regions, p_gates, p_end = draw.strip(x, P_TOP - 1.3, 1.3, ["vdda", 0.15, side])
-    draw.li(n_regions[0], 0, N_BOTTOM + 0.3)
-    draw.li(p_regions[0], P_TOP - 0.3, HEIGHT)
+    # second stage: nmos 0.65/0.15 and pmos 1.3/0.15, output on the left
+    # The gate is contacted under the nmos strip, so that the inner node, which swings
+    # against the tap, has no li under the tap wire.
+    n_inner = n_regions[1]
+    n_bottom = N_TOP - 0.65
+    n_regions, n_gates, n_end = draw.strip(x, n_bottom, 0.65, [side, 0.15, "vss"], TIGHT)
+    p_regions, p_gates, p_end = draw.strip(x, P_BOTTOM, 1.3, [side, 0.15, "vdda"], TIGHT)
+    draw.li(n_regions[1], 0, N_TOP - 0.3)
+    draw.li(p_regions[1], P_BOTTOM + 0.3, HEIGHT)
     gate = n_gates[0]
-    draw.rect(POLY, gate[0], N_BOTTOM + 0.65, gate[1], P_TOP - 1.3)
-    pad = n_regions[0]
-    draw.rect(POLY, pad, PAD_Y - 0.165, gate[1], PAD_Y + 0.165)
-    draw.poly_contact(pad, PAD_Y)
-    draw.rect(LI, inner_left, PAD_Y - 0.165, pad + 0.085, PAD_Y + 0.165)
-    output = n_regions[1]
-    draw.li(output, N_BOTTOM + 0.3, P_TOP - 0.3)
+    draw.rect(POLY, gate[0], N_TOP, gate[1], P_BOTTOM)
+    output = n_regions[0]
+    contact_y = n_bottom - 0.4
+    draw.rect(POLY, gate[0], contact_y, gate[1], n_bottom)
+    draw.rect(POLY, output, contact_y - 0.165, gate[1], contact_y + 0.165)
+    draw.poly_contact(output, contact_y)
+    draw.li(n_inner, contact_y, N_TOP - 0.3)
+    draw.rect(LI, n_inner - 0.085, contact_y - 0.085, output, contact_y + 0.085)
+    draw.li(output, N_TOP - 0.3, P_BOTTOM + 0.3)
     draw.mcon(output, PIN_Y)
     draw.via(output, PIN_Y)
-    return max(n_end, p_end) + 0.3, (output, PIN_Y)
+    return max(n_end, p_end) + 0.27, (output, PIN_Y)
 
 
 # LINE
@@ -321,7 +396,7 @@ class Placer:
         self.draw = Drawing(top)
 
     def left(self, slot):
-        return slot * self.pitch
+        return slot * self.pitch + (FOLD_GAP - GAP if slot == SLOTS - 1 else 0)
 
     def place(self, row, slot):
         if row == 1:
@@ -340,10 +415,10 @@ class Placer:
             return y0, y1
         return 2 * HEIGHT - y1, 2 * HEIGHT - y0
 
-    def jumper(self, row, slot, y0, y1):
-        """Met1 across the gap after slot, between y0 and y1 of the cell's own frame."""
+    def jumper(self, row, slot, y0, y1, layer=MET1):
+        """Metal across the gap after slot, between y0 and y1 of the cell's own frame."""
         low, high = self.span(row, y0, y1)
-        self.draw.rect(MET1, self.left(slot) + self.width, low, self.left(slot + 1), high)
+        self.draw.rect(layer, self.left(slot) + self.width, low, self.left(slot + 1), high)
 
 
 def draw_line(library, cell, width, pins):
@@ -359,7 +434,7 @@ def draw_line(library, cell, width, pins):
             place.place(row, slot)
 
     # supplies and bias across every gap; the end dummies get no bias
-    signal = (PAD_Y - WIRE / 2, PAD_Y + WIRE / 2)
+    signal = (PAD_Y - SIGNAL / 2, PAD_Y + SIGNAL / 2)
     for row in (1, 2):
         for slot in range(SLOTS - 1):
             place.jumper(row, slot, 0, RAIL)
@@ -367,7 +442,7 @@ def draw_line(library, cell, width, pins):
             if slot < SLOTS - 2:
                 place.jumper(row, slot, *VCTRL_RAIL)
                 place.jumper(row, slot, *VBP_RAIL)
-                place.jumper(row, slot, *signal)
+                place.jumper(row, slot, *signal, MET2)
 
     # FOLD
     # Tap 8 climbs on met2 in the gap after cell 8 to the input of cell 9 right above it.
@@ -375,16 +450,14 @@ def draw_line(library, cell, width, pins):
     edge = place.left(SLOTS - 2) + width
     low, high = PAD_Y, 2 * HEIGHT - PAD_Y
     for y in (low, high):
-        draw.hwire(edge, x_fold + 0.16, y)
-        draw.via(x_fold, y)
-    draw.rect(MET2, x_fold - 0.07, low, x_fold + 0.07, high)
+        draw.hwire(edge, x_fold + 0.1, y)
+    draw.rect(MET2, x_fold - 0.1, low, x_fold + 0.1, high)
 
     # ROW-END DUMMIES
     # Input held at vss through met2, starving gates tied off beside the cell.
     end_left = place.left(SLOTS - 1)
     tie_x = end_left - 0.4
-    draw.hwire(tie_x - 0.16, end_left, PAD_Y)
-    draw.via(tie_x, PAD_Y)
+    draw.hwire(tie_x - 0.1, end_left, PAD_Y)
     draw.via(tie_x, 0.24)
     draw.rect(MET2, tie_x - 0.07, 0.24, tie_x + 0.07, PAD_Y)
     draw.rect(MET1, tie_x - 0.16, 0, end_left, RAIL)
@@ -395,8 +468,7 @@ def draw_line(library, cell, width, pins):
     # row 2's end dummy is turned, so its input faces outward and its bias rails face the fold
     y_in = 2 * HEIGHT - PAD_Y
     tie_x = right + 0.4
-    draw.hwire(right, tie_x + 0.16, y_in)
-    draw.via(tie_x, y_in)
+    draw.hwire(right, tie_x + 0.1, y_in)
     draw.via(tie_x, 2 * HEIGHT - 0.24)
     draw.rect(MET2, tie_x - 0.07, y_in, tie_x + 0.07, 2 * HEIGHT - 0.24)
     draw.rect(MET1, right, 2 * HEIGHT - RAIL, tie_x + 0.16, 2 * HEIGHT)
@@ -428,7 +500,7 @@ def draw_line(library, cell, width, pins):
     def label(text, layer, x, y):
         top.add(gdstk.Label(text, (x, y), layer=layer[0], texttype=layer[1]))
 
-    label("clk_in", MET1_LABEL, 0.1, PAD_Y)
+    label("clk_in", MET2_LABEL, 0.1, PAD_Y)
     label("vctrl", MET1_LABEL, 0.5, (VCTRL_RAIL[0] + VCTRL_RAIL[1]) / 2)
     label("vbp", MET1_LABEL, 0.5, (VBP_RAIL[0] + VBP_RAIL[1]) / 2)
     label("vdda", MET1_LABEL, 0.5, HEIGHT)
