@@ -182,7 +182,7 @@ def draw_cell(library):
     p_items = ["vdda", 1.0, "vpb", 1.0, "vdda"]
     n_items = ["vss", 1.0, "vnb", 1.0, "vss"]
     p_regions, p_gates, _ = draw.strip(x, P_BOTTOM + LIFT, 7.5, p_items)
-    n_regions, n_gates, x = draw.strip(x, N_BOTTOM, 3.75, n_items)
+    n_regions, n_gates, x = draw.strip(x, N_BOTTOM, 3.0, n_items)
     starving(draw, p_items, p_regions, p_gates, n_items, n_regions, n_gates, P_TOP)
     vpb.append(p_regions[1])
     vnb.append(n_regions[1])
