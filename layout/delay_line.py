@@ -180,9 +180,9 @@ def draw_cell(library):
     # stage B starving, two fingers each
     x += SPACE
     p_items = ["vdda", 1.0, "vpb", 1.0, "vdda"]
-    n_items = ["vss", 1.0, "vnb", 1.0, "vss"]
+    n_items = ["vss", 1.25, "vnb", 1.25, "vss"]
     p_regions, p_gates, _ = draw.strip(x, P_BOTTOM + LIFT, 7.5, p_items)
-    n_regions, n_gates, x = draw.strip(x, N_BOTTOM, 3.0, n_items)
+    n_regions, n_gates, x = draw.strip(x, N_BOTTOM, 3.75, n_items)
     starving(draw, p_items, p_regions, p_gates, n_items, n_regions, n_gates, P_TOP)
     vpb.append(p_regions[1])
     vnb.append(n_regions[1])

@@ -16,7 +16,7 @@ Xpsb vpb vbp vdda vdda sky130_fd_pr__pfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.58
 Xplb vpb vss vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=2.8 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 Xpb out mid vpb vdda sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xnb out mid vnb vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-Xnsb vnb vctrl vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xnsb vnb vctrl vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=1.25 ad=2.175 as=2.175 pd=16.08 ps=16.08
 Xnlb vnb vdda vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=5.6 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 * SAMPLER-SIDE TAP BUFFER
