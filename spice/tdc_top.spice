@@ -1,3 +1,10 @@
+.subckt detector_dummy tap vdda vss
+* The gates of the detector's input stage, the first inverter of its clkbuf_2, with
+* their channels on the rails so that the copy loads the tap without switching.
+xp vdda tap vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
+xn vss tap vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
+.ends detector_dummy
+
 .subckt tdc_top start stop clk trim0 trim1 trim2 trim3 rst_n count0 count1 count2 count3 count4 count5 count6 count7 code0 code1 code2 code3 valid over neg locked vdda vddd vss
 .include delay_line.spice
 .include replica_bias.spice
@@ -20,12 +27,6 @@ xbias vctrl vbp itrk vdda vss replica_bias
 xpump up dn acq rst_n itrk vctrl vdda vss charge_pump
 
 * detector input dummies
-.subckt detector_dummy tap vdda vss
-* The gates of the detector's input stage, the first inverter of its clkbuf_2, with
-* their channels on the rails so that the copy loads the tap without switching.
-xp vdda tap vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
-xn vss tap vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
-.ends
 xdetdummy1 s1 vdda vss detector_dummy
 xdetdummy2 s2 vdda vss detector_dummy
 xdetdummy3 s3 vdda vss detector_dummy
