@@ -9,14 +9,16 @@ Xnsa vna vctrl vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 
 Xnla vna vdda vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ keeps edges moving at vctrl = 0.2 V
 
 * SECOND STARVED INVERTER
-* Starving devices 1.2 times the first stage's, in the same 2.5 ratio so that the pulse
-* keeps its width along the line, and a switch twice the first stage's, because the tap
-* carries the next cell and a buffer with 0.6 um2 inputs.
-Xpsb vpb vbp vdda vdda sky130_fd_pr__pfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+* The tap carries the next cell and a buffer with 0.6 um2 inputs, about twice the first
+* stage's load, so the starving devices are 2.4 times the first stage's and the switch
+* twice. With equal stage delays the two stages' rise and fall errors cancel and the
+* clock pulse keeps its width along the line; at 1.2 times the high time at tt lost
+* 60 ps a cell.
+Xpsb vpb vbp vdda vdda sky130_fd_pr__pfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
 Xplb vpb vss vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=2.8 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 Xpb out mid vpb vdda sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xnb out mid vnb vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-Xnsb vnb vctrl vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=1.25 ad=2.175 as=2.175 pd=16.08 ps=16.08
+Xnsb vnb vctrl vss vss sky130_fd_pr__nfet_01v8 w=15 l=1.25 ad=4.35 as=4.35 pd=30.58 ps=30.58
 Xnlb vnb vdda vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=5.6 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 * SAMPLER-SIDE TAP BUFFER

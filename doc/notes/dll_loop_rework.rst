@@ -1,0 +1,44 @@
+Loop rework: pulses, decisions and lock detect
+==============================================
+
+The landed loop lost its tracking pulses at the ss corners, balanced halving against
+doubling, and raised LOCKED on a step that carried no charge. We rebuilt the control
+as the review asked and ran the lock bench from reset at the four corners after each
+change (``signoff sim signoff/tuned_taps.toml lock --corner C``, schematic).
+
+Run 1: decisions every fourth cycle, ladder of two currents and four on-times,
+pulses from tap 4 to taps 6, 8 or 12, tracking current halved to about 1 uA.
+
+- tt acquired in about 60 cycles at 20 mV a cycle, overshot by 550 ps on entering
+  the window, and settled within 15 ps after about 105 cycles. LOCKED never rose:
+  a tracking event moved the line by well under a picosecond, so the error stayed on
+  one side for five decisions, the step doubled, and four decisions at the tracking
+  step never came in a row.
+- ss_hot and ss_cold acquired at 13 and 16 mV a cycle and had not settled by 600 ns.
+- pump_pulse at tt through the control netlist gave 526 ps at the switch gates and
+  steps of 1.09 ps up and 0.44 ps down.
+
+Run 2: tracking current back up to about 1.4 uA, replica with four legs, the window
+opened by tap 12 or tap 14, the pump's acquire mirror at 1:4 and the tap-buffer
+rework of the line.
+
+- ss_hot acquired in 45 cycles, entered the window with 120 ps of overshoot instead
+  of 500, and dithered at the tracking step from about 530 ns; LOCKED was about to
+  rise when the 600 ns run ended.
+- tt hunted between acquiring up and down with 48 lost pulses (see
+  ``acquire_step_attempts.rst``). The acquire mirror went back to 1:2.
+
+Run 3 was lost: ngspice's ``resume`` after a finished transient runs it again from
+the start, so every run that never saw LOCKED ran twice. The benches now resume only
+a run that was stopped.
+
+Run 4 (diagnostic, 520 ns): the line lost pulses at tt, ss_hot and ss_cold near the
+lock level even at 1:2. The high time at tap 16 was 0.8 ns against 1.45 ns at tap 0.
+The second stage of each cell had its starving devices in a 2.0 ratio while the first
+stage keeps 2.5, so the rise and fall delays of the two stages no longer cancelled,
+and each cell took about 37 ps off the high time. The second stage now keeps the 2.5
+ratio.
+
+The pulse is formed by two gates from tap 6 (a31oi_1 and nor2b_1 in the synthesised
+netlist) and three from the end tap, with the enables and end selects registered on
+clk_dll, which settle more than a quarter period before tap 6 rises.
