@@ -184,8 +184,8 @@ def draw_cell(library):
     p_regions, p_gates, _ = draw.strip(x, P_BOTTOM + LIFT, 7.5, p_items)
     n_regions, n_gates, x = draw.strip(x, N_BOTTOM, 3.75, n_items)
     starving(draw, p_items, p_regions, p_gates, n_items, n_regions, n_gates, P_TOP)
-    vpb.append(p_regions[1])
-    vnb.append(n_regions[1])
+    vpb += [p_regions[1], p_regions[3]]
+    vnb += [n_regions[1], n_regions[3]]
 
     # bleeders of both stages in one column
     x += SPACE
@@ -301,7 +301,7 @@ def bleeders(draw, x):
     for kind, bottom, items in (("n", N_BOTTOM, (["vss", 4.0, "vna"], ["vss", 5.6, "vnb"])),
                                 ("p", P_BOTTOM + LIFT, (["vpa", 2.0, "vdda"], ["vpb", 2.8, "vdda"]))):
         gates = []
-        for left, width, column in ((x, 0.84, items[0]), (x + 1.81, 1.68, items[1])):
+        for left, width, column in ((x, 0.84, items[0]), (x + 1.81, 1.0, items[1])):
             regions, (gate,), _ = draw.column(left, bottom, width, column)
             centre = left + width / 2
             source, drain = (regions[0], regions[1]) if kind == "n" else (regions[1], regions[0])

@@ -15,11 +15,11 @@ Xnla vna vdda vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=4 ad=0.2436 as=0.2436 pd=
 * clock pulse keeps its width along the line; at 1.2 times the high time at tt lost
 * 60 ps a cell.
 Xpsb vpb vbp vdda vdda sky130_fd_pr__pfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
-Xplb vpb vss vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=2.8 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+Xplb vpb vss vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2.8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xpb out mid vpb vdda sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xnb out mid vnb vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 Xnsb vnb vctrl vss vss sky130_fd_pr__nfet_01v8 w=15 l=1.25 ad=4.35 as=4.35 pd=30.58 ps=30.58
-Xnlb vnb vdda vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=5.6 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+Xnlb vnb vdda vss vss sky130_fd_pr__nfet_01v8 w=1 l=5.6 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * SAMPLER-SIDE TAP BUFFER
 Xsn1 sx out vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 0.6 um2, threshold sigma about 17 mV
