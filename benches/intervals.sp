@@ -25,18 +25,18 @@ rclk clk_src clk 50
 * HITS
 * Whole numbers of LSB, START phases in the bins beside the counter windows' edges
 * (fronts 2, 3, 10 and 11), and hits 25 ps before a rising and a falling reference edge.
-* set 1: 4 LSB from cycle 28 at 975 ps, 7 LSB from cycle 33 at 1225 ps, 12 LSB from cycle 38 at 2975 ps, 16 LSB from cycle 43 at 3225 ps
-* set 2: 20 LSB from cycle 28 at 3975 ps, 27 LSB from cycle 33 at 1975 ps, 36 LSB from cycle 38 at 1225 ps, 44 LSB from cycle 43 at 2975 ps
-* set 3: 48 LSB from cycle 28 at 3225 ps, 57 LSB from cycle 34 at 975 ps, 68 LSB from cycle 40 at 3975 ps, 80 LSB from cycle 48 at 1975 ps
-.param start0 = {interval_set == 1 ? 114.975n : (interval_set == 2 ? 117.975n : 117.225n)}
+* set 1: 4 LSB from cycle 33 at 975 ps, 7 LSB from cycle 38 at 1225 ps, 12 LSB from cycle 43 at 2975 ps, 16 LSB from cycle 48 at 3225 ps
+* set 2: 20 LSB from cycle 33 at 3975 ps, 27 LSB from cycle 38 at 1975 ps, 36 LSB from cycle 43 at 1225 ps, 44 LSB from cycle 48 at 2975 ps
+* set 3: 48 LSB from cycle 33 at 3225 ps, 57 LSB from cycle 39 at 975 ps, 68 LSB from cycle 45 at 3975 ps, 80 LSB from cycle 53 at 1975 ps
+.param start0 = {interval_set == 1 ? 134.975n : (interval_set == 2 ? 137.975n : 137.225n)}
 .param size0 = {interval_set == 1 ? 4 : (interval_set == 2 ? 20 : 48)}
-.param start1 = {interval_set == 1 ? 135.225n : (interval_set == 2 ? 135.975n : 138.975n)}
+.param start1 = {interval_set == 1 ? 155.225n : (interval_set == 2 ? 155.975n : 158.975n)}
 .param size1 = {interval_set == 1 ? 7 : (interval_set == 2 ? 27 : 57)}
-.param start2 = {interval_set == 1 ? 156.975n : (interval_set == 2 ? 155.225n : 165.975n)}
+.param start2 = {interval_set == 1 ? 176.975n : (interval_set == 2 ? 175.225n : 185.975n)}
 .param size2 = {interval_set == 1 ? 12 : (interval_set == 2 ? 36 : 68)}
-.param start3 = {interval_set == 1 ? 177.225n : (interval_set == 2 ? 176.975n : 195.975n)}
+.param start3 = {interval_set == 1 ? 197.225n : (interval_set == 2 ? 196.975n : 215.975n)}
 .param size3 = {interval_set == 1 ? 16 : (interval_set == 2 ? 44 : 80)}
-.param span = {interval_set == 1 ? 200n : (interval_set == 2 ? 206n : 234n)}
+.param span = {interval_set == 1 ? 220n : (interval_set == 2 ? 226n : 254n)}
 .param release = {interval_set == 1 ? 20.1n : (interval_set == 2 ? 23n : 20.1n)}
 vstart start_src 0 pwl(0 0 {start0 - 50p} 0 {start0 + 50p} {vdd} {start0 + 2.95n} {vdd} {start0 + 3.05n} 0 {start1 - 50p} 0 {start1 + 50p} {vdd} {start1 + 2.95n} {vdd} {start1 + 3.05n} 0 {start2 - 50p} 0 {start2 + 50p} {vdd} {start2 + 2.95n} {vdd} {start2 + 3.05n} 0 {start3 - 50p} 0 {start3 + 50p} {vdd} {start3 + 2.95n} {vdd} {start3 + 3.05n} 0)
 vstop stop_src 0 pwl(0 0 {(start0 + size0 * 250p) - 50p} 0 {(start0 + size0 * 250p) + 50p} {vdd} {(start0 + size0 * 250p) + 2.95n} {vdd} {(start0 + size0 * 250p) + 3.05n} 0 {(start1 + size1 * 250p) - 50p} 0 {(start1 + size1 * 250p) + 50p} {vdd} {(start1 + size1 * 250p) + 2.95n} {vdd} {(start1 + size1 * 250p) + 3.05n} 0 {(start2 + size2 * 250p) - 50p} 0 {(start2 + size2 * 250p) + 50p} {vdd} {(start2 + size2 * 250p) + 2.95n} {vdd} {(start2 + size2 * 250p) + 3.05n} 0 {(start3 + size3 * 250p) - 50p} 0 {(start3 + size3 * 250p) + 50p} {vdd} {(start3 + size3 * 250p) + 2.95n} {vdd} {(start3 + size3 * 250p) + 3.05n} 0)

@@ -177,10 +177,10 @@ def draw_cell(library):
     vpb = p_sources
     vnb = n_sources
 
-    # stage B starving, four fingers each
+    # stage B starving, three fingers each
     x += SPACE
-    p_items = ["vdda", 1.0, "vpb", 1.0, "vdda", 1.0, "vpb", 1.0, "vdda"]
-    n_items = ["vss", 1.25, "vnb", 1.25, "vss", 1.25, "vnb", 1.25, "vss"]
+    p_items = ["vdda", 1.0, "vpb", 1.0, "vdda", 1.0, "vpb"]
+    n_items = ["vss", 1.25, "vnb", 1.25, "vss", 1.25, "vnb"]
     p_regions, p_gates, _ = draw.strip(x, P_BOTTOM + LIFT, 7.5, p_items)
     n_regions, n_gates, x = draw.strip(x, N_BOTTOM, 3.75, n_items)
     starving(draw, p_items, p_regions, p_gates, n_items, n_regions, n_gates, P_TOP)

@@ -10,15 +10,15 @@ Xnla vna vdda vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=4 ad=0.2436 as=0.2436 pd=
 
 * SECOND STARVED INVERTER
 * The tap carries the next cell and a buffer with 0.6 um2 inputs, about twice the first
-* stage's load, so the starving devices are 2.4 times the first stage's and the switch
-* twice. With equal stage delays the two stages' rise and fall errors cancel and the
-* clock pulse keeps its width along the line; at 1.2 times the high time at tt lost
-* 60 ps a cell.
-Xpsb vpb vbp vdda vdda sky130_fd_pr__pfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
+* stage's load, so the starving devices are 1.8 times the first stage's and the switch
+* twice. The nearer the two stage delays, the better the stages' rise and fall errors
+* cancel: at tt the high time loses 34 ps a cell here, 60 ps at 1.2 times and 17 ps at
+* 2.4 times, where the most-starved line at ff_cold fell below 1.2 periods.
+Xpsb vpb vbp vdda vdda sky130_fd_pr__pfet_01v8 w=22.5 l=1 ad=6.525 as=6.525 pd=45.58 ps=45.58
 Xplb vpb vss vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2.8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xpb out mid vpb vdda sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xnb out mid vnb vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-Xnsb vnb vctrl vss vss sky130_fd_pr__nfet_01v8 w=15 l=1.25 ad=4.35 as=4.35 pd=30.58 ps=30.58
+Xnsb vnb vctrl vss vss sky130_fd_pr__nfet_01v8 w=11.25 l=1.25 ad=3.2625 as=3.2625 pd=23.08 ps=23.08
 Xnlb vnb vdda vss vss sky130_fd_pr__nfet_01v8 w=1 l=5.6 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * SAMPLER-SIDE TAP BUFFER
