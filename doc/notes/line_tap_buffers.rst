@@ -40,3 +40,36 @@ The two row-end cells of the folded layout have their starving gates tied
 off, so they add nothing to vctrl or vbp.
 
 The open-loop lock level at tt moved from 0.703 V to 0.753 V.
+
+Second pass: power, bias load and pulse width
+---------------------------------------------
+
+The cell above was changed again, for three reasons found in the lock runs:
+
+- The detector-side buffers time nothing that enters a result (the detector now
+  takes the sampler-side taps s0 and s16), so their first stage went back to
+  0.42/0.15 and 0.84/0.15 um. This takes most of the added power back out.
+- With the second stage's starving devices in a 2.0 ratio and the first stage's in
+  2.5, the clock's high time lost about 37 ps a cell at tt and the line lost its
+  pulses near the lock level. Both stages keep the 2.5 ratio.
+- Even with equal ratios, the two stages' rise and fall errors cancel only when
+  their delays are equal, and the tap is about twice as heavy as the node between
+  the stages. An open-loop line at tt with a 2 ns input high time (vctrl giving a
+  line near one period) lost this much high time from s0 to s16:
+
+  =========================  ================  =============================
+  Second-stage starving      High time lost    Most starved, ff_cold
+  =========================  ================  =============================
+  1.2 times the first        0.93 ns           1.64 periods
+  1.8 times the first        0.54 ns           1.40 periods
+  2.4 times the first        0.27 ns           1.07 periods
+  =========================  ================  =============================
+
+  At 2.4 times the most-starved line at ff_cold, where vctrl sits at the pump's
+  0.2 V floor, is set by the subthreshold current of the large second-stage NMOS
+  and misses the 1.2-period row; thinner second-stage bleeders and a weaker
+  replica bleeder did not bring it back (1.07 and 0.94 periods). The cell keeps
+  1.8 times, with 1 um wide second-stage bleeders.
+
+The runs of this table were plain ngspice decks made from the taps bench at tt and
+from ``signoff sim ... line_range`` at ff_cold, all on the schematic.
