@@ -42,3 +42,34 @@ ratio.
 The pulse is formed by two gates from tap 6 (a31oi_1 and nor2b_1 in the synthesised
 netlist) and three from the end tap, with the enables and end selects registered on
 clk_dll, which settle more than a quarter period before tap 6 rises.
+
+Run 5, with the second stage in the 2.5 ratio (1.2 times the first stage's starving
+devices): ss_cold locked in 79 cycles (0.14 ps, peak 2.4 ps, LOCKED at 110 cycles)
+and ss_hot in 109 cycles (0.52 ps, peak 5.1 ps, LOCKED at 144 cycles), with no lost
+pulse. tt still lost 81 pulses and never locked. An open-loop line at tt showed why:
+the high time still fell by 0.93 ns from s0 to s16 near the lock level, because the
+tap is twice as heavy as the node between the stages and the stages' rise and fall
+errors only cancel for equal stage delays. With the clock receiver's 1.45 ns high
+time, taps 12 and 14 are then low when clk_dll samples them at lock, the range
+detector sees the line outside its window, and the loop acquires again.
+
+Run 6, with the second stage 1.8 times the first (0.54 ns of shrink at tt in the
+open-loop line): tt and ss_hot both lost pulses and never locked in 850 ns. The
+open-loop line now loses 0.6 ns of high time at ss_hot and 0.25 ns at ss_cold, and
+gains 0.5 ns at ff_cold, so the balance between the stages moves with process and
+temperature and no single size ratio holds it at every corner. This is the state
+signed off here; the lock rows stay in the pending list.
+
+What we expect to fix it, not yet tried on transistors:
+
+- A clock high time near half a period at the line's input, which the review asked
+  for, so that a few hundred picoseconds of shrink can't empty the window taps. The
+  receiver's own fall can't be slowed for it (the hit receivers share the cell and
+  their trim steps broke at the ss corners), so it needs a clock-only stage.
+- Range samples taken at an instant that does not depend on the late taps' high time.
+
+A full sign-off run of this state on a clean clone (16:02 start, stopped after about
+60 minutes) showed no lock at any corner, LOCKED low at every hit of the interval sets
+that had finished, and nine decode failures in the trim bench, all rows that the
+landed circuit met. The taps met their targets (worst DNL 0.070 LSB over 20 samples)
+and the drawn line passed DRC and LVS.
