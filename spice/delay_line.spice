@@ -1,25 +1,33 @@
 .subckt delay_cell in out s d vctrl vbp vdda vss
 
+* Two identical starved inverters with identical loads. A cell's high time changes by
+* the difference of its stages' rise-minus-fall errors, which cancels at every corner
+* only when the two stages and their loads are equal, so the node between the stages
+* carries copies of the tap's buffer inputs.
+
 * FIRST STARVED INVERTER
-Xpsa vpa vbp vdda vdda sky130_fd_pr__pfet_01v8 w=12.5 l=1 ad=3.625 as=3.625 pd=25.58 ps=25.58  $ 2.5x the nmos for equal rise and fall, l as the replica
-Xpla vpa vss vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ always-on bleeder, sets the most-starved line
-Xpa mid in vpa vdda sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ switch, 2x for mobility
-Xna mid in vna vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08  $ switch, light load on the tap before
-Xnsa vna vctrl vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ 5 um2, under 5 ps of cell sigma
-Xnla vna vdda vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ keeps edges moving at vctrl = 0.2 V
+Xpsa vpa vbp vdda vdda sky130_fd_pr__pfet_01v8 w=27.5 l=1 ad=7.975 as=7.975 pd=55.58 ps=55.58  $ 2.5x the nmos current for equal rise and fall, l as the replica
+Xpla vpa vss vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1.25 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ always-on bleeder, sets the most-starved line
+Xpa mid in vpa vdda sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ switch, 2x for mobility
+Xna mid in vna vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ switch, well under the starving device's resistance
+Xnsa vna vctrl vss vss sky130_fd_pr__nfet_01v8 w=13.75 l=1.25 ad=3.9875 as=3.9875 pd=28.08 ps=28.08  $ 17 um2, 2.2x the first sizing's current for the doubled load
+Xnla vna vdda vss vss sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ keeps edges moving at vctrl = 0.2 V
+
+* MID-NODE LOAD
+* The input stages of the two tap buffers, outputs open
+Xmsn mx mid vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as Xsn1
+Xmsp mx mid vdda vdda sky130_fd_pr__pfet_01v8 w=1.5 l=0.4 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ as Xsp1
+Xmdn my mid vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as Xdn1
+Xmdp my mid vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as Xdp1
 
 * SECOND STARVED INVERTER
-* The tap carries the next cell and a buffer with 0.6 um2 inputs, about twice the first
-* stage's load, so the starving devices are 1.8 times the first stage's and the switch
-* twice. The nearer the two stage delays, the better the stages' rise and fall errors
-* cancel: at tt the high time loses 34 ps a cell here, 60 ps at 1.2 times and 17 ps at
-* 2.4 times, where the most-starved line at ff_cold fell below 1.2 periods.
-Xpsb vpb vbp vdda vdda sky130_fd_pr__pfet_01v8 w=22.5 l=1 ad=6.525 as=6.525 pd=45.58 ps=45.58
-Xplb vpb vss vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2.8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Equal to the first
+Xpsb vpb vbp vdda vdda sky130_fd_pr__pfet_01v8 w=27.5 l=1 ad=7.975 as=7.975 pd=55.58 ps=55.58
+Xplb vpb vss vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xpb out mid vpb vdda sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xnb out mid vnb vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-Xnsb vnb vctrl vss vss sky130_fd_pr__nfet_01v8 w=11.25 l=1.25 ad=3.2625 as=3.2625 pd=23.08 ps=23.08
-Xnlb vnb vdda vss vss sky130_fd_pr__nfet_01v8 w=1 l=5.6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xnsb vnb vctrl vss vss sky130_fd_pr__nfet_01v8 w=13.75 l=1.25 ad=3.9875 as=3.9875 pd=28.08 ps=28.08
+Xnlb vnb vdda vss vss sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * SAMPLER-SIDE TAP BUFFER
 Xsn1 sx out vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 0.6 um2, threshold sigma about 17 mV
