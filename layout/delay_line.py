@@ -20,6 +20,17 @@ MET2_LABEL = (69, 5)
 NSDM = (93, 44)
 PSDM = (94, 20)
 
+# BLEEDERS
+# (w, l) of the always-on devices of each stage; their lengths may still be retuned
+BLEEDER_P = (1.0, 1.25)
+BLEEDER_N = (1.0, 2.5)
+
+# STARVING FINGERS
+# Tall fingers keep the cell narrow, because every um of width is signal wire on mid and
+# on the tap. The pmos is 27.5 um in three fingers of 9.165, within 0.1% of the schematic.
+STARVING_P = (3, 9.165)
+STARVING_N = (2, 6.875)
+
 # CELL FLOORPLAN
 # y in um from the bottom of a cell drawn in R0: vss rail, nmos band with the vctrl rail
 # under its starving gates, wiring gap, pmos band with the vbp rail over its starving
@@ -27,16 +38,14 @@ PSDM = (94, 20)
 RAIL = 0.48
 N_BOTTOM = 1.2
 LIFT = 1.0  # starving fingers and bleeders kept back from the wiring gap
-N_TOP = N_BOTTOM + 6.32 + LIFT  # the stage B nmos bleeder standing upright
+N_TOP = N_BOTTOM + STARVING_N[1] + LIFT
 PAD_Y = N_TOP + 0.35  # gate contacts, and the in, mid and out wires
 NWELL_BOTTOM = PAD_Y
 P_BOTTOM = N_TOP + 0.7
-VNA_Y = N_BOTTOM + 2.1  # met2 straps of the starving nodes
-VNB_Y = N_BOTTOM + 3.0
-VPB_Y = P_BOTTOM + 4.75
-VPA_Y = P_BOTTOM + 5.6
+VN_Y = N_BOTTOM + 3.0  # met2 straps of the starving nodes
+VP_Y = P_BOTTOM + 4.5
 PIN_Y = P_BOTTOM + 0.9  # s and d pins
-P_TOP = P_BOTTOM + LIFT + 7.5  # two stage B pmos starving fingers
+P_TOP = P_BOTTOM + LIFT + STARVING_P[1]
 HEIGHT = P_TOP + 1.23
 VCTRL_RAIL = (N_BOTTOM - 0.52, N_BOTTOM - 0.23)
 N_BAR = (N_BOTTOM - 0.55, N_BOTTOM - 0.2)
@@ -145,74 +154,19 @@ class Drawing:
 
 
 # DELAY CELL
-# From left to right the cell holds the stage A starving fingers, both switches, the stage B
-# starving fingers, the bleeders and the two tap buffers. The tap wire runs on met2 along
-# the wiring gap, and every starving node has its own met2 strap inside the bands.
+# Two equal halves, one a stage. Each holds its starving fingers, its bleeders, its switch
+# and its load: the mid-node copies of the buffers' first stages in stage A, the tap
+# buffers in stage B. The copies sit where the buffers' first stages sit, so mid and the
+# tap run over the same length of met2 from their drain to the next switch's gate.
 def draw_cell(library):
     cell = library.new_cell("delay_cell")
     draw = Drawing(cell)
 
-    # stage A starving, two fingers each
-    x = 0.2
-    p_items = ["vdda", 1.0, "vpa", 1.0, "vdda"]
-    n_items = ["vss", 1.0, "vna", 1.0, "vss"]
-    p_regions, p_gates, _ = draw.strip(x, P_BOTTOM + LIFT, 6.25, p_items)
-    n_regions, n_gates, x = draw.strip(x, N_BOTTOM, 2.5, n_items)
-    starving(draw, p_items, p_regions, p_gates, n_items, n_regions, n_gates, P_BOTTOM + LIFT + 6.25)
-    vpa = [p_regions[1]]
-    vna = [n_regions[1]]
-
-    # both switches side by side, so that mid is a short li wire with no via
-    a_pad, a_drain, p_sources, n_sources, x = switch(draw, x + SPACE, "vpa", "vna", 1.25, 0.625, "mid",
-                                                   VPA_Y, VNA_Y)
-    draw.mcon(a_pad, PAD_Y)
-    draw.via(a_pad, PAD_Y, upright=True)
+    a_pad, mid, end, _ = stage(draw, 0, "a")
+    b_pad, out, end, pins = stage(draw, end + 0.2, "b")
+    width = end - 0.1
     draw.hwire(0, a_pad, PAD_Y)
-    vpa += p_sources
-    vna += n_sources
-    b_pad, out, p_sources, n_sources, x = switch(draw, x + SPACE, "vpb", "vnb", 2.5, 1.25, "out", VPB_Y, VNB_Y)
-    draw.rect(LI, a_drain - 0.085, PAD_Y - 0.085, b_pad, PAD_Y + 0.085)
-    draw.mcon(out, PAD_Y)
-    draw.via(out, PAD_Y, upright=True)
-    vpb = p_sources
-    vnb = n_sources
-
-    # stage B starving, three fingers each
-    x += SPACE
-    p_items = ["vdda", 1.0, "vpb", 1.0, "vdda", 1.0, "vpb"]
-    n_items = ["vss", 1.25, "vnb", 1.25, "vss", 1.25, "vnb"]
-    p_regions, p_gates, _ = draw.strip(x, P_BOTTOM + LIFT, 7.5, p_items)
-    n_regions, n_gates, x = draw.strip(x, N_BOTTOM, 3.75, n_items)
-    starving(draw, p_items, p_regions, p_gates, n_items, n_regions, n_gates, P_TOP)
-    vpb += [p_regions[1], p_regions[3]]
-    vnb += [n_regions[1], n_regions[3]]
-
-    # bleeders of both stages in one column
-    x += SPACE
-    bleed, x = bleeders(draw, x)
-    vpa.append(bleed["vpa"])
-    vna.append(bleed["vna"])
-    vpb.append(bleed["vpb"])
-    vnb.append(bleed["vnb"])
-    risers = set(bleed.values())
-
-    # STRAPS
-    # Keep the straps well inside the bands. Running 1 um from a signal wire, a strap adds
-    # 20 to 40 aF per um to it.
-    for nodes, y in ((vpa, VPA_Y), (vna, VNA_Y), (vpb, VPB_Y), (vnb, VNB_Y)):
-        for node in nodes:
-            if node not in risers:
-                draw.mcon(node, y)
-            draw.via(node, y)
-        draw.rect(MET2, min(nodes), y - 0.1, max(nodes), y + 0.1)
-
-    # tap buffers, the sampler side last so that its pin sits by the right edge and
-    # s0 and s16 land side by side across the fold
-    x += SPACE
-    pins = {}
-    for side in ("d", "s"):
-        x, pins[side] = buffer(draw, x, side)
-    width = x - 0.1
+    draw.hwire(mid, b_pad, PAD_Y)
     draw.hwire(out, width, PAD_Y)
 
     # rails, taps and well
@@ -236,15 +190,68 @@ def draw_cell(library):
     return cell, width, pins
 
 
-def switch(draw, x, p_source, n_source, p_width, n_width, node, p_strap, n_strap):
+def stage(draw, x0, name):
+    """One starved inverter and its load, from x0. Returns its gate pad, its drain, the right
+    end and the pins of its buffers.
+    """
+    vp, vn = f"vp{name}", f"vn{name}"
+
+    # starving fingers
+    x = x0 + 0.2
+    count, finger = STARVING_P
+    p_items = ["vdda"] + [1.0, vp, 1.0, "vdda"] * (count // 2) + [1.0, vp] * (count % 2)
+    count, finger_n = STARVING_N
+    n_items = ["vss"] + [1.25, vn, 1.25, "vss"] * (count // 2) + [1.25, vn] * (count % 2)
+    p_regions, p_gates, p_end = draw.strip(x, P_BOTTOM + LIFT, finger, p_items)
+    n_regions, n_gates, n_end = draw.strip(x, N_BOTTOM, finger_n, n_items)
+    starving(draw, p_items, p_regions, p_gates, n_items, n_regions, n_gates, P_TOP)
+    p_nodes = [centre for index, centre in enumerate(p_regions) if p_items[2 * index] == vp]
+    n_nodes = [centre for index, centre in enumerate(n_regions) if n_items[2 * index] == vn]
+
+    # bleeders
+    x = max(p_end, n_end) + SPACE
+    risers, x = bleeders(draw, x, vp, vn)
+    p_nodes.append(risers[vp])
+    n_nodes.append(risers[vn])
+
+    # switch, two fingers a side
+    pad, drain, p_sources, n_sources, x = switch(draw, x + 0.6, vp, vn, 2.5, 1.25, VP_Y, VN_Y)
+    draw.mcon(pad, PAD_Y)
+    draw.via(pad, PAD_Y, upright=True)
+    draw.mcon(drain, PAD_Y)
+    draw.via(drain, PAD_Y, upright=True)
+    p_nodes += p_sources
+    n_nodes += n_sources
+
+    # STRAPS
+    # Keep the straps well inside the bands. Running 1 um from a signal wire, a strap adds
+    # 20 to 40 aF per um to it.
+    for nodes, y in ((p_nodes, VP_Y), (n_nodes, VN_Y)):
+        for node in nodes:
+            if node not in risers.values():
+                draw.mcon(node, y)
+            draw.via(node, y)
+        draw.rect(MET2, min(nodes), y - 0.1, max(nodes), y + 0.1)
+
+    # load: the tap buffers in stage B, and in stage A their first stages alone at the
+    # same places; the sampler side last, so that its pin sits by the right edge and s0
+    # and s16 land side by side across the fold
+    x += SPACE
+    pins = {}
+    for side in ("d", "s"):
+        x, pins[side] = buffer(draw, x, side, second=(name == "b"))
+    return pad, drain, x, pins
+
+
+def switch(draw, x, p_source, n_source, p_width, n_width, p_strap, n_strap):
     """Switch of one stage: two fingers a side around one drain, which halves the drain's
     junction on the signal node. The gates are joined under the nmos strip, away from the
     drain, and the left one is contacted at PAD_Y left of the strips. Returns the pad, the
     drain, the pmos and nmos sources and the right end.
     """
-    items = [p_source, 0.15, node, 0.15, p_source]
+    items = [p_source, 0.15, "drain", 0.15, p_source]
     p_regions, p_gates, _ = draw.strip(x, P_BOTTOM, p_width, items, TIGHT)
-    items = [n_source, 0.15, node, 0.15, n_source]
+    items = [n_source, 0.15, "drain", 0.15, n_source]
     n_bottom = N_TOP - n_width
     n_regions, n_gates, end = draw.strip(x, n_bottom, n_width, items, TIGHT)
     for gate in p_gates:
@@ -288,58 +295,52 @@ def starving(draw, p_items, p_regions, p_gates, n_items, n_regions, n_gates, p_t
             draw.mcon(centre, n_bar)
 
 
-def bleeders(draw, x):
+def bleeders(draw, x, vp, vn):
     """Always-on devices: pmos with the gate at vss, nmos with the gate at vdda.
 
-    Each stands upright, stage A at the left and stage B beside it, with both gates of a
-    kind joined in poly between them. The drains reach their straps on met1 risers,
-    because each source's li runs along the same column. Each pair's gate reaches its
-    rail on met1 and crosses the bias rail on met2. Returns the risers' columns and the
-    right end.
+    Both stand upright in one column. The drains reach their straps on met1 risers,
+    because each source's li runs along the same column. Each gate is contacted right of
+    the column and reaches its rail on met1, hopping over the bias rail on met2. Returns
+    the risers' columns and the right end.
     """
     drains = {}
-    for kind, bottom, items in (("n", N_BOTTOM, (["vss", 4.0, "vna"], ["vss", 5.6, "vnb"])),
-                                ("p", P_BOTTOM + LIFT, (["vpa", 2.0, "vdda"], ["vpb", 2.8, "vdda"]))):
-        gates = []
-        for left, width, column in ((x, 0.84, items[0]), (x + 1.81, 1.0, items[1])):
-            regions, (gate,), _ = draw.column(left, bottom, width, column)
-            centre = left + width / 2
-            source, drain = (regions[0], regions[1]) if kind == "n" else (regions[1], regions[0])
-            draw.li(centre, *((0, source) if kind == "n" else (source, HEIGHT)))
-            node = column[2] if kind == "n" else column[0]
-            strap = {"vna": VNA_Y, "vnb": VNB_Y, "vpa": VPA_Y, "vpb": VPB_Y}[node]
-            draw.mcon(centre, drain)
-            draw.rect(MET1, centre - 0.115, min(drain, strap), centre + 0.115, max(drain, strap))
-            drains[node] = centre
-            gates.append(gate)
-        draw.rect(POLY, x + 0.84, gates[0][0], x + 1.81, gates[0][1])
+    right = x + max(BLEEDER_N[0], BLEEDER_P[0])
+    for kind, bottom, (width, length), node, tie_x in (("n", N_BOTTOM, BLEEDER_N, vn, right + 0.385),
+                                                         ("p", P_BOTTOM + LIFT, BLEEDER_P, vp, right + 0.785)):
+        column = ["vss", length, node] if kind == "n" else [node, length, "vdda"]
+        regions, (gate,), _ = draw.column(x, bottom, width, column)
+        centre = x + width / 2
+        source, drain = (regions[0], regions[1]) if kind == "n" else (regions[1], regions[0])
+        draw.li(centre, *((0, source) if kind == "n" else (source, HEIGHT)))
+        strap = VN_Y if kind == "n" else VP_Y
+        draw.mcon(centre, drain)
+        draw.rect(MET1, centre - 0.115, min(drain, strap), centre + 0.115, max(drain, strap))
+        drains[node] = centre
 
-        # gate ties, both between the columns: nmos up to vdda, pmos down to vss
+        # gate tie: nmos up to vdda, pmos down to vss
+        tie_y = snap((gate[0] + gate[1]) / 2)
+        draw.rect(POLY, x + width, gate[0], tie_x + 0.135, gate[1])
+        draw.poly_contact(tie_x, tie_y)
+        draw.mcon(tie_x, tie_y)
         if kind == "n":
-            tie_x, tie_y = x + 1.535, bottom + 3.0
-            draw.poly_contact(tie_x, tie_y)
-            draw.mcon(tie_x, tie_y)
             draw.rect(MET1, tie_x - 0.115, tie_y, tie_x + 0.115, P_TOP - 0.05)
             draw.via(tie_x, P_TOP - 0.05)
             draw.via(tie_x, HEIGHT - 0.24)
             draw.rect(MET2, tie_x - 0.07, P_TOP - 0.05, tie_x + 0.07, HEIGHT - 0.24)
         else:
-            tie_x, tie_y = x + 1.16, bottom + 1.36
-            draw.poly_contact(tie_x, tie_y)
-            draw.mcon(tie_x, tie_y)
             low = VCTRL_RAIL[1] + 0.29
             draw.rect(MET1, tie_x - 0.115, low, tie_x + 0.115, tie_y)
             draw.via(tie_x, low)
             draw.via(tie_x, 0.24)
             draw.rect(MET2, tie_x - 0.07, 0.24, tie_x + 0.07, low)
-    return drains, x + 3.49
+    return drains, tie_x + 0.115
 
 
 # first stage (w, l) of each tap buffer, nmos then pmos
 FIRST_STAGE = {"s": ((1.0, 0.6), (1.5, 0.4)), "d": ((0.42, 0.15), (0.84, 0.15))}
 
 
-def buffer(draw, x, side):
+def buffer(draw, x, side, second=True):
     # first stage, both gates on one centre line
     (n_width, n_length), (p_width, p_length) = FIRST_STAGE[side]
     p_x = x + (n_length - p_length) / 2
@@ -359,6 +360,8 @@ def buffer(draw, x, side):
     inner_right = max(n_regions[1], p_regions[1]) + 0.085
     draw.rect(LI, inner_left, N_TOP - 0.3, inner_right, P_BOTTOM + 0.3)
     x = max(n_end, p_end) + 0.27
+    if not second:
+        return x + 0.77 + 0.27, None
 
     # second stage: nmos 0.65/0.15 and pmos 1.3/0.15, output on the left
     # The gate is contacted under the nmos strip, so that the inner node, which swings
