@@ -453,8 +453,8 @@ def draw_line(library, cell, width, pins):
     edge = place.left(SLOTS - 2) + width
     low, high = PAD_Y, 2 * HEIGHT - PAD_Y
     for y in (low, high):
-        draw.hwire(edge, x_fold + 0.1, y)
-    draw.rect(MET2, x_fold - 0.1, low, x_fold + 0.1, high)
+        draw.hwire(edge, x_fold + SIGNAL / 2, y)
+    draw.rect(MET2, x_fold - SIGNAL / 2, low, x_fold + SIGNAL / 2, high)
 
     # ROW-END DUMMIES
     # Input held at vss through met2, starving gates tied off beside the cell.

@@ -34,8 +34,8 @@ def main():
     view.set_config("text-visible", "false")
 
     # input end only: the input dummy and cells 1 to 3 below, the load dummy and cells 16 to 14 above
-    view.zoom_box(db.DBox(-1.5, -0.5, 78, 38.5))
-    view.save_image(png, 1400, 687)
+    view.zoom_box(db.DBox(-1.5, -0.5, 112.5, 42.9))
+    view.save_image(png, 1400, 533)
 
 
 if __name__ == "__main__":
