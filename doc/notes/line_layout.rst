@@ -14,47 +14,52 @@ row.
 Floorplan
 ---------
 
-The cell is 18.8 um wide and 19.0 um tall. From the bottom it holds the vss
-rail, the vctrl rail under the nmos starving gates, the nmos band, a wiring gap
-of 0.7 um, the pmos band, the vbp rail over the pmos starving gates and the vdda
-rail. From left to right it holds:
+The cell is 27.66 um wide and 21.17 um tall, and is made of two equal halves
+of 13.98 um, one for each starved inverter. From the bottom it holds the vss
+rail, the vctrl rail under the nmos starving gates, the nmos band, a wiring
+gap of 0.7 um, the pmos band, the vbp rail over the pmos starving gates and the
+vdda rail. From left to right each half holds:
 
-- the stage A starving fingers,
-- the stage A and stage B switches side by side,
-- the stage B starving fingers,
-- the four bleeders,
-- the detector-side buffer and the sampler-side buffer.
+- the starving fingers,
+- the two bleeders, one above the other, with their gate ties,
+- the switch,
+- the load: in stage A the mid-node copies of the two buffers' first stages,
+  in stage B the detector-side and the sampler-side tap buffer.
 
 Every device keeps the schematic's total width and length. LVS merges the
 parallel fingers.
 
-===========================  ===============  ===================================
-Devices                      Schematic        Drawn
-===========================  ===============  ===================================
-Stage A starving, pmos       12.5/1           two fingers of 6.25
-Stage A starving, nmos       5/1              two fingers of 2.5
-Stage B starving, pmos       15/1             two fingers of 7.5
-Stage B starving, nmos       7.5/1            two fingers of 3.75
-Stage A switch               2.5 and 1.25     two fingers a side around one drain
-Stage B switch               5 and 2.5        two fingers a side around one drain
-Bleeders                     0.84 and 1.68    one upright finger each
-===========================  ===============  ===================================
+==========================  ===============  ===================================
+Devices, each stage         Schematic        Drawn
+==========================  ===============  ===================================
+Starving, pmos              27.5/1           three fingers of 9.165
+Starving, nmos              13.75/1.25       two fingers of 6.875
+Switch, pmos and nmos       5 and 2.5        two fingers a side around one drain
+Bleeder, pmos               1/1.25           one upright finger
+Bleeder, nmos               1/2.5            one upright finger
+==========================  ===============  ===================================
 
-- The switches and the buffers sit against the wiring gap. The starving
-  fingers and the bleeders start 1 um back from it.
+The pmos starving device is drawn 27.495 um wide, 0.02% short of the
+schematic, because a third of 27.5 is off the 5 nm grid. The bleeders' sizes
+are parameters at the top of the script, and a longer bleeder only grows its
+column.
+
+- The mid wire runs on met2 along the gap from the stage A drain, over the
+  copies and the stage B starving fingers and bleeders, to the stage B gate.
+  The tap wire runs the same way from the stage B drain, over the buffers and
+  the next cell's stage A fingers and bleeders, to the next cell's stage A
+  gate. The copies sit where the buffers' first stages sit, so both wires are
+  13.27 um of met2. The places of the buffers' second stages are left empty in
+  stage A.
+- The switches and the loads sit against the wiring gap. The starving fingers
+  and the bleeders start 1 um back from it.
 - Each switch shares one drain between its two fingers, which halves the drain
   junction on the signal node. The gates are joined under the nmos strip and
   contacted left of the strips.
-- Because the two switches are neighbours, mid is under 1 um of li with no via.
-  The tap wire runs on met2 along the middle of the gap, from the stage B drain
-  over the stage B starving fingers, the bleeders and both buffers to the next
-  cell's stage A switch.
-- Each starving node has its own met2 strap deep inside its band (vna and vnb
-  2.1 and 3.0 um above the nmos band's bottom, vpb and vpa 4.75 and 5.6 um
-  above the pmos band's bottom).
-- The bleeders stand upright, stage A at the left. The gates of each pair are
-  joined in poly between the columns and reach their rail on met1, hopping over
-  the bias rail on met2.
+- Each starving node has its own met2 strap deep inside its band, 3.0 um above
+  the nmos band's bottom and 4.5 um above the pmos band's bottom.
+- The gates of the bleeders are contacted right of their column and reach
+  their rail on met1, hopping over the bias rail on met2.
 - The buffers' second stage is contacted under its nmos strip, so the inner
   node has no li under the tap wire.
 - Row 1 holds the input dummy, cells 1 to 8 and an idle dummy. Row 2 is the
@@ -68,7 +73,8 @@ Every sampler-side and detector-side pin is a met2 pad on its buffer's output,
 0.9 um into the pmos band, so every tap wire inside the line is the same
 drawing. The sampler-side buffer sits at the cell's right edge, so pins s0 and
 s16 land 1.9 um apart across the fold at the input end. Wiring from the pins to
-the samplers and the detector belongs to the level above.
+the samplers and the detector belongs to the level above. The line is 282.8 um
+by 42.4 um.
 
 Extracted line
 --------------
@@ -79,50 +85,57 @@ each net:
 =======================  =============  ===============
 Nets                     Each           Spread
 =======================  =============  ===============
-s0 to s16                0.43 fF        0.011 fF (s8)
-d0 to d16                0.43 fF        0.002 fF
-t0 to t16 (line nodes)   3.66 fF        1.86 fF (t8)
-mid of each cell         1.04 fF        0.002 fF
+s0 to s16                0.437 fF       0.009 fF (s8)
+d0 to d16                0.434 fF       0.002 fF
+t0 to t16 (line nodes)   3.413 fF       2.07 fF (t8)
+mid of each cell         3.343 fF       0.002 fF
 =======================  =============  ===============
 
-The sampler-side spread is far inside the 2 fF budget. The fold adds 1.8 fF to
-t8 alone.
+Mid carries 2% less wiring than the tap, so the two stages of a cell see the
+same load. The small difference is the tap's coupling to the buffers' inner
+nodes and outputs, which stage A does not have. The sampler-side spread is far
+inside the 2 fF budget. The fold adds 2.07 fF to t8 alone, most of it to the
+well and the vdda rail it crosses. Carrying the climb on met3 made it worse
+(2.6 fF), because the wider met3 and its via pads added more than the greater
+height saved.
 
-``signoff run signoff/delay_line.toml`` passes DRC, LVS and the planted open
-tap buffer. With the extracted line and the schematic replica bias,
-``line_range`` gives:
+``signoff run signoff/delay_line.toml --only lock,drc,lvs,pex,spec,faults``
+passes DRC, LVS, extraction and the planted open tap buffer. The spec rows
+stay open only because the replica bias is not drawn. With the extracted line
+and the schematic replica bias, ``line_range`` gives:
 
 ========  ===============  ==============
 Corner    Fully on         Most starved
 ========  ===============  ==============
-tt        0.521 periods    3.18 periods
-ss_hot    0.797 periods    over 5.5 periods
-ss_cold   0.808 periods    4.29 periods
-ff_cold   0.350 periods    1.89 periods
+tt        0.497 periods    3.30 periods
+ss_hot    0.734 periods    5.64 periods
+ss_cold   0.736 periods    4.23 periods
+ff_cold   0.351 periods    1.97 periods
 ========  ===============  ==============
 
-The most-starved line at ss_hot runs past the bench's 24 ns window. Both rows
-of this configuration are met, but two figures outside them are not:
+The ss_hot and ff_cold figures come from that run, and the tt and ss_cold
+figures from ``signoff sim signoff/delay_line.toml line_range`` at each
+corner. On the schematic the fully-on line at ss_hot is 0.628 periods and the
+most-starved line 4.88 periods, so the wiring adds 0.106 and 0.76 periods.
 
-- At ss_cold the fully-on line is 0.808 periods, slower than at ss_hot.
-- At ss_cold the most-starved line is 4.29 periods, above the 4-period ceiling
+Both rows of this configuration are met, with 0.066 periods to spare on the
+fully-on line. Two figures outside them are not:
+
+- At ss_cold the fully-on line is 0.736 periods, a little slower than at
+  ss_hot.
+- At ss_cold the most-starved line is 4.23 periods, above the 4-period ceiling
   of ``line_starved_ceiling`` in ``signoff/tuned_taps.toml``. That row still
-  runs on the schematic line (3.49 periods) and will fail once the
-  configuration takes the layout.
+  runs on the schematic line and will fail once the configuration takes the
+  layout. The starved line is set by the bleeders, whose lengths are
+  parameters of the script for this reason.
 
-The starved line is far more sensitive to the signal wiring than the fully-on
-line. At ss_cold it is 3.13 periods without the extracted wiring on tap and mid,
-and 4.45 without the wiring on the starving nodes, so that wiring helps here.
-Little of the tap's wiring is left to remove, so the ceiling has to come from
-the cell itself, for example from the bleeders, while the ff_cold floor keeps
-its margin (1.89 against 1.2).
+Earlier cell too slow
+---------------------
 
-Drawn line too slow
--------------------
-
-The first cell drawn after the schematic change was 53 um wide, and its
-extracted fully-on line at ss_hot was 1.00 periods, against 0.68 on the
-schematic and a row of 0.8.
+The cell before the present one had a weak first stage (12.5/1 and 5/1 um
+starving devices) and nothing on mid but the second switch. Its first drawing
+was 53 um wide, and its extracted fully-on line at ss_hot was 1.00 periods,
+against 0.68 on the schematic and a row of 0.8.
 
 The cause was capacitance on the two signal nodes of each cell. Removing the
 extracted wiring on tap and mid alone gave 0.66 periods, and removing it on the
@@ -161,9 +174,9 @@ Buffer second stage contacted away from the tap    0.799
 Gate contacts off the drains, fingers 1 um back    0.797
 =================================================  ============
 
-The margin on the row is small. The remaining wiring on the tap is mostly the
-li of the stage B switch and the buffers' gates, which the device geometry
-fixes.
+That cell ended 0.003 periods inside the row. What it taught still sets the
+present floorplan: tall starving fingers, straps deep in the bands, starving
+fingers kept back from the gap, and switches of two fingers around one drain.
 
 Failures met while drawing
 --------------------------
