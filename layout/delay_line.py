@@ -27,7 +27,8 @@ BLEEDER_N = (1.0, 2.5)
 
 # STARVING FINGERS
 # Tall fingers keep the cell narrow, because every um of width is signal wire on mid and
-# on the tap. The pmos is 27.5 um in three fingers of 9.165, within 0.1% of the schematic.
+# on the tap. The pmos is three fingers of 9.165, 0.02% short of 27.5, because a third
+# of 27.5 is off the 5 nm grid.
 STARVING_P = (3, 9.165)
 STARVING_N = (2, 6.875)
 
@@ -198,12 +199,12 @@ def stage(draw, x0, name):
 
     # starving fingers
     x = x0 + 0.2
-    count, finger = STARVING_P
+    count, p_finger = STARVING_P
     p_items = ["vdda"] + [1.0, vp, 1.0, "vdda"] * (count // 2) + [1.0, vp] * (count % 2)
-    count, finger_n = STARVING_N
+    count, n_finger = STARVING_N
     n_items = ["vss"] + [1.25, vn, 1.25, "vss"] * (count // 2) + [1.25, vn] * (count % 2)
-    p_regions, p_gates, p_end = draw.strip(x, P_BOTTOM + LIFT, finger, p_items)
-    n_regions, n_gates, n_end = draw.strip(x, N_BOTTOM, finger_n, n_items)
+    p_regions, p_gates, p_end = draw.strip(x, P_BOTTOM + LIFT, p_finger, p_items)
+    n_regions, n_gates, n_end = draw.strip(x, N_BOTTOM, n_finger, n_items)
     starving(draw, p_items, p_regions, p_gates, n_items, n_regions, n_gates, P_TOP)
     p_nodes = [centre for index, centre in enumerate(p_regions) if p_items[2 * index] == vp]
     n_nodes = [centre for index, centre in enumerate(n_regions) if n_items[2 * index] == vn]
@@ -338,6 +339,7 @@ def bleeders(draw, x, vp, vn):
 
 # first stage (w, l) of each tap buffer, nmos then pmos
 FIRST_STAGE = {"s": ((1.0, 0.6), (1.5, 0.4)), "d": ((0.42, 0.15), (0.84, 0.15))}
+SECOND_STAGE = 2 * TIGHT + 0.15  # width of the second stage's strips
 
 
 def buffer(draw, x, side, second=True):
@@ -361,7 +363,7 @@ def buffer(draw, x, side, second=True):
     draw.rect(LI, inner_left, N_TOP - 0.3, inner_right, P_BOTTOM + 0.3)
     x = max(n_end, p_end) + 0.27
     if not second:
-        return x + 0.77 + 0.27, None
+        return x + SECOND_STAGE + 0.27, None  # its place stays empty
 
     # second stage: nmos 0.65/0.15 and pmos 1.3/0.15, output on the left
     # The gate is contacted under the nmos strip, so that the inner node, which swings
