@@ -129,6 +129,21 @@ fully-on line. Two figures outside them are not:
   layout. The starved line is set by the bleeders, whose lengths are
   parameters of the script for this reason.
 
+We tried shorter bleeders on a copy, with the schematic and the script changed
+together and the line extracted again. The fully-on line did not move:
+
+==========================  ==============  ==============
+Bleeders, pmos and nmos     ss_cold         ff_cold
+==========================  ==============  ==============
+1/1.25 and 1/2.5 (drawn)    4.23 periods    1.97 periods
+1/1.1 and 1/2.2             3.97 periods    1.85 periods
+1/0.95 and 1/1.9            3.69 periods    1.73 periods
+==========================  ==============  ==============
+
+The last pair holds the ceiling with 0.31 periods to spare and the ff_cold
+floor with 0.53. The replica bias has bleeders of its own, which were left as
+they are.
+
 Earlier cell too slow
 ---------------------
 
