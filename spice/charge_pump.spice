@@ -69,6 +69,13 @@ xswadn asink acq_dn vctrl vss sky130_fd_pr__nfet_01v8 w=3 l=0.25 ad=0.87 as=0.87
 xclampup asource acq vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xclampdn asink acq_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* FAST ACQUIRE
+* A down current that grows with vctrl above the nmos threshold, so the line leaves its
+* fully-on range in a few cycles. Near the lock level it adds under a tenth of the
+* acquire current.
+xswfast vctrl acq_dn fast vss sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ off like the acquire switch
+xmfast fast vctrl vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ about 4 uA at lock, 80 uA at vctrl = 1.8 V
+
 * RESET
 * Long, because the 8/0.15 um device leaked 400 nA into vctrl at ff, 125 C and 1.98 V.
 xmrst vctrl rst_g vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 52 ns to within 50 mV of vdda at ss_cold
