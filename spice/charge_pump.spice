@@ -56,7 +56,7 @@ xmap apref aref vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58
 * same width as the nfet, a low VSG keeps headroom at 1.62 V
 xmapd apref apref vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmapoff apref acq vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmaup asource apref vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=1 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmaup asource apref vdda vdda sky130_fd_pr__pfet_01v8 w=8.8 l=1 m=2 ad=2.552 as=2.552 pd=18.18 ps=18.18  $ a tenth over the sink, against the fast path's share near lock
 
 * ACQUIRE SWITCHES
 * A 0.15 um pfet off across 1.4 V leaks about 190 nA into vctrl at ff and 125 C,
