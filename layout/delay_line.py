@@ -25,6 +25,10 @@ PSDM = (94, 20)
 BLEEDER_P = (1.0, 0.95)
 BLEEDER_N = (1.0, 1.9)
 
+# SWITCH
+# finger widths, pmos then nmos, two fingers a side
+SWITCH = (1.5, 0.75)
+
 # STARVING FINGERS
 # Tall fingers keep the cell narrow, because every um of width is signal wire on mid and
 # on the tap. The pmos is three fingers of 9.165, 0.02% short of 27.5, because a third
@@ -216,7 +220,7 @@ def stage(draw, x0, name):
     n_nodes.append(risers[vn])
 
     # switch, two fingers a side
-    pad, drain, p_sources, n_sources, x = switch(draw, x + 0.6, vp, vn, 2.5, 1.25, VP_Y, VN_Y)
+    pad, drain, p_sources, n_sources, x = switch(draw, x + 0.6, vp, vn, *SWITCH, VP_Y, VN_Y)
     draw.mcon(pad, PAD_Y)
     draw.via(pad, PAD_Y, upright=True)
     draw.mcon(drain, PAD_Y)
@@ -358,12 +362,17 @@ def buffer(draw, x, side, second=True):
     draw.poly_contact(pad, PAD_Y)
     draw.mcon(pad, PAD_Y)
     draw.via(pad, PAD_Y, upright=True)
+    x = max(n_end, p_end) + 0.27
+    if not second:
+        # Copies on mid, drains on the rails. Rail li reaches under the mid wire where the
+        # buffers' inner node and output cross under the tap, to keep mid's load equal to the tap's.
+        for n_column, p_column in ((n_regions[1], p_regions[1]), (x + TIGHT / 2, x + TIGHT / 2)):
+            draw.li(n_column, 0, PAD_Y + 0.085)
+            draw.li(p_column, PAD_Y + 0.255, HEIGHT)
+        return x + SECOND_STAGE + 0.27, None
     inner_left = min(n_regions[1], p_regions[1]) - 0.085
     inner_right = max(n_regions[1], p_regions[1]) + 0.085
     draw.rect(LI, inner_left, N_TOP - 0.3, inner_right, P_BOTTOM + 0.3)
-    x = max(n_end, p_end) + 0.27
-    if not second:
-        return x + SECOND_STAGE + 0.27, None  # its place stays empty
 
     # second stage: nmos 0.65/0.15 and pmos 1.3/0.15, output on the left
     # The gate is contacted under the nmos strip, so that the inner node, which swings
