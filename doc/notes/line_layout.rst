@@ -34,15 +34,15 @@ Devices, each stage         Schematic        Drawn
 ==========================  ===============  ===================================
 Starving, pmos              27.5/1           three fingers of 9.165
 Starving, nmos              13.75/1.25       two fingers of 6.875
-Switch, pmos and nmos       5 and 2.5        two fingers a side around one drain
-Bleeder, pmos               1/1.25           one upright finger
-Bleeder, nmos               1/2.5            one upright finger
+Switch, pmos and nmos       3 and 1.5        two fingers a side around one drain
+Bleeder, pmos               1/0.95           one upright finger
+Bleeder, nmos               1/1.9            one upright finger
 ==========================  ===============  ===================================
 
 The pmos starving device is drawn 27.495 um wide, 0.02% short of the
-schematic, because a third of 27.5 is off the 5 nm grid. The bleeders' sizes
-are parameters at the top of the script, and a longer bleeder only grows its
-column.
+schematic, because a third of 27.5 is off the 5 nm grid. The switch and
+bleeder sizes are parameters at the top of the script. A longer bleeder only
+grows its column, and a narrower switch only shortens its strips.
 
 - The mid wire runs on met2 along the gap from the stage A drain, over the
   copies and the stage B starving fingers and bleeders, to the stage B gate.
@@ -51,6 +51,10 @@ column.
   gate. The copies sit where the buffers' first stages sit, so both wires are
   13.27 um of met2. The places of the buffers' second stages are left empty in
   stage A.
+- The copies do not switch. Their drains go to the rails in li, and that li
+  reaches under the mid wire from both sides where the buffers' inner node and
+  output cross under the tap. Without it mid carried 4.2% less wiring than the
+  tap, and with it 2.0% less.
 - The switches and the loads sit against the wiring gap. The starving fingers
   and the bleeders start 1 um back from it.
 - Each switch shares one drain between its two fingers, which halves the drain
@@ -87,62 +91,82 @@ Nets                     Each           Spread
 =======================  =============  ===============
 s0 to s16                0.437 fF       0.009 fF (s8)
 d0 to d16                0.434 fF       0.002 fF
-t0 to t16 (line nodes)   3.413 fF       2.07 fF (t8)
-mid of each cell         3.343 fF       0.002 fF
+t0 to t16 (line nodes)   3.149 fF       2.07 fF (t8)
+mid of each cell         3.085 fF       0.002 fF
 =======================  =============  ===============
 
-Mid carries 2% less wiring than the tap, so the two stages of a cell see the
-same load. The small difference is the tap's coupling to the buffers' inner
-nodes and outputs, which stage A does not have. The sampler-side spread is far
-inside the 2 fF budget. The fold adds 2.07 fF to t8 alone, most of it to the
-well and the vdda rail it crosses. Carrying the climb on met3 made it worse
-(2.6 fF), because the wider met3 and its via pads added more than the greater
-height saved.
+The smaller switches took about 0.26 fF off both mid and the tap. Mid carries
+2.0% less wiring than the tap. The rest of the difference is the tap's coupling
+to the buffers' outputs, which stage A does not have. The sampler-side spread is
+far inside the 2 fF budget. The fold adds 2.07 fF to t8 alone, most of it to the
+well and the vdda rail it crosses.
 
-``signoff run signoff/delay_line.toml --only lock,drc,lvs,pex,spec,faults``
-passes DRC, LVS, extraction and the planted open tap buffer. The spec rows
-stay open only because the replica bias is not drawn. With the extracted line
-and the schematic replica bias, ``line_range`` gives:
+``signoff run signoff/delay_line.toml --only lock,drc,lvs,pex,faults`` passes
+DRC, LVS, extraction and the planted open tap buffer. With the extracted line
+and the schematic replica bias, ``signoff run signoff/delay_line.toml --only
+spec`` gives the ss_hot and ff_cold figures below, and ``signoff sim
+signoff/delay_line.toml line_range --corner ss_cold`` the ss_cold ones:
 
 ========  ===============  ==============
 Corner    Fully on         Most starved
 ========  ===============  ==============
-tt        0.497 periods    3.30 periods
-ss_hot    0.734 periods    5.64 periods
-ss_cold   0.736 periods    4.23 periods
-ff_cold   0.351 periods    1.97 periods
+ss_hot    0.857 periods    3.47 periods
+ss_cold   0.858 periods    2.94 periods
+ff_cold   0.420 periods    1.32 periods
 ========  ===============  ==============
 
-The ss_hot and ff_cold figures come from that run, and the tt and ss_cold
-figures from ``signoff sim signoff/delay_line.toml line_range`` at each
-corner. On the schematic the fully-on line at ss_hot is 0.628 periods and the
-most-starved line 4.88 periods, so the wiring adds 0.106 and 0.76 periods.
+The most-starved line meets its floor of 1.2 periods at ff_cold with 0.12 to
+spare, and holds the 4-period ceiling of ``line_starved_ceiling`` at ss_cold
+with 1.06 to spare. The fully-on line misses its row of 0.8 periods at ss_hot
+by 0.057 periods.
 
-Both rows of this configuration are met, with 0.066 periods to spare on the
-fully-on line. Two figures outside them are not:
+Fully-on line too slow with the smaller switches
+------------------------------------------------
 
-- At ss_cold the fully-on line is 0.736 periods, a little slower than at
-  ss_hot.
-- At ss_cold the most-starved line is 4.23 periods, above the 4-period ceiling
-  of ``line_starved_ceiling`` in ``signoff/tuned_taps.toml``. That row still
-  runs on the schematic line and will fail once the configuration takes the
-  layout. The starved line is set by the bleeders, whose lengths are
-  parameters of the script for this reason.
+The cause is the switches of 3 and 1.5 um. On the schematic, with no wiring,
+the fully-on line at ss_hot is 0.700 periods, so the extracted wiring adds
+0.157 periods, against 0.106 with the 5 and 2.5 um switches. The narrower
+switch drives the same 3.1 fF of wire with less current, so the wire costs
+more.
 
-We tried shorter bleeders on a copy, with the schematic and the script changed
-together and the line extracted again. The fully-on line did not move:
+The layout cannot win that back. Both wires are already at minimum width and
+as short as the pitch allows, because each signal node must advance half a
+cell. We tried two changes on a copy, each extracted and simulated at ss_hot
+(figures in periods):
+
+=====================================================  ============  ============
+Change                                                 Fully on      Most starved
+=====================================================  ============  ============
+As drawn                                               0.857         3.47
+Pmos starving in two fingers of 13.75 um               0.858         3.59
+Switches of 4 and 2 um, in schematic and script        0.787         4.14
+=====================================================  ============  ============
+
+Two pmos fingers made the cell 1.72 um narrower and 4.6 um taller. The
+narrower cell gained nothing, and its taller pmos band also broke the
+latch-up tap distance (LU.3). The 4 and 2 um switches meet the row with 0.013
+periods to spare, at the cost of power and a slower most-starved line. The
+switch size belongs to the schematic, so the drawn line keeps 3 and 1.5 um
+until the schematic changes. The script takes a new size through ``SWITCH``.
+
+Shorter bleeders
+----------------
+
+With bleeders of 1/1.25 and 1/2.5 um the most-starved line of the earlier
+drawing was 4.23 periods at ss_cold, above the 4-period ceiling. We tried
+shorter bleeders on a copy, with the schematic and the script changed together
+and the line extracted again. The fully-on line did not move:
 
 ==========================  ==============  ==============
 Bleeders, pmos and nmos     ss_cold         ff_cold
 ==========================  ==============  ==============
-1/1.25 and 1/2.5 (drawn)    4.23 periods    1.97 periods
+1/1.25 and 1/2.5            4.23 periods    1.97 periods
 1/1.1 and 1/2.2             3.97 periods    1.85 periods
 1/0.95 and 1/1.9            3.69 periods    1.73 periods
 ==========================  ==============  ==============
 
-The last pair holds the ceiling with 0.31 periods to spare and the ff_cold
-floor with 0.53. The replica bias has bleeders of its own, which were left as
-they are.
+The schematic took the last pair. The replica bias has bleeders of its own,
+which were left as they are.
 
 Earlier cell too slow
 ---------------------
