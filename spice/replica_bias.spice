@@ -26,6 +26,6 @@ Xns4 vn vctrl vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps
 Xnb4 vn vdda vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * TRACKING CURRENT
-Xtrk itrk vbp vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=2.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ about 0.6 uA at lock, under 0.075 mV for a 2/16-period event
+Xtrk itrk vbp vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ the largest tracking step under 0.075 mV a 2/16-period event, which ss_cold sets
 
 .ends
