@@ -3,4 +3,4 @@
 * the open-loop line is one period long at each corner, with the taps bench's loads. A
 * stale value costs cycles, never correctness. A .param can't see the
 * temperature and .ic takes no node, so a behavioural source picks the level.
-blevel level 0 v = temper > 100 ? 0.7040 : (vdd > 1.9 ? 0.6000 : (temper < 0 ? 0.8108 : 0.6670))
+blevel level 0 v = temper > 100 ? 0.7020 : (vdd > 1.9 ? 0.6000 : (temper < 0 ? 0.8200 : 0.6690))

@@ -22,8 +22,8 @@ PSDM = (94, 20)
 
 # BLEEDERS
 # (w, l) of the always-on devices of each stage; their lengths may still be retuned
-BLEEDER_P = (1.0, 0.95)
-BLEEDER_N = (1.0, 1.9)
+BLEEDER_P = (1.0, 1.5)
+BLEEDER_N = (1.0, 3.0)
 
 # SWITCH
 # finger widths, pmos then nmos, two fingers a side

@@ -7,11 +7,11 @@
 
 * FIRST STARVED INVERTER
 Xpsa vpa vbp vdda vdda sky130_fd_pr__pfet_01v8 w=27.5 l=1 ad=7.975 as=7.975 pd=55.58 ps=55.58  $ 2.5x the nmos current for equal rise and fall, l as the replica
-Xpla vpa vss vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.95 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ always-on bleeder, sets the most-starved line
+Xpla vpa vss vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ always-on bleeder, sets the most-starved line
 Xpa mid in vpa vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ switch, 2x for mobility; wider only loads the tap and costs power
 Xna mid in vna vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ switch, limits only the fully-on line
 Xnsa vna vctrl vss vss sky130_fd_pr__nfet_01v8 w=13.75 l=1.25 ad=3.9875 as=3.9875 pd=28.08 ps=28.08  $ 17 um2, lock current for a node of about 21 fF
-Xnla vna vdda vss vss sky130_fd_pr__nfet_01v8 w=1 l=1.9 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ keeps edges moving at vctrl = 0.2 V
+Xnla vna vdda vss vss sky130_fd_pr__nfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ keeps edges moving at vctrl = 0.2 V
 
 * MID-NODE LOAD
 * Gates of the tap buffers' input stages, channels on the rails so that they don't switch
@@ -23,11 +23,11 @@ Xmdp vdda mid vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.243
 * SECOND STARVED INVERTER
 * Equal to the first
 Xpsb vpb vbp vdda vdda sky130_fd_pr__pfet_01v8 w=27.5 l=1 ad=7.975 as=7.975 pd=55.58 ps=55.58
-Xplb vpb vss vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.95 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xplb vpb vss vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xpb out mid vpb vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Xnb out mid vnb vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 Xnsb vnb vctrl vss vss sky130_fd_pr__nfet_01v8 w=13.75 l=1.25 ad=3.9875 as=3.9875 pd=28.08 ps=28.08
-Xnlb vnb vdda vss vss sky130_fd_pr__nfet_01v8 w=1 l=1.9 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xnlb vnb vdda vss vss sky130_fd_pr__nfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * SAMPLER-SIDE TAP BUFFER
 Xsn1 sx out vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 0.6 um2, threshold sigma about 17 mV
