@@ -25,7 +25,7 @@ xreceiver clk vss vss vss vdda clk_int vdda vss hit_receiver
 vreset rst_n 0 pwl(0 0 {release} 0 {release + 100p} {vdd})
 
 .include dll_core.inc
-xcontrol clk_dll rst_n early d4 d6 d8 d10 d12 d14 d15 up dn acq locked vddd vss dll_control
+xcontrol clk_dll rst_n early d4 d6 d8 d10 d12 d14 d15 up dn acq wide locked vddd vss dll_control
 
 .options klu reltol=3e-3
 .tran 50p {span}

@@ -12,7 +12,8 @@ module dll_control (
   input  logic d15,
   output logic up,                  // vctrl up, line faster
   output logic dn,
-  output logic acq,                 // acquire current instead of tracking current
+  output logic acq,                 // acquire current, outside the window
+  output logic wide,                // sixteen tracking legs, the window's upper rungs
   output logic locked
 );
 
@@ -23,7 +24,8 @@ module dll_control (
   logic [1:0] phase;                // inside the window a decision every fourth cycle
   logic [1:0] run;                  // decisions in one direction, less one
   logic [1:0] lock_count;           // decisions at the tracking step, less one
-  logic [2:0] step, step_next;      // acquire current in bit 2, on-time 2, 4, 8, 16 sixteenths in 1:0
+  logic [3:0] step, step_next;      // rungs 0-3 tracking, 4-6 window legs, 7-10 acquire current
+  logic [1:0] on_time;              // 2, 4, 8 or 16 sixteenths
 
   // RESET SYNCHRONISER
   always_ff @(posedge clk_dll or negedge rst_n)
@@ -68,16 +70,24 @@ module dll_control (
   always_comb begin
     step_next = step;
     if (!near)
-      step_next = 3'd7;
+      step_next = 4'd10;
     else if (!was_near)
-      step_next = first ? 3'd0 : 3'd4;
+      step_next = first ? 4'd0 : 4'd7;
     else if (phase == 2'd0) begin
       if (slower != last_slower)
-        step_next = (step == 3'd0) ? 3'd0 : step - 3'd1;
+        step_next = (step == 4'd0) ? 4'd0 : step - 4'd1;
       else if (run == 2'd3)
-        step_next = (step == 3'd7) ? 3'd7 : step + 3'd1;
+        step_next = (step == 4'd10) ? 4'd10 : step + 4'd1;
     end
   end
+
+  always_comb
+    case (step_next)
+      4'd0, 4'd4, 4'd7: on_time = 2'd0;
+      4'd1, 4'd5, 4'd8: on_time = 2'd1;
+      4'd2, 4'd6, 4'd9: on_time = 2'd2;
+      default:          on_time = 2'd3;
+    endcase
 
   always_ff @(posedge clk_dll or negedge rst_sync_n)
     if (!rst_sync_n) begin
@@ -86,8 +96,9 @@ module dll_control (
       last_slower <= 1'b0;
       phase       <= '0;
       run         <= '0;
-      step        <= 3'd7;
+      step        <= 4'd10;
       acq         <= 1'b0;              // acquire reference off in reset
+      wide        <= 1'b0;
       up_en       <= 1'b0;
       dn_en       <= 1'b0;
       end8        <= 1'b0;
@@ -98,11 +109,12 @@ module dll_control (
       first    <= 1'b0;
       was_near <= near;
       step     <= step_next;
-      acq      <= step_next[2];
-      end8     <= step_next[1:0] == 2'd0;
-      end10    <= step_next[1:0] == 2'd1;
-      end14    <= step_next[1:0] == 2'd2;
-      whole    <= step_next[1:0] == 2'd3;
+      acq      <= step_next >= 4'd7;
+      wide     <= step_next >= 4'd4 && step_next <= 4'd6;
+      end8     <= on_time == 2'd0;
+      end10    <= on_time == 2'd1;
+      end14    <= on_time == 2'd2;
+      whole    <= on_time == 2'd3;
 
       if (!near || !was_near) begin
         // acquisition pumps every cycle; the first decision in the window waits
@@ -132,7 +144,7 @@ module dll_control (
       seen_up    <= 1'b0;
       seen_dn    <= 1'b0;
       locked     <= 1'b0;
-    end else if (!near || !was_near || step_next != 3'd0) begin
+    end else if (!near || !was_near || step_next != 4'd0) begin
       lock_count <= '0;
       seen_up    <= 1'b0;
       seen_dn    <= 1'b0;

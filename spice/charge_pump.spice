@@ -1,6 +1,6 @@
 .include pump_buffer.spice
 
-.subckt charge_pump up dn acq rst_n itrk vctrl vdda vss
+.subckt charge_pump up dn acq wide rst_n itrk vctrl vdda vss
 
 * INPUT GATES
 xinvup1 up vss vss vdda vdda up_n sky130_fd_sc_hd__inv_1
@@ -22,6 +22,15 @@ xmtrkp ptrk itrk vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58
 * pfet twice as wide for a like overdrive
 xmtrkpd ptrk ptrk vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmtrkup source ptrk vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* WINDOW LEGS
+* Fifteen more tracking legs, switched in by wide, make the window's upper rungs sixteen
+* times the tracking current, so that each rung of the ladder doubles the one below.
+xinvwide wide vss vss vdda vdda wide_n sky130_fd_sc_hd__inv_1
+xmtrkdnw sinkw itrk vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xswwdn sinkw wide sink vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmtrkupw sourcew ptrk vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 m=15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xswwup sourcew wide_n source vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * TRACKING STEERING
 * Small switches, about 1 fF of gate against 0.5 fC a pulse. They may stay short,
