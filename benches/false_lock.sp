@@ -33,7 +33,7 @@ vhold hold 0 pwl(0 1 {release} 1 {release + 10p} 0)
 .model hold_switch sw vt=0.5 vh=0.1 ron=10 roff=1e15
 
 .include dll_core.inc
-xcontrol clk_dll rst_n early d4 d6 d8 d10 d12 d14 d15 up dn acq locked vddd vss dll_control
+xcontrol clk_dll rst_n early d4 d6 d8 d10 d12 d14 d15 up dn acq wide locked vddd vss dll_control
 
 .options klu reltol=3e-3
 .tran 50p {span}

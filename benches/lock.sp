@@ -8,7 +8,7 @@ lock: DLL from reset, line and bias, detector, pump and DLL control as transisto
 
 .param period = 4n
 .param release = 10n
-.param span = 600n
+.param span = 850n
 
 * SUPPLIES
 vdda vdda 0 {vdd}
@@ -37,7 +37,7 @@ stop when v(locked) > 0.9
 run
 * resume only a stopped run; resuming a finished one runs it again from the start
 let stopped_at = time[length(time) - 1]
-if stopped_at < 599n
+if stopped_at < 849n
   let tail_end = stopped_at + 140n
   delete all
   stop when time > $&tail_end

@@ -10,7 +10,7 @@ module logic_tb;
   logic [16:0] line;
   logic [7:0]  count;
   logic [3:0]  code;
-  logic        valid, over, neg, locked, up, dn, acq;
+  logic        valid, over, neg, locked, up, dn, acq, wide;
 
   int failures = 0, unknown_outputs = 0, checks = 0;
   int later_hit = 0;
@@ -30,12 +30,12 @@ module logic_tb;
   tdc_logic dut (
     .clk, .rst_n, .start_hit, .stop_hit, .tap(line[15:0]), .clk_dll(line[0]), .early,
     .d4(line[4]), .d6(line[6]), .d8(line[8]), .d10(line[10]), .d12(line[12]), .d14(line[14]), .d15(line[15]),
-    .count, .code, .valid, .over, .neg, .locked, .up, .dn, .acq
+    .count, .code, .valid, .over, .neg, .locked, .up, .dn, .acq, .wide
   );
 
   // UNKNOWN OUTPUTS
   always @(posedge clk)
-    if (rst_n && $time > 20 * PERIOD && $isunknown({count, code, valid, over, neg, locked, up, dn, acq})) begin
+    if (rst_n && $time > 20 * PERIOD && $isunknown({count, code, valid, over, neg, locked, up, dn, acq, wide})) begin
       unknown_outputs++;
       if (unknown_outputs < 5) $display("unknown output at %0t ps", $time);
     end

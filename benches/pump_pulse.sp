@@ -35,7 +35,7 @@ xline clk_int vctrl vbp s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 s1
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 vdda vss delay_line
 xdetector s0 s16 early clk_dll vdda vss phase_detector
 xbias vctrl vbp itrk vdda vss replica_bias
-xpump up dn acq vdda itrk vctrl vdda vss charge_pump
+xpump up dn acq wide vdda itrk vctrl vdda vss charge_pump
 
 * TRACKING EVENTS
 * The product's control netlist forms the pulses from the taps. Its early input comes
@@ -46,7 +46,7 @@ xpump up dn acq vdda itrk vctrl vdda vss charge_pump
 vreset rst_n 0 pwl(0 0 {release} 0 {release + 100p} {vdd} 48n {vdd} 48.1n 0 62n 0 62.1n {vdd} 112n {vdd} 112.1n 0)
 vearly early_src 0 pwl(0 0 48n 0 48.1n {vdd})
 xearly early_src vss vss vdda vdda bench_early sky130_fd_sc_hd__buf_1
-xcontrol clk_dll rst_n bench_early d4 d6 d8 d10 d12 d14 d15 up dn acq locked vddd vss dll_control
+xcontrol clk_dll rst_n bench_early d4 d6 d8 d10 d12 d14 d15 up dn acq wide locked vddd vss dll_control
 cearly early vss 2f
 
 .include dll_loads.inc
@@ -55,7 +55,7 @@ cearly early vss 2f
 xtwinline clk_int twin_vctrl twin_vbp r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 r12 r13 r14 r15 r16
 + e0 e1 e2 e3 e4 e5 e6 e7 e8 e9 e10 e11 e12 e13 e14 e15 e16 vdda vss delay_line
 xtwinbias twin_vctrl twin_vbp twin_itrk vdda vss replica_bias
-xtwinpump vss vss vss vdda twin_itrk twin_vctrl vdda vss charge_pump
+xtwinpump vss vss vss vss vdda twin_itrk twin_vctrl vdda vss charge_pump
 xtwinload0a r0 vdda vss sampler_input
 xtwinload0b r0 vdda vss sampler_input
 cwr0 r0 vss 5f

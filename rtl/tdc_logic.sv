@@ -22,7 +22,8 @@ module tdc_logic (
   output logic        locked,
   output logic        up,
   output logic        dn,
-  output logic        acq
+  output logic        acq,
+  output logic        wide
 );
 
   logic        rst_meta, rst_clk_n;
@@ -65,7 +66,7 @@ module tdc_logic (
 
   // DLL
   dll_control dll (
-    .clk_dll, .rst_n, .early, .d4, .d6, .d8, .d10, .d12, .d14, .d15, .up, .dn, .acq, .locked
+    .clk_dll, .rst_n, .early, .d4, .d6, .d8, .d10, .d12, .d14, .d15, .up, .dn, .acq, .wide, .locked
   );
 
 endmodule

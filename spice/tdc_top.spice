@@ -24,7 +24,7 @@ xline clk_int vctrl vbp s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 s1
 * every other sampler tap carries a copy of its input stage.
 xdetector s0 s16 early clk_dll vdda vss phase_detector
 xbias vctrl vbp itrk vdda vss replica_bias
-xpump up dn acq rst_n itrk vctrl vdda vss charge_pump
+xpump up dn acq wide rst_n itrk vctrl vdda vss charge_pump
 
 * detector input dummies
 xdetdummy1 s1 vdda vss detector_dummy
@@ -49,7 +49,7 @@ xdummy1 vss s16 vss vss vddd vddd dummy_q1 sky130_fd_sc_hd__dfxtp_1
 
 * LOGIC
 xlogic clk_int rst_n start_int stop_int s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 clk_dll early d4 d6 d8 d10 d12 d14 d15
-+ count0 count1 count2 count3 count4 count5 count6 count7 code0 code1 code2 code3 valid over neg locked up dn acq vddd vss tdc_logic
++ count0 count1 count2 count3 count4 count5 count6 count7 code0 code1 code2 code3 valid over neg locked up dn acq wide vddd vss tdc_logic
 
 * WIRE ESTIMATES
 cwclk clk_int vss 40f
