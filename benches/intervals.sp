@@ -4,13 +4,17 @@ intervals: whole circuit as transistors from a warm start, four intervals a set
 
 .param interval_set = 1
 .param period = 4n
+.param park = 1u
+* The hits below are written 100 ns early and wait for LOCKED (see the control section).
+.param lead = 100n
 
 * WARM START
-* A bench switch holds vctrl at the corner's lock level while reset is held for five
-* cycles with the clock running, so that vbp settles to its switching value first, and
-* opens 0.5 ns after the release, once the pump's reset pull-up is off.
+* Bench switches hold vctrl and the replica's vbp at the corner's lock levels while
+* reset is held for five cycles with the clock running, and open 0.5 ns after the
+* release, once the pump's reset pull-up is off.
 .include lock_level.inc
 swarm level xdut.vctrl hold 0 warm_switch
+swarmbp level_bp xdut.vbp hold 0 warm_switch
 vhold hold 0 pwl(0 1 {release + 500p} 1 {release + 510p} 0)
 .model warm_switch sw vt=0.5 vh=0.1 ron=0.1 roff=1e15
 
@@ -25,21 +29,22 @@ rclk clk_src clk 50
 * HITS
 * Whole numbers of LSB, START phases in the bins beside the counter windows' edges
 * (fronts 2, 3, 10 and 11), and hits 25 ps before a rising and a falling reference edge.
+* Cycles count from the first START, which the control section places after LOCKED.
 * set 1: 4 LSB from cycle 33 at 975 ps, 7 LSB from cycle 38 at 1225 ps, 12 LSB from cycle 43 at 2975 ps, 16 LSB from cycle 48 at 3225 ps
 * set 2: 20 LSB from cycle 33 at 3975 ps, 27 LSB from cycle 38 at 1975 ps, 36 LSB from cycle 43 at 1225 ps, 44 LSB from cycle 48 at 2975 ps
 * set 3: 48 LSB from cycle 33 at 3225 ps, 57 LSB from cycle 39 at 975 ps, 68 LSB from cycle 45 at 3975 ps, 80 LSB from cycle 53 at 1975 ps
-.param start0 = {interval_set == 1 ? 134.975n : (interval_set == 2 ? 137.975n : 137.225n)}
+.param start0 = {(interval_set == 1 ? 134.975n : (interval_set == 2 ? 137.975n : 137.225n)) - lead}
 .param size0 = {interval_set == 1 ? 4 : (interval_set == 2 ? 20 : 48)}
-.param start1 = {interval_set == 1 ? 155.225n : (interval_set == 2 ? 155.975n : 158.975n)}
+.param start1 = {(interval_set == 1 ? 155.225n : (interval_set == 2 ? 155.975n : 158.975n)) - lead}
 .param size1 = {interval_set == 1 ? 7 : (interval_set == 2 ? 27 : 57)}
-.param start2 = {interval_set == 1 ? 176.975n : (interval_set == 2 ? 175.225n : 185.975n)}
+.param start2 = {(interval_set == 1 ? 176.975n : (interval_set == 2 ? 175.225n : 185.975n)) - lead}
 .param size2 = {interval_set == 1 ? 12 : (interval_set == 2 ? 36 : 68)}
-.param start3 = {interval_set == 1 ? 197.225n : (interval_set == 2 ? 196.975n : 215.975n)}
+.param start3 = {(interval_set == 1 ? 197.225n : (interval_set == 2 ? 196.975n : 215.975n)) - lead}
 .param size3 = {interval_set == 1 ? 16 : (interval_set == 2 ? 44 : 80)}
-.param span = {interval_set == 1 ? 220n : (interval_set == 2 ? 226n : 254n)}
+.param span = {(interval_set == 1 ? 220n : (interval_set == 2 ? 226n : 254n)) - lead}
 .param release = {interval_set == 1 ? 20.1n : (interval_set == 2 ? 23n : 20.1n)}
-vstart start_src 0 pwl(0 0 {start0 - 50p} 0 {start0 + 50p} {vdd} {start0 + 2.95n} {vdd} {start0 + 3.05n} 0 {start1 - 50p} 0 {start1 + 50p} {vdd} {start1 + 2.95n} {vdd} {start1 + 3.05n} 0 {start2 - 50p} 0 {start2 + 50p} {vdd} {start2 + 2.95n} {vdd} {start2 + 3.05n} 0 {start3 - 50p} 0 {start3 + 50p} {vdd} {start3 + 2.95n} {vdd} {start3 + 3.05n} 0)
-vstop stop_src 0 pwl(0 0 {(start0 + size0 * 250p) - 50p} 0 {(start0 + size0 * 250p) + 50p} {vdd} {(start0 + size0 * 250p) + 2.95n} {vdd} {(start0 + size0 * 250p) + 3.05n} 0 {(start1 + size1 * 250p) - 50p} 0 {(start1 + size1 * 250p) + 50p} {vdd} {(start1 + size1 * 250p) + 2.95n} {vdd} {(start1 + size1 * 250p) + 3.05n} 0 {(start2 + size2 * 250p) - 50p} 0 {(start2 + size2 * 250p) + 50p} {vdd} {(start2 + size2 * 250p) + 2.95n} {vdd} {(start2 + size2 * 250p) + 3.05n} 0 {(start3 + size3 * 250p) - 50p} 0 {(start3 + size3 * 250p) + 50p} {vdd} {(start3 + size3 * 250p) + 2.95n} {vdd} {(start3 + size3 * 250p) + 3.05n} 0)
+vstart start_src 0 pwl(0 0 {start0 - 50p} 0 {start0 + 50p} {vdd} {start0 + 2.95n} {vdd} {start0 + 3.05n} 0 {start1 - 50p} 0 {start1 + 50p} {vdd} {start1 + 2.95n} {vdd} {start1 + 3.05n} 0 {start2 - 50p} 0 {start2 + 50p} {vdd} {start2 + 2.95n} {vdd} {start2 + 3.05n} 0 {start3 - 50p} 0 {start3 + 50p} {vdd} {start3 + 2.95n} {vdd} {start3 + 3.05n} 0 td={park})
+vstop stop_src 0 pwl(0 0 {(start0 + size0 * 250p) - 50p} 0 {(start0 + size0 * 250p) + 50p} {vdd} {(start0 + size0 * 250p) + 2.95n} {vdd} {(start0 + size0 * 250p) + 3.05n} 0 {(start1 + size1 * 250p) - 50p} 0 {(start1 + size1 * 250p) + 50p} {vdd} {(start1 + size1 * 250p) + 2.95n} {vdd} {(start1 + size1 * 250p) + 3.05n} 0 {(start2 + size2 * 250p) - 50p} 0 {(start2 + size2 * 250p) + 50p} {vdd} {(start2 + size2 * 250p) + 2.95n} {vdd} {(start2 + size2 * 250p) + 3.05n} 0 {(start3 + size3 * 250p) - 50p} 0 {(start3 + size3 * 250p) + 50p} {vdd} {(start3 + size3 * 250p) + 2.95n} {vdd} {(start3 + size3 * 250p) + 3.05n} 0 td={park})
 rstart start_src start 50
 rstop stop_src stop 50
 
@@ -79,12 +84,36 @@ xout_over over vss output_load
 xout_neg neg vss output_load
 xout_locked locked vss output_load
 
+* HITS AFTER LOCK
+* The hit sources are parked 1 us late (td). The run stops when LOCKED rises and
+* delays them by the whole number of periods that puts the first START at least two
+* periods after it, so each hit keeps its phase against the reference. A run whose
+* LOCKED never rises has no hits, and the post script prints its failing figures.
+.csparam first_hit = {start0}
+.csparam hits_span = {span - start0}
+.csparam run_end = {span + 400n}
 .options klu reltol=3e-3
-.tran 50p {span}
+.tran 50p {span + 400n}
 .control
 set num_threads=1
 save v(start) v(stop) v(valid) v(locked) v(vdda) v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(count7) v(code0) v(code1) v(code2) v(code3)
+stop when v(locked) > 0.8
 run
+let t_lock = time[length(time) - 1]
+let delay = 4n * ceil((t_lock + 8n - first_hit) / 4n)
+if delay < 0 or t_lock > run_end - 1n
+  let delay = 0
+end
+let t_end = first_hit + delay + hits_span
+* resume only a stopped run; resuming a finished one runs it again from the start
+if t_lock < run_end - 1n
+  delete all
+  alter @vstart[td] = delay
+  alter @vstop[td] = delay
+  stop when time > $&t_end
+  resume
+end
+echo "hit_delay_ns = $&delay"
 wrdata intervals.dat v(start) v(stop) v(valid) v(locked) v(vdda) v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(count7) v(code0) v(code1) v(code2) v(code3)
 rusage
 .endc

@@ -8,7 +8,7 @@ lock: DLL from reset, line and bias, detector, pump and DLL control as transisto
 
 .param period = 4n
 .param release = 10n
-.param span = 850n
+.param span = 1100n
 
 * SUPPLIES
 vdda vdda 0 {vdd}
@@ -27,6 +27,7 @@ vreset rst_n 0 pwl(0 0 {release} 0 {release + 100p} {vdd})
 .include dll_core.inc
 xcontrol clk_dll rst_n early d4 d6 d8 d10 d12 d14 d15 up dn acq wide locked vddd vss dll_control
 
+.csparam span_end = {span}
 .options klu reltol=3e-3
 .tran 50p {span}
 .control
@@ -37,7 +38,7 @@ stop when v(locked) > 0.9
 run
 * resume only a stopped run; resuming a finished one runs it again from the start
 let stopped_at = time[length(time) - 1]
-if stopped_at < 849n
+if stopped_at < span_end - 1n
   let tail_end = stopped_at + 140n
   delete all
   stop when time > $&tail_end

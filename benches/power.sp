@@ -3,13 +3,15 @@ power: whole circuit as transistors from a warm start, one START and STOP pair i
 .include ../build/tdc_logic.spice
 
 .param period = 4n
+.param park = 1u
 
 * WARM START
-* A bench switch holds vctrl at the corner's lock level while reset is held for five
-* cycles with the clock running, so that vbp settles to its switching value first, and
-* opens 0.5 ns after the release, once the pump's reset pull-up is off.
+* Bench switches hold vctrl and the replica's vbp at the corner's lock levels while
+* reset is held for five cycles with the clock running, and open 0.5 ns after the
+* release, once the pump's reset pull-up is off.
 .include lock_level.inc
 swarm level xdut.vctrl hold 0 warm_switch
+swarmbp level_bp xdut.vbp hold 0 warm_switch
 vhold hold 0 pwl(0 1 {release + 500p} 1 {release + 510p} 0)
 .model warm_switch sw vt=0.5 vh=0.1 ron=0.1 roff=1e15
 
@@ -22,11 +24,11 @@ vclk clk_src 0 pulse(0 {vdd} 2n 100p 100p {period/2 - 100p} {period})
 rclk clk_src clk 50
 
 * HITS
-* One pair in the 100 ns window, so hits arrive at 10 MHz. LOCKED has risen by then.
+* One pair in the 100 ns window, so hits arrive at 10 MHz. The window waits for LOCKED.
 .param release = 20.1n
 .param span = 172n
-vstart start_src 0 pwl(0 0 141.675n 0 141.775n {vdd} 144.725n {vdd} 144.825n 0)
-vstop stop_src 0 pwl(0 0 144.925n 0 145.025n {vdd} 147.975n {vdd} 148.075n 0)
+vstart start_src 0 pwl(0 0 141.675n 0 141.775n {vdd} 144.725n {vdd} 144.825n 0 td={park})
+vstop stop_src 0 pwl(0 0 144.925n 0 145.025n {vdd} 147.975n {vdd} 148.075n 0 td={park})
 rstart start_src start 50
 rstop stop_src stop 50
 
@@ -65,15 +67,38 @@ xout_over over vss output_load
 xout_neg neg vss output_load
 xout_locked locked vss output_load
 
+* WINDOW AFTER LOCK
+* The hit sources are parked 1 us late (td). The run stops when LOCKED rises, and the
+* 100 ns window and its hits are delayed by the whole number of periods that opens the
+* window at least one period after it. A run whose LOCKED never rises has no hits and
+* prints 999.
+.csparam run_end = {span + 400n}
 .options klu reltol=3e-3
-.tran 50p {span}
+.tran 50p {span + 400n}
 .control
 set num_threads=1
 save i(vdda) i(vddd) v(locked) v(vdda) v(valid)
+stop when v(locked) > 0.8
 run
-meas tran analog_ma avg i(vdda) from=72n to=172n
-meas tran logic_ma avg i(vddd) from=72n to=172n
-meas tran locked_at_hit find v(locked) at=141.7n
+let t_lock = time[length(time) - 1]
+let delay = 4n * ceil((t_lock + 4n - 72n) / 4n)
+if delay < 0 or t_lock > run_end - 1n
+  let delay = 0
+end
+let w0 = 72n + delay
+let w1 = 172n + delay
+let t_hit = 141.7n + delay
+* resume only a stopped run; resuming a finished one runs it again from the start
+if t_lock < run_end - 1n
+  delete all
+  alter @vstart[td] = delay
+  alter @vstop[td] = delay
+  stop when time > $&w1
+  resume
+end
+meas tran analog_ma avg i(vdda) from=$&w0 to=$&w1
+meas tran logic_ma avg i(vddd) from=$&w0 to=$&w1
+meas tran locked_at_hit find v(locked) at=$&t_hit
 let supply = v(vdda)[0]
 let total_mw = -(analog_ma + logic_ma) * supply * 1e3
 let analog_mw = -analog_ma * supply * 1e3
@@ -85,7 +110,8 @@ end
 print analog_mw logic_mw
 let power_mw = total_mw
 print power_mw
-echo "span_ns = 172"
+let span_ns = w1 * 1e9
+echo "span_ns = $&span_ns"
 rusage
 .endc
 .end

@@ -8,7 +8,7 @@ relock: DLL from a discharged loop capacitor and the shortest reset
 
 .param period = 4n
 .param release = 100n
-.param span = 900n
+.param span = 1200n
 
 * SUPPLIES
 vdda vdda 0 {vdd}
@@ -32,6 +32,7 @@ vhold hold 0 pwl(0 1 10p 0)
 xcontrol clk_dll rst_n early d4 d6 d8 d10 d12 d14 d15 up dn acq wide locked vddd vss dll_control
 
 .options klu reltol=3e-3
+.csparam span_end = {span}
 .tran 50p {span}
 .control
 set num_threads=1
@@ -41,7 +42,7 @@ stop when v(locked) > 0.9
 run
 * resume only a stopped run; resuming a finished one runs it again from the start
 let stopped_at = time[length(time) - 1]
-if stopped_at < 899n
+if stopped_at < span_end - 1n
   let tail_end = stopped_at + 140n
   delete all
   stop when time > $&tail_end

@@ -155,7 +155,9 @@ in it (findings 21 to 25). The numbers follow that review.
      - serious
      - Inside the window the loop decides and pumps once every four cycles; the step
        doubles after four decisions in one direction and halves at each reversal.
-       The replica bias has four legs.
+       The replica bias has four legs. Fifteen switched tracking legs in the pump
+       make each rung of the eleven-rung ladder about twice the one below
+       (``doc/notes/dll_window_legs.rst``).
      - lock bench at every corner.
    * - 13
      - The tap buffers' 0.42/0.15 um input devices set the DNL (0.249 LSB worst of
@@ -203,8 +205,9 @@ in it (findings 21 to 25). The numbers follow that review.
    * - 19
      - CI took 93 to 113 minutes of its 120.
      - serious
-     - Hits start once LOCKED can have risen, lock runs end 35 cycles after LOCKED
-       rises, and the cost of the cold corners is explained.
+     - The whole-circuit runs stop when LOCKED rises and delay their hits by whole
+       periods to two periods after it; lock runs end 35 cycles after LOCKED rises;
+       the cost of the cold corners is explained.
      - README CPU table; ``doc/notes/cold_corner_cost.rst``.
    * - 20
      - A second edge on START or STOP inside the channel's busy time overwrote a

@@ -58,9 +58,10 @@ open-loop line): tt and ss_hot both lost pulses and never locked in 850 ns. The
 open-loop line now loses 0.6 ns of high time at ss_hot and 0.25 ns at ss_cold, and
 gains 0.5 ns at ff_cold, so the balance between the stages moves with process and
 temperature and no single size ratio holds it at every corner. This is the state
-signed off here; the lock rows stay in the pending list.
+of commit 1855033.
 
-What we expect to fix it, not yet tried on transistors:
+What we expected to fix it then (the fix taken instead, two equal stages with equal
+loads, is in ``line_high_time.rst``):
 
 - A clock high time near half a period at the line's input, which the review asked
   for, so that a few hundred picoseconds of shrink can't empty the window taps. The

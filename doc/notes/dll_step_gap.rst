@@ -60,12 +60,6 @@ Deciding every second cycle instead of every fourth (a trial on a copy, ss_hot) 
 the walk after window entry but overshot to +198 ps and kept a +-35 ps cycle, and
 LOCKED stayed low.
 
-What we expect to close it, not yet built:
-
-- A window current about sixteen times the tracking current for the upper four rungs,
-  so that each rung doubles the one below, with the large acquire current kept for
-  acquisition outside the window. The pump needs a switched 1:16 leg on the tracking
-  mirror and the control one more output.
-- The warm-start levels then taken from the end of each corner's lock run, as the
-  lock runs here did for tt, ss_hot, ss_cold and ff_cold (0.667, 0.704, 0.811 and
-  0.534 V before the last bleeder change).
+Both fixes that this note expected are now built: fifteen switched tracking legs in the
+pump and an eleven-rung ladder, and warm-start levels from the end of each corner's
+lock run. Their runs are in ``dll_window_legs.rst``.

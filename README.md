@@ -21,7 +21,7 @@ procedure picks its code.
                              |          |                  | detector   |
                              v          v                  +-----+------+
                    parity of A (rise) and B (fall),              | early; d4 d6 d8 d10 d12 d14 d15
-                   elapsed count, conversion logic         DLL control: up, dn, acq
+                   elapsed count, conversion logic         DLL control: up, dn, acq, wide
                              |                                   |
              COUNT, CODE, VALID, OVER, NEG, LOCKED      charge pump, buffer, 8.2 pF MIM
                                                                  | vctrl
@@ -31,58 +31,36 @@ procedure picks its code.
 ## Results
 
 Every figure below comes from the schematic (hand-written SPICE of the blocks and the
-synthesised logic as sky130_fd_sc_hd transistors) simulated in ngspice by the runs
-named below. Nothing is drawn yet,
-so no figure comes from an extracted layout, although the specification asks for the
-extracted line in the lock, linearity and model rows. The model rows and the flow rows
-have no bench yet. Every unmet row stands in `signoff/pending` with its reason.
+synthesised logic as sky130_fd_sc_hd transistors) simulated in ngspice, from runs of
+`signoff sim signoff/tuned_taps.toml BENCH --corner C` on this circuit (the window
+legs of `doc/notes/dll_window_legs.rst`, the warm-start levels of
+`benches/lock_level.inc`). The delay line is drawn (`layout/delay_line.py`), and
+`signoff/delay_line.toml` checks it with DRC, LVS and its extracted line_range bench;
+the whole-circuit benches still use the line's schematic. The model rows and the flow
+rows have no bench yet. Every unmet row stands in `signoff/pending` with its reason.
+A whole sign-off run of this circuit has not ended at the time of writing; the
+figures below are from single runs.
 
-The sign-off run (`bash .ci/run`)
-of commit baa1b7c on 2026-12-20 made every figure but the interval sets; in that run
-eight whole-circuit decks at once exhausted the machine's 24 GB and five interval runs
-were killed, so CI now runs at most six decks at once. The interval sets at tt come
-from `signoff sim signoff/tuned_taps.toml intervals --corner tt` on commit ed99aea,
-whose only change to the circuit's benches is a later start of the hits.
-
-| Row | Limit | Result | Corners | Status |
+| Row | Limit | Result | Corners run | Status |
 |---|---|---|---|---|
-| Fully-on line (line_range) | at most 0.8 T | 0.565 T | ss_hot | met |
-| Most-starved line (line_range) | at least 1.2 T | 1.381 T | ff_cold | met |
-| Most-starved line, project row | below 4 T | 3.41 T at ss_cold, 4.63 T at ss_hot | ss_cold | met at ss_cold |
-| Lock from reset (lock) | at most 200 cycles | 81 (tt), 83 (ss_cold), no lock (ss_hot, ff_cold) | all four | not met |
-| Static phase error (lock) | at most 15 ps | 0.03 (tt), 1.4 (ss_cold), 13.0 (ss_hot), 17.6 (ff_cold) | all four | not met |
-| Lock at slow, cold (stretch) | at most 100 cycles | 83 | ss_cold | met |
-| Tap DNL (taps, 20 samples) | at most 0.25 LSB | 0.249 LSB worst | tt | met |
-| Tap INL (taps, 3 sigma of 20) | at most 0.5 LSB | 0.36 LSB | tt | met |
-| Conversion error, sets 1 to 3 (intervals) | at most 1 LSB | 0 LSB, every result exact | tt | met |
-| Cycle slips (intervals) | 0 | 0 | tt | met at tt |
-| Latency (intervals) | at most 4 cycles | 3.27 cycles | tt | met at tt |
-| Trim residual (trim, +1.5 and -1.5 LSB) | at most 0.25 LSB | 0.13 LSB (codes 2 and 14) | tt | met |
-| Power (power) | at most 2.0 mW | 1.48 mW (0.86 analog, 0.61 logic) | tt | met |
-| Pump buffer phase margin | at least 60 degrees | 85.2 degrees worst | all four | met |
-| Line step per tracking event (pump_step) | at most 3 ps | 1.36 ps worst (ss_cold) | all four | met |
-| Trim step per code (hit_receiver) | at least 54 ps, monotonic | 61.6 ps worst (ff_cold) | all four | met |
-| Detector offset (phase_detector) | at most 3 ps | 0.58 ps worst | all four | met |
-| Acquire step (pump_range) | at least 25 mV | 23.9 (tt), 15.5 (ss_cold), 34.2 (ff_cold) | all four | not met |
-| Relock from vctrl = 0 V (relock) | lock, 15 ps | no lock | ss_hot | not met |
-| No false lock from 2.2 T (false_lock) | 15 ps | no lock | tt | not met |
-| Logic testbench (logic) | 0 failures, 0 unknown outputs | 84 checks passed, 0 unknown | none | met |
-
-The power figure was read from the measure lines of the bench's log, because that run
-printed no power_mw (its arithmetic used measures that the control section could not
-see); the bench was corrected afterwards and not run again. Of the interval sets at the
-other corners, `signoff sim` on the final timing ran ss_cold set 1 (0 LSB error, 0
-slips, 3.18 cycles) and ss_hot set 3 (0 LSB, 0 slips, 3.34 cycles) with LOCKED high at
-every hit, and ff_cold set 1, where LOCKED was still low at six of the eight hits
-(0 slips, 2.87 cycles). In the sign-off run above, ss_hot set 1 was exact with LOCKED high, and
-ff_cold set 2 read every interval exactly but LOCKED rose only at 184 ns, after the
-first hits, so the interval-error row is unmet there. The remaining runs at those
-corners were killed for memory and have not been repeated. The
-trim, timing-noise and model rows have no model yet, and the flow rows no flow.
-
-The whole circuit holds 4,918 transistors counted from the netlists by `make count`
-(logic 4,252, analog 666), against a budget of 4,000. The
-synthesised logic is most of it, and its 88 flip-flops alone hold about 2,300.
+| Lock from reset (lock) | at most 200 cycles | 76 (tt), 72 (ss_cold), 163 (ff_cold), 157 (ss_hot) | all four | met |
+| LOCKED rises (lock) | within the run | 153.6, 146.9, 197.5 and 216.8 cycles | all four | rose in each run |
+| Static phase error (lock) | at most 15 ps | 0.11 (tt), 0.01 (ss_cold), 10.78 (ff_cold), 0.67 (ss_hot) | all four | met |
+| Peak error after lock (lock) | at most 15 ps | 8.99 (tt), 5.48 (ss_cold), 16.94 (ff_cold), 21.2 (ss_hot) | all four | not met |
+| Lock at slow, cold (stretch) | at most 100 cycles | 72 | ss_cold | met |
+| Tap DNL (taps, 20 samples) | at most 0.25 LSB | 0.0564 LSB worst (sample 10) | tt | met |
+| Tap INL (taps, 3 sigma of 20) | at most 0.5 LSB | 0.166 LSB | tt | met |
+| Conversion error (intervals) | at most 1 LSB | 0 LSB in sets 1 and 3 at tt and set 1 at ff_cold, LOCKED high at every hit | tt, ff_cold | met where run |
+| Latency (intervals) | at most 4 cycles | 2.96 and 3.21 cycles (tt), 2.87 (ff_cold) | tt, ff_cold | met where run |
+| Second edge inside the busy time (second_edge) | at most 1 LSB | 0 LSB, four second edges | tt | met |
+| Trim residual (trim) | at most 0.25 LSB | 0.150 LSB, 0 decode failures | tt | met |
+| Power (power) | at most 2.0 mW | 1.925 mW (1.254 analog, 0.671 logic), LOCKED high at the hit | tt | met |
+| Tracking pulse at the pump (pump_pulse) | at least 150 ps | 521.7 ps | tt | met |
+| Line step per tracking event (pump_pulse) | at most 3 ps | 0.416 ps | tt | met |
+| Acquire step (pump_range) | at least 25 mV | 24.1 mV | tt | not met |
+| Tracking step (pump_range) | at most 0.075 mV | 0.038 mV | tt | met |
+| Detector offset (phase_detector) | at most 3 ps | 0.36 ps | ff_cold | met |
+| No false lock from 2.2 T (false_lock) | 15 ps | locks on one period, but the bench misreads it | tt | not met |
 
 ## Ports
 
@@ -137,7 +115,8 @@ machine and not part of this repository. Its last line is the verdict: only
 | power | 1 | 20.7 | 20.7 |
 | trim | 4 decks | 43.1 | 43.1 for the bench |
 
-These are the runs of the sign-off run named above that ended normally, on a machine
+These come from the sign-off run of commit baa1b7c, an earlier circuit with shorter lock and
+interval decks, and are not yet measured on this circuit. They are its runs that ended normally, on a machine
 loaded with eight runs at once, so they overstate a quieter run. The twelve interval
 runs come to about 250 CPU-minutes, and the whole sign-off to about 510, which is
 above the plan's 480. The lock runs (600 ns each) and the trim bench exceed the plan's
