@@ -5,9 +5,9 @@ RTL := rtl/sampler_bank.sv rtl/coarse_counter.sv rtl/hit_channel.sv rtl/conversi
        rtl/dll_control.sv rtl/tdc_logic.sv
 SPICE := $(wildcard spice/*.spice)
 
-.PHONY: all logic logic-bench layout test demo signoff count clean
+.PHONY: all logic logic-bench test demo signoff count clean
 
-all: logic layout
+all: logic
 
 # LOGIC
 # The DLL control alone serves the lock benches, whose only logic it is.
@@ -27,12 +27,6 @@ build/logic_tb.vvp: $(RTL) benches/logic_tb.sv
 logic-bench: build/logic_tb.vvp
 	vvp -n $<
 
-# LAYOUT
-build/layout/delay_line.gds: layout/delay_line.py
-	$(PYTHON) layout/delay_line.py $@
-
-layout: build/layout/delay_line.gds
-
 # TESTS
 test: logic logic-bench
 	$(PYTHON) -m pytest -q tests
@@ -41,8 +35,7 @@ test: logic logic-bench
 demo: logic
 	signoff sim signoff/tuned_taps.toml intervals --corner tt
 
-signoff: logic layout
-	signoff run signoff/delay_line.toml
+signoff: logic
 	signoff run signoff/tuned_taps.toml
 
 count: logic

@@ -8,7 +8,7 @@ false_lock: DLL started just above two periods with a short tap duty cycle, no r
 
 .param period = 4n
 .param release = 0.1n
-.param span = 850n
+.param span = 400n
 
 * SUPPLIES
 vdda vdda 0 {vdd}
@@ -27,31 +27,20 @@ xreceiver clk vss vss vss vdda clk_int vdda vss hit_receiver
 * vctrl where the line is about 2.2 periods long at tt (delay table), so the pump's
 * reset pull-up never acts.
 vreset rst_n 0 pwl(0 0 {release} 0 {release + 100p} {vdd})
-vstart start_level 0 0.60
+vstart start_level 0 0.52
 shold start_level vctrl hold 0 hold_switch
 vhold hold 0 pwl(0 1 {release} 1 {release + 10p} 0)
 .model hold_switch sw vt=0.5 vh=0.1 ron=10 roff=1e15
 
 .include dll_core.inc
-xcontrol clk_dll rst_n early d4 d6 d8 d10 d12 d14 d15 up dn acq locked vddd vss dll_control
 
 .options klu reltol=3e-3
 .tran 50p {span}
 .control
 set num_threads=1
-save v(s0) v(s16) v(vctrl) v(locked) v(vdda) v(up) v(dn) v(acq) v(vbp)
-* The run ends 35 cycles after LOCKED rises, or at the end of the span without it.
-stop when v(locked) > 0.9
+save v(s0) v(s16) v(vctrl) v(locked) v(vdda)
 run
-* resume only a stopped run; resuming a finished one runs it again from the start
-let stopped_at = time[length(time) - 1]
-if stopped_at < 849n
-  let tail_end = stopped_at + 140n
-  delete all
-  stop when time > $&tail_end
-  resume
-end
-wrdata false_lock.dat v(s0) v(s16) v(vctrl) v(locked) v(vdda) v(up) v(dn) v(acq) v(vbp)
+wrdata false_lock.dat v(s0) v(s16) v(vctrl) v(locked) v(vdda)
 rusage
 .endc
 .end

@@ -8,8 +8,11 @@ intervals: whole circuit as transistors from a warm start, four intervals a set
 * WARM START
 * A bench switch holds vctrl at the corner's lock level while reset is held for five
 * cycles with the clock running, so that vbp settles to its switching value first, and
-* opens 0.5 ns after the release, once the pump's reset pull-up is off.
-.include lock_level.inc
+* opens 0.5 ns after the release, once the pump's reset pull-up is off. The levels are
+* initial conditions typed in from the lock runs; a stale value costs cycles, never
+* correctness. A .param can't see the temperature and .ic takes no node, so a
+* behavioural source picks the level.
+blevel level 0 v = temper > 100 ? 0.722 : (vdd > 1.9 ? 0.679 : (temper < 0 ? 0.827 : 0.706))
 swarm level xdut.vctrl hold 0 warm_switch
 vhold hold 0 pwl(0 1 {release + 500p} 1 {release + 510p} 0)
 .model warm_switch sw vt=0.5 vh=0.1 ron=0.1 roff=1e15
@@ -25,18 +28,18 @@ rclk clk_src clk 50
 * HITS
 * Whole numbers of LSB, START phases in the bins beside the counter windows' edges
 * (fronts 2, 3, 10 and 11), and hits 25 ps before a rising and a falling reference edge.
-* set 1: 4 LSB from cycle 33 at 975 ps, 7 LSB from cycle 38 at 1225 ps, 12 LSB from cycle 43 at 2975 ps, 16 LSB from cycle 48 at 3225 ps
-* set 2: 20 LSB from cycle 33 at 3975 ps, 27 LSB from cycle 38 at 1975 ps, 36 LSB from cycle 43 at 1225 ps, 44 LSB from cycle 48 at 2975 ps
-* set 3: 48 LSB from cycle 33 at 3225 ps, 57 LSB from cycle 39 at 975 ps, 68 LSB from cycle 45 at 3975 ps, 80 LSB from cycle 53 at 1975 ps
-.param start0 = {interval_set == 1 ? 134.975n : (interval_set == 2 ? 137.975n : 137.225n)}
+* set 1: 4 LSB from cycle 38 at 975 ps, 7 LSB from cycle 43 at 1225 ps, 12 LSB from cycle 48 at 2975 ps, 16 LSB from cycle 53 at 3225 ps
+* set 2: 20 LSB from cycle 38 at 3975 ps, 27 LSB from cycle 43 at 1975 ps, 36 LSB from cycle 48 at 1225 ps, 44 LSB from cycle 53 at 2975 ps
+* set 3: 48 LSB from cycle 38 at 3225 ps, 57 LSB from cycle 44 at 975 ps, 68 LSB from cycle 50 at 3975 ps, 80 LSB from cycle 58 at 1975 ps
+.param start0 = {interval_set == 1 ? 154.975n : (interval_set == 2 ? 157.975n : 157.225n)}
 .param size0 = {interval_set == 1 ? 4 : (interval_set == 2 ? 20 : 48)}
-.param start1 = {interval_set == 1 ? 155.225n : (interval_set == 2 ? 155.975n : 158.975n)}
+.param start1 = {interval_set == 1 ? 175.225n : (interval_set == 2 ? 175.975n : 178.975n)}
 .param size1 = {interval_set == 1 ? 7 : (interval_set == 2 ? 27 : 57)}
-.param start2 = {interval_set == 1 ? 176.975n : (interval_set == 2 ? 175.225n : 185.975n)}
+.param start2 = {interval_set == 1 ? 196.975n : (interval_set == 2 ? 195.225n : 205.975n)}
 .param size2 = {interval_set == 1 ? 12 : (interval_set == 2 ? 36 : 68)}
-.param start3 = {interval_set == 1 ? 197.225n : (interval_set == 2 ? 196.975n : 215.975n)}
+.param start3 = {interval_set == 1 ? 217.225n : (interval_set == 2 ? 216.975n : 235.975n)}
 .param size3 = {interval_set == 1 ? 16 : (interval_set == 2 ? 44 : 80)}
-.param span = {interval_set == 1 ? 220n : (interval_set == 2 ? 226n : 254n)}
+.param span = {interval_set == 1 ? 240n : (interval_set == 2 ? 246n : 274n)}
 .param release = {interval_set == 1 ? 20.1n : (interval_set == 2 ? 23n : 20.1n)}
 vstart start_src 0 pwl(0 0 {start0 - 50p} 0 {start0 + 50p} {vdd} {start0 + 2.95n} {vdd} {start0 + 3.05n} 0 {start1 - 50p} 0 {start1 + 50p} {vdd} {start1 + 2.95n} {vdd} {start1 + 3.05n} 0 {start2 - 50p} 0 {start2 + 50p} {vdd} {start2 + 2.95n} {vdd} {start2 + 3.05n} 0 {start3 - 50p} 0 {start3 + 50p} {vdd} {start3 + 2.95n} {vdd} {start3 + 3.05n} 0)
 vstop stop_src 0 pwl(0 0 {(start0 + size0 * 250p) - 50p} 0 {(start0 + size0 * 250p) + 50p} {vdd} {(start0 + size0 * 250p) + 2.95n} {vdd} {(start0 + size0 * 250p) + 3.05n} 0 {(start1 + size1 * 250p) - 50p} 0 {(start1 + size1 * 250p) + 50p} {vdd} {(start1 + size1 * 250p) + 2.95n} {vdd} {(start1 + size1 * 250p) + 3.05n} 0 {(start2 + size2 * 250p) - 50p} 0 {(start2 + size2 * 250p) + 50p} {vdd} {(start2 + size2 * 250p) + 2.95n} {vdd} {(start2 + size2 * 250p) + 3.05n} 0 {(start3 + size3 * 250p) - 50p} 0 {(start3 + size3 * 250p) + 50p} {vdd} {(start3 + size3 * 250p) + 2.95n} {vdd} {(start3 + size3 * 250p) + 3.05n} 0)

@@ -25,25 +25,14 @@ xreceiver clk vss vss vss vdda clk_int vdda vss hit_receiver
 vreset rst_n 0 pwl(0 0 {release} 0 {release + 100p} {vdd})
 
 .include dll_core.inc
-xcontrol clk_dll rst_n early d4 d6 d8 d10 d12 d14 d15 up dn acq locked vddd vss dll_control
 
 .options klu reltol=3e-3
 .tran 50p {span}
 .control
 set num_threads=1
-save v(s0) v(s16) v(vctrl) v(locked) v(vdda) v(up) v(dn) v(acq) v(vbp)
-* The run ends 35 cycles after LOCKED rises, or at the end of the span without it.
-stop when v(locked) > 0.9
+save v(s0) v(s16) v(vctrl) v(locked) v(vdda)
 run
-* resume only a stopped run; resuming a finished one runs it again from the start
-let stopped_at = time[length(time) - 1]
-if stopped_at < 599n
-  let tail_end = stopped_at + 140n
-  delete all
-  stop when time > $&tail_end
-  resume
-end
-wrdata lock.dat v(s0) v(s16) v(vctrl) v(locked) v(vdda) v(up) v(dn) v(acq) v(vbp)
+wrdata lock.dat v(s0) v(s16) v(vctrl) v(locked) v(vdda)
 rusage
 .endc
 .end

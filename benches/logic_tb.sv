@@ -14,9 +14,6 @@ module logic_tb;
 
   int failures = 0, unknown_outputs = 0, checks = 0;
   int later_hit = 0;
-  int valid_seen = 0;
-  longint valid_at;
-  logic [11:0] valid_result;
 
   // DELAY LINE MODEL
   always #(PERIOD / 2) clk = ~clk;
@@ -29,7 +26,7 @@ module logic_tb;
 
   tdc_logic dut (
     .clk, .rst_n, .start_hit, .stop_hit, .tap(line[15:0]), .clk_dll(line[0]), .early,
-    .d4(line[4]), .d6(line[6]), .d8(line[8]), .d10(line[10]), .d12(line[12]), .d14(line[14]), .d15(line[15]),
+    .d4(line[4]), .d5(line[5]), .d6(line[6]), .d8(line[8]), .d12(line[12]), .d15(line[15]),
     .count, .code, .valid, .over, .neg, .locked, .up, .dn, .acq
   );
 
@@ -39,16 +36,6 @@ module logic_tb;
       unknown_outputs++;
       if (unknown_outputs < 5) $display("unknown output at %0t ps", $time);
     end
-
-  // RESULT MONITOR
-  always @(posedge clk) begin
-    #1;
-    if (valid) begin
-      valid_seen++;
-      valid_at = $time;
-      valid_result = {count, code};
-    end
-  end
 
   // STIMULUS
   // A hit time is given as cycle, bin and offset within the bin; mid-bin hits make
@@ -67,82 +54,6 @@ module logic_tb;
     #(at - $time);
     stop_hit = 1'b1;
     #2000 stop_hit = 1'b0;
-  endtask
-
-  // A ringing input: edges rising at first + k spacing, each low for the second half
-  // of its spacing, the last held 2 ns.
-  task automatic drive(input logic on_stop, input logic level);
-    if (on_stop) stop_hit = level;
-    else         start_hit = level;
-  endtask
-
-  task automatic fire_edges(input logic on_stop, input longint first, input longint spacing, input int edges);
-    longint high;
-    high = (spacing / 2 < 2000) ? spacing / 2 : 2000;
-    #(first - $time);
-    for (int k = 0; k < edges; k++) begin
-      drive(on_stop, 1'b1);
-      if (k == edges - 1) #2000 drive(on_stop, 1'b0);
-      else begin
-        #high drive(on_stop, 1'b0);
-        #(spacing - high);
-      end
-    end
-  endtask
-
-  // Ideal stamp in LSB, up to a constant that cancels in a difference
-  function automatic longint stamp(longint at);
-    return (at - TAP0) / LSB;
-  endfunction
-
-  // A channel takes no edge until the third rising reference edge after the first one
-  // that follows its accepted hit.
-  function automatic longint rearmed(longint hit);
-    return ((hit - PERIOD / 2) / PERIOD + 1) * PERIOD + PERIOD / 2 + 3 * PERIOD;
-  endfunction
-
-  // SECOND EDGE
-  // START rings: STOP follows the last START edge by 7 LSB, and the result is taken from
-  // the first START unless a later edge came after the channel was armed again, which
-  // then replaces it. STOP rings: the result is taken from the first STOP, and an edge
-  // after the re-arm has no START and gives no VALID.
-  task automatic ringing(input logic on_stop, input longint cycle, input int bin, input longint spacing,
-                         input int edges, input string name);
-    longint first, last, start_at, stop_at, used, expected, made, seen_before;
-    first = hit_time(cycle, bin, LSB / 2);
-    last  = first + (edges - 1) * spacing;
-    used  = first;
-    for (int k = 1; k < edges; k++)
-      if (first + k * spacing > rearmed(used)) used = first + k * spacing;
-    if (on_stop) begin
-      start_at = first - 5 * LSB;
-      stop_at  = first;
-      used     = first;
-      expected = 5;
-    end else begin
-      start_at = used;
-      stop_at  = last + 7 * LSB;
-      expected = stamp(stop_at) - stamp(used);
-    end
-    made = (start_at > stop_at) ? start_at : stop_at;
-    seen_before = valid_seen;
-    fork
-      fire_edges(on_stop, first, spacing, edges);
-      if (on_stop) fire_start(start_at);
-      else         fire_stop(stop_at);
-    join
-    #(((last > stop_at) ? last : stop_at) + 10 * PERIOD - $time);
-    checks++;
-    if (valid_seen - seen_before != 1) begin
-      failures++;
-      $display("FAIL %s: bin %0d spacing %0d ps, %0d edges gave %0d VALID pulses", name, bin, spacing, edges,
-               valid_seen - seen_before);
-    end else if (valid_result !== 12'(expected) || valid_at <= made || valid_at > made + 4 * PERIOD) begin
-      failures++;
-      $display("FAIL %s: bin %0d spacing %0d ps, %0d edges read %0d at %0d ps, expected %0d by %0d ps", name, bin,
-               spacing, edges, valid_result, valid_at, expected, made + 4 * PERIOD);
-    end
-    repeat (2) @(posedge clk);
   endtask
 
   task automatic convert(input longint cycle, input int bin, input longint size, input string name);
@@ -239,43 +150,11 @@ module logic_tb;
       convert(cycle, bin, 600 * 16, "range"); cycle = $time / PERIOD + 2;
     end
 
-    // SECOND EDGE SWEEP
-    // Spacings in 100 ps steps from 100 ps to past the longest busy time, so every
-    // spacing lands at a different offset within its bin; START bins step with it.
-    for (int channel = 0; channel < 2; channel++)
-      for (int step = 1; step <= 180; step++) begin
-        ringing(channel[0], cycle, step % 16, 100 * step, 2, channel ? "stop rings" : "start rings");
-        cycle = $time / PERIOD + 2;
-      end
-
-    // RINGING BURSTS
-    for (int channel = 0; channel < 2; channel++)
-      for (int bin = 0; bin < 16; bin++) begin
-        ringing(channel[0], cycle, bin, 1100 + 50 * bin, 4, channel ? "stop burst" : "start burst");
-        cycle = $time / PERIOD + 2;
-      end
-
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
     $display("unknown_outputs = %0d", unknown_outputs);
     $display("%0d passed, %0d failed", checks - failures, failures);
     $finish;
   end
-
-endmodule
-
-// Behaviour of the kit's clock gate for RTL simulation: the enable is latched while CLK is low
-module sky130_fd_sc_hd__dlclkp_4 (
-  input  logic CLK,
-  input  logic GATE,
-  output logic GCLK
-);
-
-  logic enable;
-
-  always @(CLK or GATE)
-    if (!CLK) enable <= GATE;
-
-  assign GCLK = CLK & enable;
 
 endmodule

@@ -7,8 +7,11 @@ power: whole circuit as transistors from a warm start, one START and STOP pair i
 * WARM START
 * A bench switch holds vctrl at the corner's lock level while reset is held for five
 * cycles with the clock running, so that vbp settles to its switching value first, and
-* opens 0.5 ns after the release, once the pump's reset pull-up is off.
-.include lock_level.inc
+* opens 0.5 ns after the release, once the pump's reset pull-up is off. The levels are
+* initial conditions typed in from the lock runs; a stale value costs cycles, never
+* correctness. A .param can't see the temperature and .ic takes no node, so a
+* behavioural source picks the level.
+blevel level 0 v = temper > 100 ? 0.722 : (vdd > 1.9 ? 0.679 : (temper < 0 ? 0.827 : 0.706))
 swarm level xdut.vctrl hold 0 warm_switch
 vhold hold 0 pwl(0 1 {release + 500p} 1 {release + 510p} 0)
 .model warm_switch sw vt=0.5 vh=0.1 ron=0.1 roff=1e15

@@ -2,7 +2,8 @@ taps: delay line open loop at the tt lock level, tap linearity
 .include ../spice/delay_line.spice
 .include ../spice/replica_bias.spice
 
-.include lock_level.inc
+* Lock level at tt from the delay table
+.param vctrl_lock = 0.703
 .param period = 4n
 
 * SUPPLIES
@@ -17,7 +18,7 @@ Rclk clk_src clk_pad 50
 Xdrive clk_pad 0 0 vdda vdda clk_in sky130_fd_sc_hd__buf_8
 
 * LINE AT LOCK LEVEL
-Bc vctrl 0 v = v(level)
+Vc vctrl 0 {vctrl_lock}
 Xbias vctrl vbp itrk vdda 0 replica_bias
 Xsink itrk itrk 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xline clk_in vctrl vbp
@@ -60,24 +61,6 @@ Xsa15 0 s15 0 0 vddd vddd qa15 sky130_fd_sc_hd__dfxtp_1
 Xsb15 0 s15 0 0 vddd vddd qb15 sky130_fd_sc_hd__dfxtp_1
 Xsa16 0 s16 0 0 vddd vddd qa16 sky130_fd_sc_hd__dfxtp_1
 Xsb16 0 s16 0 0 vddd vddd qb16 sky130_fd_sc_hd__dfxtp_1
-* The phase detector's input stage on s0 and s16, and its copy on every other tap
-Xcb0 s0 0 0 vddd vddd cbq0 sky130_fd_sc_hd__clkbuf_2
-Xcb1 s1 0 0 vddd vddd cbq1 sky130_fd_sc_hd__clkbuf_2
-Xcb2 s2 0 0 vddd vddd cbq2 sky130_fd_sc_hd__clkbuf_2
-Xcb3 s3 0 0 vddd vddd cbq3 sky130_fd_sc_hd__clkbuf_2
-Xcb4 s4 0 0 vddd vddd cbq4 sky130_fd_sc_hd__clkbuf_2
-Xcb5 s5 0 0 vddd vddd cbq5 sky130_fd_sc_hd__clkbuf_2
-Xcb6 s6 0 0 vddd vddd cbq6 sky130_fd_sc_hd__clkbuf_2
-Xcb7 s7 0 0 vddd vddd cbq7 sky130_fd_sc_hd__clkbuf_2
-Xcb8 s8 0 0 vddd vddd cbq8 sky130_fd_sc_hd__clkbuf_2
-Xcb9 s9 0 0 vddd vddd cbq9 sky130_fd_sc_hd__clkbuf_2
-Xcb10 s10 0 0 vddd vddd cbq10 sky130_fd_sc_hd__clkbuf_2
-Xcb11 s11 0 0 vddd vddd cbq11 sky130_fd_sc_hd__clkbuf_2
-Xcb12 s12 0 0 vddd vddd cbq12 sky130_fd_sc_hd__clkbuf_2
-Xcb13 s13 0 0 vddd vddd cbq13 sky130_fd_sc_hd__clkbuf_2
-Xcb14 s14 0 0 vddd vddd cbq14 sky130_fd_sc_hd__clkbuf_2
-Xcb15 s15 0 0 vddd vddd cbq15 sky130_fd_sc_hd__clkbuf_2
-Xcb16 s16 0 0 vddd vddd cbq16 sky130_fd_sc_hd__clkbuf_2
 Cs0 s0 0 5f  $ wire estimate
 Cs1 s1 0 5f  $ wire estimate
 Cs2 s2 0 5f  $ wire estimate

@@ -26,6 +26,7 @@ HIT_HIGH_NS = 2.5
 SAMPLE_AFTER_NS = 1.0
 NEIGHBOUR_PHASES = (8.0,)
 CODE_CHANGE_NS = 3.0
+VCTRL_LOCK = 0.711
 SKEWS_LSB = {"plus": 1.5, "minus": -1.5}
 FAILED = 1e6
 
@@ -128,7 +129,7 @@ class Burst:
             netlist=os.environ["SIGNOFF_NETLIST"],
             kit_cells="\n".join(filter(None, [kit_cells(os.environ["SIGNOFF_NETLIST"]),
                                               header_vdd(os.environ["SIGNOFF_HEADER"])])),
-            lock_level=ROOT / "benches/lock_level.inc",
+            vctrl_lock=VCTRL_LOCK,
             tap_loads=tap_loads(),
             start_pwl=pwl(self.start_times),
             stop_pwl=pwl([time + skew_ns for time in self.start_times]),

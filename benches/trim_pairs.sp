@@ -2,7 +2,7 @@
 .include ${header}
 .include ${netlist}
 ${kit_cells}
-.include ${lock_level}
+.param vctrl_lock=${vctrl_lock}
 
 * SUPPLIES
 vanalog vdda 0 {vdd}
@@ -36,7 +36,7 @@ xclkpin18 clk 0 0 vddd vddd clkpin18 sky130_fd_sc_hd__inv_1
 xclkpin19 clk 0 0 vddd vddd clkpin19 sky130_fd_sc_hd__inv_1
 
 * LINE, OPEN LOOP AT THE LOCK LEVEL
-bvctl vctrl 0 v = v(level)
+vctl vctrl 0 {vctrl_lock}
 xbias vctrl vbp itrk vdda 0 replica_bias
 * stands in for the charge pump's tracking input diode
 xpumpdiode itrk itrk 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

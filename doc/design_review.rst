@@ -122,127 +122,3 @@ the pending list in ``signoff/pending`` carries it.
        wiring, and the extracted tap-to-D and hit-to-clock delays added to the taps
        bench's DNL and INL.
      - Not built: the logic has not been through the flow (pending).
-
-Review after the first landing
-------------------------------
-
-The landed circuit was read again for faults, with short single-corner runs where a
-number was needed, and the revised plan was then reviewed by a reader who had no part
-in it (findings 21 to 25). The numbers follow that review.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 4 30 8 30 28
-
-   * - No.
-     - Failing case
-     - Severity
-     - Fix
-     - Covered by
-   * - 11
-     - The 250 ps tracking pulse, cut from the taps by six synthesised gates, reached
-       the pump's switch gates as nothing at ss_hot and ss_cold, so tracking events
-       carried no charge.
-     - serious
-     - Each pulse runs from tap 6 to an end tap chosen by a registered select (taps 8,
-       10 or 14), gated by a registered enable; the narrowest on-time is two
-       sixteenths.
-     - pump_pulse bench through the synthesised control netlist, row pump_on_time
-       (at least 150 ps at every corner).
-   * - 12
-     - vbp lags vctrl by 12 to 14 ns, so runs after a reversal lasted 3 to 10
-       decisions and halving and doubling of the step nearly cancelled.
-     - serious
-     - Inside the window the loop decides and pumps once every four cycles; the step
-       doubles after four decisions in one direction and halves at each reversal.
-       The replica bias has four legs.
-     - lock bench at every corner.
-   * - 13
-     - The tap buffers' 0.42/0.15 um input devices set the DNL (0.249 LSB worst of
-       20 samples against 0.25).
-     - serious
-     - Sampler-side tap-buffer input devices of 0.6 um2 each; the detector-side
-       buffers time nothing that enters a result and stay small.
-     - taps bench, 20 samples at tt.
-   * - 14
-     - The taps bench took the LSB from s16 - s0 while the loop locked d16 - d0, so
-       the wrap bin was not seen.
-     - serious
-     - The phase detector compares the sampler-side taps s0 and s16, and the taps
-       bench closes the wrap bin with that period.
-     - taps bench; ``tests/test_taps_post.py``.
-   * - 15
-     - LOCKED rose after 16 cycles at the narrowest step, even where that step
-       carried no charge, so warm starts hid a loop that did not lock.
-     - serious
-     - LOCKED rises after four consecutive decisions at the tracking step that
-       include both directions, and falls at any other step or outside the window.
-     - lock benches (LOCKED must rise within the run); whole-circuit benches print
-       a failing figure when LOCKED is low at a hit.
-   * - 16
-     - The lock measurement printed a settled error without a lock, accepted a
-       limit cycle whose 8-cycle mean was zero, and paired edges by count.
-     - serious
-     - No lock or no LOCKED prints failing figures; a project row holds the peak
-       error after lock; a lost pulse shows as a jump of a period and the pairing
-       moves on.
-     - ``tests/test_lock.py`` on waveforms in ``tests/cases/``; peak_phase_error row.
-   * - 17
-     - At ff, 125 C the reset PMOS and the acquire switch leaked 309 to 628 nA into
-       vctrl.
-     - serious
-     - Reset PMOS 16/0.5, acquire switches 0.25 um long, tracking switches held at
-       the idle level.
-     - vctrl_leak rows at ff_cold moved to 125 C, at 1.98 V and 1.62 V.
-   * - 18
-     - 10 fF more on one tap wire moves it 42.5 ps.
-     - serious
-     - The drawn line folds into two rows with matched tap wires.
-     - delay_line configuration (DRC, LVS, extraction); the tap-wire spread is in
-       ``doc/notes/line_layout.rst``.
-   * - 19
-     - CI took 93 to 113 minutes of its 120.
-     - serious
-     - Hits start once LOCKED can have risen, lock runs end 35 cycles after LOCKED
-       rises, and the cost of the cold corners is explained.
-     - README CPU table; ``doc/notes/cold_corner_cost.rst``.
-   * - 20
-     - A second edge on START or STOP inside the channel's busy time overwrote a
-       stamp already under way; a tt run read 61 LSB for 48.4 or 28.8.
-     - serious
-     - The hit reaches the samplers and the flag through the kit's clock gate,
-       closed from the accepted edge until the channel is armed again (3 to 4
-       cycles); the START front is held from its detect.
-     - Logic testbench: a second edge on each channel from 0.1 to 18 ns in 100 ps
-       steps and four-edge bursts in every bin; second_edge bench at tt.
-   * - 21
-     - LOCKED after 16 decisions at one decision every four cycles would need 64
-       cycles.
-     - serious
-     - Four decisions (16 cycles) that include both directions.
-     - lock bench.
-   * - 22
-     - Entering the window at the whole acquire step throws the line out again.
-     - serious
-     - Entering the window from acquisition sets the acquire current for 2/16 of a
-       period. The taps' high time stays at about 1.4 ns, because a longer
-       receiver fall broke the trim steps at the ss corners; tap 14 opens the window
-       from about 0.74 T instead.
-     - lock bench at every corner; hit_receiver rows.
-   * - 23
-     - The detector's inputs unbalanced the sampler taps, and a straight line puts
-       taps 0 and 16 far apart.
-     - serious
-     - Every other sampler tap carries the gates of the detector's input stage; the
-       drawn line is folded so that s0 and s16 meet at the detector.
-     - taps bench; delay_line LVS.
-   * - 24
-     - The cost table summed to 495 CPU-minutes.
-     - serious
-     - Target of about 300 CPU-minutes, no run over 40 minutes.
-     - README CPU table.
-   * - 25
-     - 0.25 um2 inputs would still give 5 to 9 ps of buffer sigma.
-     - serious
-     - 0.6 um2 input devices, fully-on line checked again.
-     - taps and line_range benches.

@@ -38,15 +38,3 @@ def interval_figures(starts, stops, valids, results, period, lsb):
         "slips": int(np.sum(np.abs(errors) >= 16)),
         "latency_cycles": float(np.max(latency)),
     }
-
-
-def bursts(edges, gap):
-    """First edge and number of edges of each burst, a burst ending at a pause longer than gap."""
-    edges = np.sort(np.asarray(edges, float))
-    if len(edges) == 0:
-        raise ValueError("no edges")
-    if gap <= 0:
-        raise ValueError(f"gap of {gap} s")
-    starts = np.concatenate([[0], np.where(np.diff(edges) > gap)[0] + 1])
-    counts = np.diff(np.concatenate([starts, [len(edges)]]))
-    return edges[starts], counts

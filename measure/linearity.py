@@ -21,29 +21,6 @@ def tap_linearity(times):
     return dnl, inl
 
 
-def wrap_times(sampler_times, period):
-    """Tap times of one launch with the wrap bin closed by tap 0 one locked period later.
-
-    sampler_times holds taps 0 to 15 as the samplers see them, and period is the line
-    delay that the phase detector's taps define, so bin 15 is (t0 + period) - t15.
-    """
-    sampler_times = np.asarray(sampler_times, dtype=float)
-    if sampler_times.ndim != 1 or len(sampler_times) < 2:
-        raise ValueError("need the crossing times of at least two sampler taps")
-    if not np.isfinite(period) or period <= 0:
-        raise ValueError("the detector period must be positive")
-    return np.append(sampler_times, sampler_times[0] + period)
-
-
-def worst_bin(dnl_rows):
-    """Index and signed value of the largest DNL magnitude over every launch."""
-    dnl_rows = np.atleast_2d(np.asarray(dnl_rows, dtype=float))
-    if dnl_rows.size == 0 or not np.all(np.isfinite(dnl_rows)):
-        raise ValueError("no finite DNL to judge")
-    row, column = np.unravel_index(np.argmax(np.abs(dnl_rows)), dnl_rows.shape)
-    return int(column), float(dnl_rows[row, column])
-
-
 def launch_table(crossings):
     """Arrange rising crossings per tap into rows of one launched edge each.
 

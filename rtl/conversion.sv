@@ -47,21 +47,15 @@ module conversion #(
     return a0_now ^ parity;
   endfunction
 
-  logic [3:0]  start_front, start_code, stop_code;
-  (* fsm_encoding = "none" *)
-  logic [3:0]  start_held;     // a register, not a state machine to recode
+  logic [3:0]  start_code, stop_code;
   logic        start_lag, stop_lag, stop_wait, start_valid, pair;
   logic [8:0]  cycles;
   logic [12:0] difference;
 
-  // START STAMP
-  // The front is held from the START detect, so a later START can use the sampler
-  // bank once its channel is armed again without touching a stamp that waits for STOP.
-  assign start_front = front(start_pattern);
-  assign start_code  = start_detect ? start_front : start_held;
-  assign stop_code   = front(stop_pattern);
-  assign start_lag   = lag(start_front, start_a0, start_b0, a0);
-  assign stop_lag    = lag(stop_code, stop_a0, stop_b0, a0 ^ stop_wait);
+  assign start_code = front(start_pattern);
+  assign stop_code  = front(stop_pattern);
+  assign start_lag  = lag(start_code, start_a0, start_b0, a0);
+  assign stop_lag   = lag(stop_code, stop_a0, stop_b0, a0 ^ stop_wait);
 
   // DIFFERENCE
   // elapsed counts rising edges from the START stamp, loaded so that it holds the
@@ -75,9 +69,6 @@ module conversion #(
   assign pair = (stop_detect & (start_detect | start_valid)) | (stop_wait & start_detect);
 
   // REGISTERS
-  always_ff @(posedge clk)
-    if (start_detect) start_held <= start_front;
-
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       start_valid <= 1'b0;

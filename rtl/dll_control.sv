@@ -1,14 +1,13 @@
-// DLL control: range detector, bang-bang direction, step ladder, pump pulses and lock detect.
+// DLL control: range detector, bang-bang direction, adaptive step and the pump pulses.
 module dll_control (
-  input  logic clk_dll,             // sampler-side tap 0 through the detector's clock driver
+  input  logic clk_dll,             // detector-side tap 0, buffered
   input  logic rst_n,               // asynchronous
   input  logic early,               // line short of one period
   input  logic d4,
+  input  logic d5,
   input  logic d6,
   input  logic d8,
-  input  logic d10,
   input  logic d12,
-  input  logic d14,
   input  logic d15,
   output logic up,                  // vctrl up, line faster
   output logic dn,
@@ -17,13 +16,11 @@ module dll_control (
 );
 
   logic       rst_meta, rst_sync_n, toggle, toggle_meta, toggle_sync, toggle_last, alive;
-  logic       tap4, tap6, tap8, tap12, tap14;
-  logic       near, slower, first, was_near, last_slower, seen_up, seen_dn;
-  logic       up_en, dn_en, end8, end10, end14, whole, stop_tap;
-  logic [1:0] phase;                // inside the window a decision every fourth cycle
-  logic [1:0] run;                  // decisions in one direction, less one
-  logic [1:0] lock_count;           // decisions at the tracking step, less one
-  logic [2:0] step, step_next;      // acquire current in bit 2, on-time 2, 4, 8, 16 sixteenths in 1:0
+  logic       tap4, tap6, tap8, tap12;
+  logic       near, slower, slower_q, first, pulse, widest, narrowest, persisted;
+  logic [2:0] width;                // on-time of 1, 2, 4, 8 or 16 sixteenths
+  logic [2:0] run;                  // decisions in one direction since the last change
+  logic [3:0] lock_count;
 
   // RESET SYNCHRONISER
   always_ff @(posedge clk_dll or negedge rst_n)
@@ -32,11 +29,10 @@ module dll_control (
 
   // SAMPLES
   always_ff @(posedge clk_dll) begin
-    tap4  <= d4;
-    tap6  <= d6;
-    tap8  <= d8;
-    tap12 <= d12;
-    tap14 <= d14;
+    tap4         <= d4;
+    tap6         <= d6;
+    tap8         <= d8;
+    tap12        <= d12;
   end
 
   // ACTIVITY
@@ -53,103 +49,81 @@ module dll_control (
   assign alive = toggle_sync ^ toggle_last;
 
   // RANGE DETECTOR
-  // The taps are high for about 0.35 T, so tap 12 alone would open the window only
-  // 0.13 T below lock, and vbp's lag carries an acquiring line well past that. Tap 14
-  // opens it from about 0.74 T. Tap 6 is high from 4T/3 to 8T/3, so a line near 2T
-  // with a short tap duty cycle is still sped up.
-  assign near   = (tap12 | tap14) & ~tap4 & ~tap6;
+  // near holds for a line between 2T/3 and 4T/3. Tap 6 is high from 4T/3 to 8T/3,
+  // so a line near 2T with a short tap duty cycle is still sped up.
+  assign near   = tap12 & ~tap4 & ~tap6;
+  // early is taken straight from the detector's latch, which changes only after
+  // clk_dll has risen and settles before the pump pulses start at tap 4. The
+  // registers below still take the previous decision, and the pump acts one cycle
+  // sooner, so the loop overshoots less.
   assign slower = alive & (near ? early : (~tap4 & ~tap8 & ~tap6));
 
-  // STEP LADDER
-  // Inside the window the step halves at each reversal and doubles after four
-  // decisions in one direction. Entering the window from acquisition starts at the
-  // acquire current for 2/16 of a period, because vbp still lags the slew and a whole
-  // acquire step there throws the line out again.
-  always_comb begin
-    step_next = step;
-    if (!near)
-      step_next = 3'd7;
-    else if (!was_near)
-      step_next = first ? 3'd0 : 3'd4;
-    else if (phase == 2'd0) begin
-      if (slower != last_slower)
-        step_next = (step == 3'd0) ? 3'd0 : step - 3'd1;
-      else if (run == 2'd3)
-        step_next = (step == 3'd7) ? 3'd7 : step + 3'd1;
-    end
-  end
+  // STEP
+  // The step is the pump current (acq) and its on-time (width). The tracking step is
+  // the tracking current for 1/16 of a period, the acquire step the acquire current
+  // for a whole period. It doubles after four decisions in one direction, or eight
+  // inside the window: the loop acts about two cycles after the edge it measures, so
+  // near lock four decisions are reached on every swing and the step would not settle.
+  assign persisted = run == (near ? 3'd7 : 3'd3);
+  assign widest    = width == 3'd4;
+  assign narrowest = width == 3'd0;
 
   always_ff @(posedge clk_dll or negedge rst_sync_n)
     if (!rst_sync_n) begin
-      first       <= 1'b1;
-      was_near    <= 1'b0;
-      last_slower <= 1'b0;
-      phase       <= '0;
-      run         <= '0;
-      step        <= 3'd7;
-      acq         <= 1'b0;              // acquire reference off in reset
-      up_en       <= 1'b0;
-      dn_en       <= 1'b0;
-      end8        <= 1'b0;
-      end10       <= 1'b0;
-      end14       <= 1'b0;
-      whole       <= 1'b0;
+      first    <= 1'b1;
+      acq      <= 1'b0;                 // acquire reference off in reset
+      width    <= 3'd0;
+      run      <= '0;
+      slower_q <= 1'b0;
     end else begin
       first    <= 1'b0;
-      was_near <= near;
-      step     <= step_next;
-      acq      <= step_next[2];
-      end8     <= step_next[1:0] == 2'd0;
-      end10    <= step_next[1:0] == 2'd1;
-      end14    <= step_next[1:0] == 2'd2;
-      whole    <= step_next[1:0] == 2'd3;
+      slower_q <= slower;
+      run      <= (first || slower != slower_q || persisted) ? 3'd0 : run + 3'd1;
 
-      if (!near || !was_near) begin
-        // acquisition pumps every cycle; the first decision in the window waits
-        // three cycles for the line to settle
-        phase       <= 2'd1;
-        run         <= '0;
-        last_slower <= slower;
-        up_en       <= !near && !first && !slower;
-        dn_en       <= !near && !first && slower;
-      end else begin
-        phase <= phase + 2'd1;
-        up_en <= phase == 2'd0 && !slower;
-        dn_en <= phase == 2'd0 && slower;
-        if (phase == 2'd0) begin
-          last_slower <= slower;
-          run         <= (slower != last_slower || run == 2'd3) ? 2'd0 : run + 2'd1;
+      if (first) begin
+        acq   <= ~near;
+        width <= near ? 3'd0 : 3'd4;
+      end else if (slower != slower_q) begin
+        if (!narrowest)  width <= width - 3'd1;
+        else if (acq) begin
+          acq   <= 1'b0;
+          width <= 3'd4;
+        end
+      end else if (persisted) begin
+        if (!widest)     width <= width + 3'd1;
+        else if (!acq) begin
+          acq   <= 1'b1;
+          width <= 3'd0;
         end
       end
     end
 
   // LOCK DETECT
-  // Four consecutive decisions at the tracking step. Four in one direction would
-  // have doubled the step, so they include both directions.
   always_ff @(posedge clk_dll or negedge rst_sync_n)
     if (!rst_sync_n) begin
       lock_count <= '0;
-      seen_up    <= 1'b0;
-      seen_dn    <= 1'b0;
       locked     <= 1'b0;
-    end else if (!near || !was_near || step_next != 3'd0) begin
+    end else if (!near) begin
       lock_count <= '0;
-      seen_up    <= 1'b0;
-      seen_dn    <= 1'b0;
       locked     <= 1'b0;
-    end else if (phase == 2'd0) begin
-      seen_up <= seen_up | ~slower;
-      seen_dn <= seen_dn | slower;
-      if (lock_count == 2'd3) locked <= (seen_up | ~slower) & (seen_dn | slower);
-      else                    lock_count <= lock_count + 2'd1;
+    end else if (!acq && narrowest) begin
+      if (&lock_count) locked <= 1'b1;
+      else             lock_count <= lock_count + 4'd1;
     end
 
   // PUMP PULSES
-  // A pulse runs from tap 6 to its end tap. Enable and end select are registered on
-  // clk_dll and settle a quarter period before tap 6 rises, so only the taps switch
-  // inside the pulse.
-  assign stop_tap = (end8 & d8) | (end10 & d10) | (end14 & d14);
-  assign up = up_en & (whole | (d6 & ~stop_tap));
-  assign dn = dn_en & (whole | (d6 & ~stop_tap));
+  // The short pulses all start at tap 4, after the registers above have settled,
+  // and end on a later tap's rising edge.
+  always_comb
+    case (width)
+      3'd0:    pulse = d4 & ~d5;
+      3'd1:    pulse = d4 & ~d6;
+      3'd2:    pulse = d4 & ~d8;
+      3'd3:    pulse = d4 & ~d12;
+      default: pulse = 1'b1;
+    endcase
+
+  assign up = pulse & ~first & ~slower & rst_sync_n;
+  assign dn = pulse & ~first & slower & rst_sync_n;
 
 endmodule

@@ -8,11 +8,10 @@ module tdc_logic (
   input  logic        clk_dll,
   input  logic        early,
   input  logic        d4,
+  input  logic        d5,
   input  logic        d6,
   input  logic        d8,
-  input  logic        d10,
   input  logic        d12,
-  input  logic        d14,
   input  logic        d15,
   output logic [7:0]  count,
   output logic [3:0]  code,
@@ -65,7 +64,7 @@ module tdc_logic (
 
   // DLL
   dll_control dll (
-    .clk_dll, .rst_n, .early, .d4, .d6, .d8, .d10, .d12, .d14, .d15, .up, .dn, .acq, .locked
+    .clk_dll, .rst_n, .early, .d4, .d5, .d6, .d8, .d12, .d15, .up, .dn, .acq, .locked
   );
 
 endmodule

@@ -24,19 +24,14 @@ xmtrkpd ptrk ptrk vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4
 xmtrkup source ptrk vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * TRACKING STEERING
-* Small switches, about 1 fF of gate against 0.5 fC a pulse. They may stay short,
-* because the idle buffer holds their far side within its offset of vctrl, where
-* they leak well under 0.1 nA at ff and 125 C.
+* small switches, about 1 fF of gate against 0.5 fC a pulse
 xswupc source up_n vctrl vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xswupi source up_t idle vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 * half-size dummy on the opposite phase
 xdumup vctrl up_t vctrl vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* The nfet switches are minimum size. At 0.84 um their channel charge moved about
-* 0.2 fC up each down event, a quarter of the tracking charge, while the pfets,
-* weakly on under body effect, move almost none.
-xswdnc sink dn_t vctrl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xswdni sink dn_n idle vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xdumdn vctrl dn_n vctrl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ smallest drawable
+xswdnc sink dn_t vctrl vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xswdni sink dn_n idle vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xdumdn vctrl dn_n vctrl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * IDLE BUFFER
 xbuffer vctrl idle idle vdda vss pump_buffer
@@ -49,8 +44,7 @@ xraref aref_top aref vss sky130_fd_pr__res_high_po_0p35 l=50
 * wide for a low VGS, less supply spread of the current
 xmaref aref aref vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmaoff aref acq_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* 1:2, about 50 uA, 16 to 35 mV a period on 8.2 pF. At 1:4 the vctrl slew outran
-* vbp at tt, the line's pulses shrank and were lost, and the loop never found lock.
+* 1:2 for about 50 uA, 25 mV in 4 ns on 8.2 pF
 xmadn asink aref vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmap apref aref vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * same width as the nfet, a low VSG keeps headroom at 1.62 V
@@ -59,10 +53,9 @@ xmapoff apref acq vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.1
 xmaup asource apref vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=1 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * ACQUIRE SWITCHES
-* A 0.15 um pfet off across 1.4 V leaks about 190 nA into vctrl at ff and 125 C,
-* and 0.25 um leaves only the junction. Both switches are 0.25 um long for that.
-xswaup asource acq_up_n vctrl vdda sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ W/L of the 4/0.15 it replaces
-xswadn asink acq_dn vctrl vss sky130_fd_pr__nfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ W/L near that of the 2/0.15 it replaces
+* 75 uA at under 30 mV drop
+xswaup asource acq_up_n vctrl vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xswadn asink acq_dn vctrl vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * Clamp both source drains to their rails while acq is low. Without them the
 * mirror gates kick asource above vdda and asink below vss at shut-off, which
 * opens the off switches and leaks several fC into vctrl.
@@ -70,8 +63,8 @@ xclampup asource acq vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.2
 xclampdn asink acq_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * RESET
-* Long, because the 8/0.15 um device leaked 400 nA into vctrl at ff, 125 C and 1.98 V.
-xmrst vctrl rst_g vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 52 ns to within 50 mV of vdda at ss_cold
+* 8 pF from 0 V to vdda in 30 ns at ss
+xmrst vctrl rst_g vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * LOOP CAPACITOR
 * four 32 um plates, 8.2 pF in all

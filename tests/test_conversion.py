@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure.conversion import bursts, interval_figures, sample_words
+from measure.conversion import interval_figures, sample_words
 
 PERIOD = 4e-9
 LSB = 250e-12
@@ -60,28 +60,3 @@ def test_sample_words():
     assert list(sample_words(time, bits, [2e-9, 6e-9])) == [0, 5]
     with pytest.raises(ValueError):
         sample_words(time, bits, [20e-9])
-
-
-def test_bursts_take_the_first_edge():
-    edges = [10e-9, 14.75e-9, 60e-9, 63e-9, 66e-9, 120e-9]
-    firsts, counts = bursts(edges, 20e-9)
-    assert list(firsts) == [10e-9, 60e-9, 120e-9]
-    assert list(counts) == [2, 3, 1]
-    # edges out of order give the same bursts
-    firsts, counts = bursts(edges[::-1], 20e-9)
-    assert list(firsts) == [10e-9, 60e-9, 120e-9]
-    assert list(counts) == [2, 3, 1]
-
-
-def test_bursts_split_only_past_the_gap():
-    firsts, counts = bursts([0.0, 4e-9, 8e-9, 12e-9], 5e-9)
-    assert list(counts) == [4]
-    firsts, counts = bursts([0.0, 4e-9, 8e-9, 12e-9], 3e-9)
-    assert list(counts) == [1, 1, 1, 1]
-
-
-def test_bursts_need_edges_and_a_gap():
-    with pytest.raises(ValueError):
-        bursts([], 20e-9)
-    with pytest.raises(ValueError):
-        bursts([1e-9, 2e-9], 0)

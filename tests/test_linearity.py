@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure.linearity import launch_table, tap_linearity, worst_bin, worst_magnitude, wrap_times
+from measure.linearity import launch_table, tap_linearity, worst_magnitude
 
 CASES = Path(__file__).parent / "cases"
 
@@ -63,43 +63,3 @@ def test_bad_tap_times_fail(times):
 def test_worst_of_nothing_fails():
     with pytest.raises(ValueError):
         worst_magnitude([])
-
-
-# WRAP BIN AND WORST BIN
-def test_wrap_bin_is_closed_by_the_detector_period():
-    sampler = np.arange(16) * 250e-12
-    # the detector sees a line 30 ps longer than sixteen bins, so only bin 15 is long
-    times = wrap_times(sampler, 4030e-12)
-    assert times[-1] == pytest.approx(4030e-12)
-    dnl, _ = tap_linearity(times)
-    lsb = 4030e-12 / 16
-    assert dnl[15] == pytest.approx(280e-12 / lsb - 1)
-    assert dnl[0] == pytest.approx(250e-12 / lsb - 1)
-    assert dnl[15] > 0
-
-
-def test_wrap_bin_shrinks_with_a_short_period():
-    times = wrap_times(np.arange(16) * 250e-12, 3970e-12)
-    dnl, _ = tap_linearity(times)
-    assert dnl[15] == pytest.approx(220e-12 / (3970e-12 / 16) - 1)
-    assert dnl[15] < 0
-
-
-@pytest.mark.parametrize("period", [0.0, -4e-9, np.nan])
-def test_wrap_bin_needs_a_real_period(period):
-    with pytest.raises(ValueError):
-        wrap_times(np.arange(16) * 250e-12, period)
-
-
-def test_worst_bin_in_both_orders():
-    rows = [[0.02, -0.12, 0.05], [0.01, 0.03, 0.09]]
-    assert worst_bin(rows) == (1, pytest.approx(-0.12))
-    assert worst_bin(rows[::-1]) == (1, pytest.approx(-0.12))
-    assert worst_bin([[0.12, -0.02], [0.0, 0.0]]) == (0, pytest.approx(0.12))
-    assert worst_bin([[-0.02, 0.12]]) == (1, pytest.approx(0.12))
-
-
-@pytest.mark.parametrize("rows", [[], [[0.1, np.nan]]])
-def test_worst_bin_of_nothing_fails(rows):
-    with pytest.raises(ValueError):
-        worst_bin(rows)

@@ -19,7 +19,9 @@ Three attempts are recorded:
 3. Mirror 1:3, pump_range alone at ss_cold: 23.1 mV and 1.54 V, so the step row would
    still be missed at ss_cold while the slew grows by half at tt. Not taken further.
 
-The mirror stays at 1:2 (pump_range at ss_cold: 15.2 mV, ceiling 1.45 V), and both
-rows stay in the pending list with these records. A replica fast enough for the 1:4
+The mirror stays at 1:2 (pump_range of the reworked pump at ss_cold: 15.2 mV, ceiling
+1.45 V), and both rows stay in the pending list with these records. Attempts 2 and 3
+were made on the rework of ``dll_loop_rework.rst``, which is in the project's history
+and not in the current circuit. A replica fast enough for the 1:4
 slew would need about twice the legs again, which the 2.0 mW power row does not leave
 room for at present.

@@ -2,8 +2,8 @@ Cost of the cold corners
 ========================
 
 The whole-circuit runs at ff_cold took about twice the CPU of tt per simulated
-nanosecond. We ran the first 80 ns of the lock deck (DLL with the control netlist,
-reltol 3e-3, 50 ps step ceiling) with ``rusage all`` at both corners and at crossings
+nanosecond. We ran the first 80 ns of the reworked lock deck of ``dll_loop_rework.rst`` (DLL with
+the control netlist, reltol 3e-3, 50 ps step ceiling) with ``rusage all`` at both corners and at crossings
 of them:
 
 ============================= ============ ============ =========== ==============

@@ -1,6 +1,15 @@
 Loop rework: pulses, decisions and lock detect
 ==============================================
 
+This rework is not part of the current circuit. It is kept in the project's history
+(commit 1855033: the control in rtl/dll_control.sv, the reworked line with its drawn
+layout in layout/delay_line.py and signoff/delay_line.toml, the pump's leakage fix,
+the pump_pulse and vctrl_leak benches, the second-edge rule of the hit channels and
+the lock measurement with its test waveforms). It was taken out again because its
+sign-off run missed rows that the current circuit meets (convert_typical, trim_typical
+and trim_decode; the run was stopped before the power bench ended), and the circuit
+here is the one those rows were met on.
+
 The landed loop lost its tracking pulses at the ss corners, balanced halving against
 doubling, and raised LOCKED on a step that carried no charge. We rebuilt the control
 as the review asked and ran the lock bench from reset at the four corners after each

@@ -1,6 +1,0 @@
-* LOCK LEVEL OF VCTRL
-* The corner's lock level, an initial condition for the warm starts: the vctrl at which
-* the open-loop line is one period long at each corner, with the taps bench's loads. A
-* stale value costs cycles, never correctness. A .param can't see the
-* temperature and .ic takes no node, so a behavioural source picks the level.
-blevel level 0 v = temper > 100 ? 0.7280 : (vdd > 1.9 ? 0.7135 : (temper < 0 ? 0.8032 : 0.7162))

@@ -12,15 +12,15 @@ procedure picks its code.
 ```
             +----------+ clk_int   +------------------------------------------+
  CLK  ----->| receiver |---------->| delay line: dummy, 16 starved cells,     |
-            | (code 8) |     |     | dummy, folded in two rows; sampler taps  |
-            +----------+     |     | s0..s16, detector-side taps d0..d16      |
+            | (code 8) |     |     | dummy; sampler taps s0..s16, detector    |
+            +----------+     |     | taps d0..d16                             |
                              |     +----+-------------------------+-----------+
-                             |          | s0..s15                 | s0, s16
+                             |          | s0..s15                 | d0, d16
  START -->[receiver, code 8]-+--> sampler bank S           +------------+
  STOP  -->[receiver, TRIM ]--+--> sampler bank P           | balanced   |
                              |          |                  | detector   |
                              v          v                  +-----+------+
-                   parity of A (rise) and B (fall),              | early; d4 d6 d8 d10 d12 d14 d15
+                   parity of A (rise) and B (fall),              | early, d4 d5 d6 d8 d12 d15
                    elapsed count, conversion logic         DLL control: up, dn, acq
                              |                                   |
              COUNT, CODE, VALID, OVER, NEG, LOCKED      charge pump, buffer, 8.2 pF MIM
@@ -88,7 +88,7 @@ synthesised logic is most of it, and its 88 flip-flops alone hold about 2,300.
 
 | Port | Dir | Description |
 |---|---|---|
-| START, STOP | in | 1.8 V hits, rising edge, driven through 50 ohm with 100 ps edges; a second edge within 3 to 4 reference cycles of an accepted one is ignored |
+| START, STOP | in | 1.8 V hits, rising edge, driven through 50 ohm with 100 ps edges |
 | CLK | in | 250 MHz reference, 50% duty |
 | TRIM[3:0] | in | STOP-path trim code, static while converting; code 8 matches START |
 | RST_N | in | asynchronous reset, low for at least 100 ns |
@@ -96,7 +96,7 @@ synthesised logic is most of it, and its 88 flip-flops alone hold about 2,300.
 | VALID | out | one reference cycle high when a result is loaded |
 | OVER | out | with VALID: the interval was 4096 LSB or more (START older than 384 cycles included), and the result reads 0xFFF |
 | NEG | out | with VALID: STOP came up to 32 LSB before START, and the result reads 4096 less its size |
-| LOCKED | out | the DLL has made four consecutive decisions at its tracking step, both directions among them |
+| LOCKED | out | the DLL has tracked inside its window for 16 cycles |
 | VDDA, VDDD, VSS | supply | line, bias, pump, detector and receivers on VDDA; logic on VDDD |
 
 ## Setting up and running
@@ -156,8 +156,7 @@ which CI prints at its end); loading the models comes on top.
 | benches/ | ngspice decks, their post scripts, and the logic testbench |
 | measure/ | measurement code used by the post scripts |
 | model/ | the trim procedure |
-| layout/ | gdstk script of the delay line and its picture script |
 | tables/ | scripts that make the gm/ID and delay tables into build/tables/ |
 | tools/ | synthesis script, logic netlister and transistor count |
 | signoff/ | sign-off configuration, the locked limits (copied unchanged) and the pending list |
-| doc/ | design review, design notes, picture of the drawn line |
+| doc/ | design review, design notes |
