@@ -3,7 +3,7 @@ Acquire step against the loop's stability
 
 The project rows pump_acquire_step (at least 25 mV for one 4 ns acquire pulse at
 every corner) and pump_ceiling (vctrl at least 1.5 V after up held for 100 ns) ask
-for an acquire current that the loop can't use. The vctrl slew then outruns vbp,
+for an acquire current that the loop could not use so far. The vctrl slew then outran vbp,
 whose replica drives 30 um2 of PMOS starving gate a cell, the two legs of every cell
 are unbalanced, and the clock pulses shrink along the line until the line loses them.
 Three attempts are recorded:
@@ -22,6 +22,7 @@ Three attempts are recorded:
 The mirror stays at 1:2 (pump_range of the reworked pump at ss_cold: 15.2 mV, ceiling
 1.45 V), and both rows stay in the pending list with these records. Attempts 2 and 3
 were made on the rework of ``dll_loop_rework.rst``, which is in the project's history
-and not in the current circuit. A replica fast enough for the 1:4
-slew would need about twice the legs again, which the 2.0 mW power row does not leave
-room for at present.
+and not in the current circuit. Runs 4 to 6 there later showed the reworked line
+losing pulses at tt at 1:2 as well, so attempt 2's failure can't be laid on the
+acquire current alone, and the rows are worth another attempt once the line keeps its
+pulses near the lock level.

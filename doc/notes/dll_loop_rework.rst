@@ -66,8 +66,8 @@ Run 6, with the second stage 1.8 times the first (0.54 ns of shrink at tt in the
 open-loop line): tt and ss_hot both lost pulses and never locked in 850 ns. The
 open-loop line now loses 0.6 ns of high time at ss_hot and 0.25 ns at ss_cold, and
 gains 0.5 ns at ff_cold, so the balance between the stages moves with process and
-temperature and no single size ratio holds it at every corner. This is the state
-signed off here; the lock rows stay in the pending list.
+temperature and no single size ratio holds it at every corner. This is the state of
+commit 1855033.
 
 What we expect to fix it, not yet tried on transistors:
 
@@ -79,6 +79,7 @@ What we expect to fix it, not yet tried on transistors:
 
 A full sign-off run of this state on a clean clone (16:02 start, stopped after about
 60 minutes) showed no lock at any corner, LOCKED low at every hit of the interval sets
-that had finished, and nine decode failures in the trim bench, all rows that the
-landed circuit met. The taps met their targets (worst DNL 0.070 LSB over 20 samples)
+that had finished (so convert_typical failed at tt, with one slip in set 3), and nine
+decode failures in the trim bench; convert_typical, trim_typical and trim_decode are
+rows that the current circuit meets. The taps met their targets (worst DNL 0.070 LSB over 20 samples)
 and the drawn line passed DRC and LVS.
