@@ -1,8 +1,10 @@
 Loop rework: pulses, decisions and lock detect
 ==============================================
 
-This rework is not part of the current circuit. It is kept in the project's history
-(commit 1855033: the control in rtl/dll_control.sv, the reworked line with its drawn
+This rework is not part of the current circuit. A later state of it, with the line's
+cells made of two equal stages so that no clock pulse is lost, is at commit 110ac43
+(``line_high_time.rst``, ``dll_step_gap.rst``). The first state is kept in the project's
+history (commit 1855033: the control in rtl/dll_control.sv, the reworked line with its drawn
 layout in layout/delay_line.py and signoff/delay_line.toml, the pump's leakage fix,
 the pump_pulse and vctrl_leak benches, the second-edge rule of the hit channels and
 the lock measurement with its test waveforms). It was taken out again because its
