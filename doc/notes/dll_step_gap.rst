@@ -3,7 +3,8 @@ Step ladder gap keeps LOCKED low
 
 This describes the rework kept in history at commit 110ac43, not the current circuit.
 With the equal-stage line of that rework (``line_high_time.rst``) the loop no longer loses clock
-pulses, and it brings the error within 15 ps at every corner, but LOCKED seldom rises.
+pulses, and it brings the error within 15 ps at ss_hot, ss_cold and ff_cold, but
+LOCKED stays low at every corner and tt keeps a limit cycle.
 Lock runs from reset, schematic, 600 ns (``signoff sim signoff/tuned_taps.toml lock
 --corner C`` on the cell with 3 and 1.5 um switches and 0.95/1.9 bleeders; tt with the
 tracking device at 0.42/1.8, the other corners at 0.42/2.5). The cycles count from the
@@ -61,12 +62,26 @@ Deciding every second cycle instead of every fourth (a trial on a copy, ss_hot) 
 the walk after window entry but overshot to +198 ps and kept a +-35 ps cycle, and
 LOCKED stayed low.
 
-What we expect to close it, not yet built:
+A trial on the lock bench alone (commit b68e8a3; the top level and the other benches are
+not wired) added fifteen switched tracking legs to the pump, driven by a new control
+output, and an eleven-rung ladder: the tracking current for 2, 4, 8 and 16 sixteenths,
+the sixteen legs for 2, 4 and 8, and the acquire current for 2, 4, 8 and 16, entered at
+acquire 2/16 from acquisition. Lock runs as above:
 
-- A window current about sixteen times the tracking current for the upper four rungs,
-  so that each rung doubles the one below, with the large acquire current kept for
-  acquisition outside the window. The pump needs a switched 1:16 leg on the tracking
-  mirror and the control one more output.
+- tt: within 15 ps from cycle 75 and within 1.8 ps over the last 40 cycles, on the
+  lowest rung at the end of the run, LOCKED not yet risen.
+- ss_cold: lock_cycles 72, phase error 0.12 ps, peak 5.5 ps, LOCKED risen at 146.9
+  cycles.
+- ss_hot: the walk from the window's lower edge (-510 ps) lasts until cycle 143, because
+  the line's gain is low where the window opens.
+- ff_cold: within 15 ps from cycle 114, but the error sits at +6 to +16 ps while the
+  decisions go both ways, and LOCKED stays low. Why the detector and the measurement
+  disagree by about 10 ps there has not been looked into.
+
+Still to do:
+
+- Wire the new output through tdc_logic, tdc_top and the pump benches, and open the
+  window closer to lock at ss_hot.
 - The warm-start levels then taken from the end of each corner's lock run, as the
   lock runs here did for tt, ss_hot, ss_cold and ff_cold (0.667, 0.704, 0.811 and
   0.534 V before the last bleeder change).

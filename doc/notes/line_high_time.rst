@@ -41,17 +41,21 @@ at the input), schematic:
      - 2.14 / 2.14 / 2.18 / 2.11
      - 2.10 / 2.11 / 2.16 / 2.07
 
-The unequal cell lost 1.09 ns at ss_hot with the line 0.24 ns longer than a period; the
-equal cell changes by less than 0.1 ns over the whole sweep at every corner. In the lock
-runs of the current cell (``signoff sim signoff/tuned_taps.toml lock``, schematic, read
+The unequal cell lost 1.09 ns at ss_hot with the line 0.24 ns longer than a period. The
+equal cell changes by at most 0.17 ns over the whole sweep (ss_hot with the line 1.3
+periods long), and by less than 0.12 ns near one period at every corner. In the lock
+runs of the rework's cell (``signoff sim signoff/tuned_taps.toml lock``, schematic, read
 at the end of the run) tap 0 was high for 1.48, 1.59 and 1.28 ns at tt, ss_hot and
 ss_cold and tap 16 for 1.28, 1.49 and 1.28 ns, and no clock pulse was lost. The
-difference at tt comes from the detector's input on tap 16, which the other taps carry
-only as a non-switching copy.
+0.2 ns at tt is more than the open-loop sweep shows there, and its cause has not been
+looked into.
 
 The equal cell first had the second stage's 5 and 2.5 um switches in both stages, and
 the whole circuit then drew 2.21 mW at tt (``power`` bench, 1.55 mW analog), over the
 2.0 mW row. The switches are now 3 and 1.5 um and the copies on mid don't switch, which
-brought the line from 1.22 to 0.97 mW in the taps bench and the circuit to 1.90 mW. The
-narrower switches slow the fully-on line, which is 0.70 periods at ss_hot on the
-schematic and 0.857 on the extracted line (``line_layout.rst``).
+brought the line from 1.22 to 0.97 mW in the taps bench and the circuit to 1.90 mW
+(1.24 analog and 0.66 logic). That power run printed no power_mw, because its warm
+start level was off and LOCKED was low at the hit, so 1.90 mW is the sum of the analog
+and logic figures it printed. The narrower switches slow the fully-on line, which is 0.70
+periods at ss_hot on the schematic and 0.857 on the extracted line (note
+``line_layout.rst`` at commit 110ac43).
