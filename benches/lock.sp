@@ -29,17 +29,17 @@ xcontrol clk_dll rst_n early d4 d6 d8 d10 d12 d14 d15 up dn acq wide locked vddd
 
 .csparam span_end = {span}
 .options klu reltol=3e-3
-.tran 50p {span}
+.tran 20p {span} 0 20p
 .control
 set num_threads=1
 save v(s0) v(s16) v(vctrl) v(locked) v(vdda) v(up) v(dn) v(acq) v(vbp)
-* The run ends 35 cycles after LOCKED rises, or at the end of the span without it.
+* The run ends 24 cycles after LOCKED rises, or at the end of the span without it.
 stop when v(locked) > 0.9
 run
 * resume only a stopped run; resuming a finished one runs it again from the start
 let stopped_at = time[length(time) - 1]
 if stopped_at < span_end - 1n
-  let tail_end = stopped_at + 140n
+  let tail_end = stopped_at + 96n
   delete all
   stop when time > $&tail_end
   resume
