@@ -33,9 +33,31 @@ module logic_tb;
     .count, .code, .valid, .over, .neg, .locked, .up, .dn, .acq, .wide
   );
 
+  // DLL CONTROL
+  // A second control on a line model whose delay the test sets. The test drives early,
+  // one value a decision, and reads the step ladder through the hierarchy.
+  logic        dll_rst_n = 1'b0, dll_early = 1'b0, dll_done = 1'b0;
+  int          dll_delay = PERIOD / 2;
+  logic [16:0] dll_line;
+  logic        dll_up, dll_dn, dll_acq, dll_wide, dll_locked;
+  int          dll_rises = 0;
+
+  for (genvar k = 0; k <= 16; k++) begin : dll_taps
+    always @(clk) dll_line[k] <= #(TAP0 + k * dll_delay / 16) clk;
+  end
+
+  dll_control loop (
+    .clk_dll(dll_line[0]), .rst_n(dll_rst_n), .early(dll_early),
+    .d4(dll_line[4]), .d6(dll_line[6]), .d8(dll_line[8]), .d10(dll_line[10]), .d12(dll_line[12]),
+    .d14(dll_line[14]), .d15(dll_line[15]),
+    .up(dll_up), .dn(dll_dn), .acq(dll_acq), .wide(dll_wide), .locked(dll_locked)
+  );
+
+  always @(posedge dll_dn or posedge dll_up) dll_rises++;
+
   // UNKNOWN OUTPUTS
   always @(posedge clk)
-    if (rst_n && $time > 20 * PERIOD && $isunknown({count, code, valid, over, neg, locked, up, dn, acq, wide})) begin
+    if (rst_n && $time > 20 * PERIOD && (^{count, code, valid, over, neg, locked, up, dn, acq, wide} === 1'bx)) begin
       unknown_outputs++;
       if (unknown_outputs < 5) $display("unknown output at %0t ps", $time);
     end
@@ -189,6 +211,86 @@ module logic_tb;
     repeat (25) @(posedge clk);
   endtask
 
+  // One decision inside the window with the given early, returning just after it
+  task automatic decide(input logic short_line);
+    dll_early = short_line;
+    do @(posedge dll_line[0]); while (loop.phase || !loop.near || !loop.was_near);
+    #1;
+  endtask
+
+  task automatic dll_check(input logic ok, input string name);
+    checks++;
+    if (!ok) begin
+      failures++;
+      $display("FAIL dll %s at %0t ps: step %0d, locked %b", name, $time, loop.step, dll_locked);
+    end
+  endtask
+
+  initial begin
+    int rises, decisions, peak;
+    logic held;
+
+    // ACQUISITION
+    // From a short line the control pumps down with the acquire current every cycle.
+    #(40 * PERIOD) dll_rst_n = 1'b1;
+    repeat (10) @(posedge dll_line[0]);
+    #1;
+    dll_check(dll_acq && dll_dn && !dll_up && !dll_locked, "acquires a short line");
+
+    // WINDOW DECISIONS
+    // Inside the window the control decides every second cycle, enters at rung 7, and
+    // climbs a rung after two decisions in one direction.
+    dll_delay = PERIOD;
+    dll_early = 1'b1;
+    wait (loop.near && loop.was_near);
+    #1;
+    dll_check(loop.step == 4'd7, "enters the window at rung 7");
+    rises = dll_rises;
+    repeat (20) @(posedge dll_line[0]);
+    #1;
+    dll_check(dll_rises - rises == 10, "decides every second cycle");
+    dll_check(loop.step == 4'd10 && !dll_up, "climbs to the acquire step in one direction");
+
+    // DESCENT AND LOCK
+    // Alternating decisions halve the step at each reversal, and LOCKED rises after
+    // four decisions at rung 0 that include both directions.
+    decisions = 0;
+    held = 1'b0;
+    while (!dll_locked && decisions < 30) begin
+      held = ~held;
+      decide(held);
+      decisions++;
+      if (loop.step != 4'd0) dll_check(!dll_locked, "no LOCKED above rung 0");
+    end
+    dll_check(dll_locked && decisions == 14, "locks after ten reversals and four decisions at rung 0");
+
+    // LOCKED HYSTERESIS
+    // A line that sits on one side doubles the step, and LOCKED stays high up to rung 2.
+    peak = 0;
+    while (loop.step <= 4'd2 && decisions < 60) begin
+      decide(1'b1);
+      decisions++;
+      if (loop.step <= 4'd2) begin
+        dll_check(dll_locked, "LOCKED held while the step stays within rung 2");
+        if (loop.step > peak) peak = loop.step;
+      end
+    end
+    dll_check(peak == 2 && loop.step == 4'd3 && !dll_locked, "LOCKED falls past rung 2");
+
+    // LEAVING THE WINDOW
+    // from rung 3, three reversals and four decisions at rung 0
+    repeat (7) begin
+      held = ~held;
+      decide(held);
+    end
+    dll_check(dll_locked && loop.step == 4'd0, "locks again after the climb");
+    dll_delay = PERIOD / 2;
+    repeat (3) @(posedge dll_line[0]);
+    #1;
+    dll_check(!dll_locked && dll_acq, "LOCKED falls when the line leaves the window");
+    dll_done = 1'b1;
+  end
+
   longint cycle;
 
   initial begin
@@ -255,6 +357,7 @@ module logic_tb;
         cycle = $time / PERIOD + 2;
       end
 
+    wait (dll_done);
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
     $display("unknown_outputs = %0d", unknown_outputs);

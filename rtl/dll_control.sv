@@ -21,9 +21,10 @@ module dll_control (
   logic       tap4, tap6, tap8, tap12, tap14;
   logic       near, slower, first, was_near, last_slower, seen_up, seen_dn;
   logic       up_en, dn_en, end8, end10, end14, whole, stop_tap;
-  logic [1:0] phase;                // inside the window a decision every fourth cycle
+  logic       phase;                // inside the window a decision every second cycle
   logic [1:0] run;                  // decisions in one direction, less one
   logic [1:0] lock_count;           // decisions at the tracking step, less one
+  logic       climb;                // enough decisions in one direction to double the step
   logic [3:0] step, step_next;      // rungs 0-3 tracking, 4-6 window legs, 7-10 acquire current
   logic [1:0] on_time;              // 2, 4, 8 or 16 sixteenths
 
@@ -63,20 +64,23 @@ module dll_control (
   assign slower = alive & (near ? early : (~tap4 & ~tap8 & ~tap6));
 
   // STEP LADDER
-  // Inside the window the step halves at each reversal and doubles after four
-  // decisions in one direction. Entering the window from acquisition starts at the
-  // acquire current for 2/16 of a period, because vbp still lags the slew and a whole
+  // Inside the window the step halves at each reversal. It doubles after two decisions
+  // in one direction on the upper rungs, and after four on rungs 0 to 2, where the error
+  // can sit on one side for that long within a picosecond. Entering the window from
+  // acquisition starts at the acquire current for 2/16 of a period, because a whole
   // acquire step there throws the line out again.
+  assign climb = (slower == last_slower) && (step >= 4'd3 ? run >= 2'd1 : run == 2'd3);
+
   always_comb begin
     step_next = step;
     if (!near)
       step_next = 4'd10;
     else if (!was_near)
       step_next = first ? 4'd0 : 4'd7;
-    else if (phase == 2'd0) begin
+    else if (!phase) begin
       if (slower != last_slower)
         step_next = (step == 4'd0) ? 4'd0 : step - 4'd1;
-      else if (run == 2'd3)
+      else if (climb)
         step_next = (step == 4'd10) ? 4'd10 : step + 4'd1;
     end
   end
@@ -94,7 +98,7 @@ module dll_control (
       first       <= 1'b1;
       was_near    <= 1'b0;
       last_slower <= 1'b0;
-      phase       <= '0;
+      phase       <= 1'b0;
       run         <= '0;
       step        <= 4'd10;
       acq         <= 1'b0;              // acquire reference off in reset
@@ -118,42 +122,50 @@ module dll_control (
 
       if (!near || !was_near) begin
         // acquisition pumps every cycle; the first decision in the window waits
-        // three cycles for the line to settle
-        phase       <= 2'd1;
+        // a cycle for the line to settle
+        phase       <= 1'b1;
         run         <= '0;
         last_slower <= slower;
         up_en       <= !near && !first && !slower;
         dn_en       <= !near && !first && slower;
       end else begin
-        phase <= phase + 2'd1;
-        up_en <= phase == 2'd0 && !slower;
-        dn_en <= phase == 2'd0 && slower;
-        if (phase == 2'd0) begin
+        phase <= ~phase;
+        up_en <= !phase && !slower;
+        dn_en <= !phase && slower;
+        if (!phase) begin
           last_slower <= slower;
-          run         <= (slower != last_slower || run == 2'd3) ? 2'd0 : run + 2'd1;
+          run         <= (slower != last_slower || climb) ? 2'd0 : run + 2'd1;
         end
       end
     end
 
   // LOCK DETECT
-  // Four consecutive decisions at the tracking step. Four in one direction would
-  // have doubled the step, so they include both directions.
+  // LOCKED rises after four consecutive decisions at the tracking step that include
+  // both directions. It falls only when the line leaves the window or the step climbs
+  // past rung 2, because a locked line can sit on one side for four decisions and
+  // double the step without moving more than a picosecond.
   always_ff @(posedge clk_dll or negedge rst_sync_n)
     if (!rst_sync_n) begin
       lock_count <= '0;
       seen_up    <= 1'b0;
       seen_dn    <= 1'b0;
       locked     <= 1'b0;
-    end else if (!near || !was_near || step_next != 4'd0) begin
+    end else if (!near || !was_near || step_next > 4'd2) begin
       lock_count <= '0;
       seen_up    <= 1'b0;
       seen_dn    <= 1'b0;
       locked     <= 1'b0;
-    end else if (phase == 2'd0) begin
-      seen_up <= seen_up | ~slower;
-      seen_dn <= seen_dn | slower;
-      if (lock_count == 2'd3) locked <= (seen_up | ~slower) & (seen_dn | slower);
-      else                    lock_count <= lock_count + 2'd1;
+    end else if (!phase) begin
+      if (step_next != 4'd0) begin
+        lock_count <= '0;
+        seen_up    <= 1'b0;
+        seen_dn    <= 1'b0;
+      end else begin
+        seen_up <= seen_up | ~slower;
+        seen_dn <= seen_dn | slower;
+        if (lock_count == 2'd3) locked <= locked | ((seen_up | ~slower) & (seen_dn | slower));
+        else                    lock_count <= lock_count + 2'd1;
+      end
     end
 
   // PUMP PULSES
