@@ -18,7 +18,7 @@ Xdrive clk_pad 0 0 vdda vdda clk_in sky130_fd_sc_hd__buf_8
 * The line is simulated twice, fully on and then at vctrl_floor, by altering Vc between runs.
 Vc vctrl 0 {vdd}
 Vfloor floor_ref 0 {vctrl_floor}
-Xbias vctrl vbp itrk vdda 0 replica_bias
+Xbias vctrl vbp itrk 0 vdda 0 replica_bias
 Xsink itrk itrk 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xline clk_in vctrl vbp
 + s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 s16

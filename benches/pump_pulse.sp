@@ -34,7 +34,7 @@ swarmtwin level twin_vctrl hold 0 warm_switch
 xline clk_int vctrl vbp s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 s16
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 vdda vss delay_line
 xdetector s0 s16 early clk_dll vdda vss phase_detector
-xbias vctrl vbp itrk vdda vss replica_bias
+xbias vctrl vbp itrk acq vdda vss replica_bias
 xpump up dn acq wide vdda itrk vctrl vdda vss charge_pump
 
 * TRACKING EVENTS
@@ -54,7 +54,7 @@ cearly early vss 2f
 * TWIN
 xtwinline clk_int twin_vctrl twin_vbp r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 r12 r13 r14 r15 r16
 + e0 e1 e2 e3 e4 e5 e6 e7 e8 e9 e10 e11 e12 e13 e14 e15 e16 vdda vss delay_line
-xtwinbias twin_vctrl twin_vbp twin_itrk vdda vss replica_bias
+xtwinbias twin_vctrl twin_vbp twin_itrk vss vdda vss replica_bias
 xtwinpump vss vss vss vss vdda twin_itrk twin_vctrl vdda vss charge_pump
 xtwinload0a r0 vdda vss sampler_input
 xtwinload0b r0 vdda vss sampler_input

@@ -24,7 +24,7 @@ xgateup end start enup vss vss vdda vdda up sky130_fd_sc_hd__and3b_1
 xgatedn end start endn vss vss vdda vdda dn sky130_fd_sc_hd__and3b_1
 xdrvacq acq_in vss vss vdda vdda acq sky130_fd_sc_hd__inv_1
 xdrvrst rst_in vss vss vdda vdda rst_n sky130_fd_sc_hd__inv_1
-xbias vctrl vbp itrk vdda vss replica_bias
+xbias vctrl vbp itrk acq vdda vss replica_bias
 * wide is held low: the window legs stay off, so the rows read the tracking and acquire paths alone.
 xpump up dn acq vss rst_n itrk vctrl vdda vss charge_pump
 .ends pump_under_test

@@ -37,7 +37,7 @@ xclkpin19 clk 0 0 vddd vddd clkpin19 sky130_fd_sc_hd__inv_1
 
 * LINE, OPEN LOOP AT THE LOCK LEVEL
 bvctl vctrl 0 v = v(level)
-xbias vctrl vbp itrk vdda 0 replica_bias
+xbias vctrl vbp itrk 0 vdda 0 replica_bias
 * stands in for the charge pump's tracking input diode
 xpumpdiode itrk itrk 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xline clk vctrl vbp s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 s16

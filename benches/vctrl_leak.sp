@@ -24,7 +24,7 @@ xdrvrst rst_in vss vss vdda vdda rst_n sky130_fd_sc_hd__inv_1
 
 * PUMP AND BIAS
 * vctrl starts at the lock level of ff at 125 C and floats from the first step on.
-xbias vctrl vbp itrk vdda vss replica_bias
+xbias vctrl vbp itrk acq vdda vss replica_bias
 * wide is held low, as on the tracking rungs where the loop sits when locked; the window legs leak through their off switches.
 xpump up dn acq vss rst_n itrk vctrl vdda vss charge_pump
 .ic v(vctrl)={vlevel}

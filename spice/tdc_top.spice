@@ -23,7 +23,7 @@ xline clk_int vctrl vbp s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 s1
 * The detector compares the same buffered taps 0 and 16 that the samplers see, and
 * every other sampler tap carries a copy of its input stage.
 xdetector s0 s16 early clk_dll vdda vss phase_detector
-xbias vctrl vbp itrk vdda vss replica_bias
+xbias vctrl vbp itrk acq vdda vss replica_bias
 xpump up dn acq wide rst_n itrk vctrl vdda vss charge_pump
 
 * detector input dummies
