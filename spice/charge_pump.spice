@@ -80,10 +80,11 @@ xclampdn asink acq_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 
 
 * FAST ACQUIRE
 * A down current that grows with vctrl above the nmos threshold, so the line leaves its
-* fully-on range in a few cycles. Near the lock level it adds under a tenth of the
-* acquire current.
-xswfast vctrl acq_dn fast vss sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ off like the acquire switch
-xmfast fast vctrl vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ about 4 uA at lock, 80 uA at vctrl = 1.8 V
+* fully-on range in a few cycles. Twice the first size shortens the slow acquisition at
+* ss_hot. Three times put the acquire down step at ss_cold's lock level 27% over the up
+* step, past the balance row.
+xswfast vctrl acq_dn fast vss sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ off like the acquire switch
+xmfast fast vctrl vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 4.4 uA at the ss_cold lock level, 57 uA at 1.6 V at ss_hot
 
 * RESET
 * Long, because the 8/0.15 um device leaked 400 nA into vctrl at ff, 125 C and 1.98 V.
