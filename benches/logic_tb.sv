@@ -277,9 +277,15 @@ module logic_tb;
     end
     dll_check(peak == 2 && loop.step == 4'd3 && !dll_locked, "LOCKED falls past rung 2");
 
+    // After a reversal the upper rungs, too, double only after four decisions.
+    repeat (3) decide(1'b1);
+    dll_check(loop.step == 4'd3, "no climb from rung 3 before four decisions after a reversal");
+    decide(1'b1);
+    dll_check(loop.step == 4'd4, "climbs from rung 3 after four decisions");
+
     // LEAVING THE WINDOW
-    // from rung 3, three reversals and four decisions at rung 0
-    repeat (7) begin
+    // from rung 4, four reversals and four decisions at rung 0
+    repeat (8) begin
       held = ~held;
       decide(held);
     end

@@ -25,6 +25,7 @@ module dll_control (
   logic [1:0] run;                  // decisions in one direction, less one
   logic [1:0] lock_count;           // decisions at the tracking step, less one
   logic       climb;                // enough decisions in one direction to double the step
+  logic       reversed;             // a reversal since the window was entered
   logic [3:0] step, step_next;      // rungs 0-3 tracking, 4-6 window legs, 7-10 acquire current
   logic [1:0] on_time;              // 2, 4, 8 or 16 sixteenths
 
@@ -64,12 +65,14 @@ module dll_control (
   assign slower = alive & (near ? early : (~tap4 & ~tap8 & ~tap6));
 
   // STEP LADDER
-  // Inside the window the step halves at each reversal. It doubles after two decisions
-  // in one direction on the upper rungs, and after four on rungs 0 to 2, where the error
-  // can sit on one side for that long within a picosecond. Entering the window from
+  // Inside the window the step halves at each reversal and doubles after four decisions
+  // in one direction. Until the first reversal after the window was entered, the upper
+  // rungs double after two, so a line that enters far below lock (ss_hot) closes in
+  // fast. After it, vbp's lag can keep a correction arriving for two decisions, and
+  // doubling after two then hunts on the acquire rungs. Entering the window from
   // acquisition starts at the acquire current for 2/16 of a period, because a whole
   // acquire step there throws the line out again.
-  assign climb = (slower == last_slower) && (step >= 4'd3 ? run >= 2'd1 : run == 2'd3);
+  assign climb = (slower == last_slower) && ((step >= 4'd3 && !reversed) ? run >= 2'd1 : run == 2'd3);
 
   always_comb begin
     step_next = step;
@@ -98,6 +101,7 @@ module dll_control (
       first       <= 1'b1;
       was_near    <= 1'b0;
       last_slower <= 1'b0;
+      reversed    <= 1'b0;
       phase       <= 1'b0;
       run         <= '0;
       step        <= 4'd10;
@@ -125,6 +129,7 @@ module dll_control (
         // a cycle for the line to settle
         phase       <= 1'b1;
         run         <= '0;
+        reversed    <= 1'b0;
         last_slower <= slower;
         up_en       <= !near && !first && !slower;
         dn_en       <= !near && !first && slower;
@@ -134,6 +139,7 @@ module dll_control (
         dn_en <= !phase && slower;
         if (!phase) begin
           last_slower <= slower;
+          reversed    <= reversed | (slower != last_slower);
           run         <= (slower != last_slower || climb) ? 2'd0 : run + 2'd1;
         end
       end
