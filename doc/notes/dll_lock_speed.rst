@@ -1,0 +1,262 @@
+Lock speed at a converged ceiling
+=================================
+
+WORK IN PROGRESS
+
+The lock bench now runs at a 20 ps step ceiling (fourth field of ``.tran``, reltol 3e-3
+as before) and ends 24 cycles after LOCKED rises. It prints its simulated span
+(``span_ns``). Every figure here is from the schematic.
+
+Where the cycles went
+---------------------
+
+The window-legs circuit (commit 28d2613) at tt with the 20 ps ceiling locks as the
+review found: lock_cycles 100, static error 0.89 ps, peak 16.27 ps and LOCKED at 162.6
+cycles, for 2958 s of analysis time over 756 ns (3.9 s a simulated ns with the machine
+shared). Its trajectory splits the 163 cycles into three parts:
+
+- Acquisition takes 60 cycles. vctrl falls from 1.80 V at 29 to 14 mV a cycle, but the
+  line gains only 310 ps in the first 42 cycles, down to 0.92 V.
+- The window opens at cycle 62.6 with the line at 0.925 T. vbp is then 33 mV behind
+  its final level, so the line runs on to 141 ps past lock although the pump has
+  stopped, and the loop needs until cycle 120 to settle within 2 ps, with a return to
+  the acquire rungs from cycle 86 to 95.
+- From cycle 120 the error stays within 1 ps, and the walk down the ladder at one
+  decision every fourth cycle takes another 42 cycles to LOCKED.
+
+vbp lag on the open-loop line
+-----------------------------
+
+We measured the lag on a scratch deck (not in the tree): the line, the replica bias,
+the phase detector and the DLL loads, clocked at 250 MHz, with vctrl held by an ideal
+source at the tt lock level (0.6695 V) and stepped 10 mV down at 30 ns. ``t63`` and
+``t90`` are the times vbp takes to cover 63% and 90% of its change. tt, 20 ps ceiling,
+about 1 minute of analysis time each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - vbp t63 (ns)
+     - vbp t90 (ns)
+     - Replica current (uA)
+     - Line delay at the same vctrl (ns)
+   * - Landed (32 PMOS starving devices of 27.5/1 um, four replica legs)
+     - 14.1
+     - 27.9
+     - 64
+     - 3.93
+   * - Replica legs doubled
+     - 7.6
+     - 15.9
+     - 126
+     - 3.94
+   * - Starving PMOS 13.75/1 um, replica PMOS halved
+     - 8.2
+     - 16.2
+     - 61
+     - 5.53
+   * - Starving PMOS 13.75/0.5 um, replica PMOS 4/0.5 um
+     - 4.0
+     - 4.2
+     - 65
+     - 6.59
+   * - Twelve acquisition legs, acq low
+     - 15.6
+     - 31.8
+     - 64
+     - 3.93
+   * - Twelve acquisition legs, acq high
+     - 3.8
+     - 8.1
+     - 250
+     - 3.93
+
+A 10 mV step moves the line by about 125 ps at once (the NMOS starving devices) and by
+another 45 to 65 ps as vbp follows, so about a third of each correction waits for vbp.
+
+Smaller PMOS starving devices shorten the lag but slow the line by 40 to 65% at the
+same vctrl. Between edges a starving PMOS sits in triode with its channel charge shared
+between vbp and its drain, and that charge (about 110 fF a device against some 21 fF
+on a cell's output) delivers most of each rising edge. With a quarter of the gate area
+the drain node no longer holds enough, and the starved current has to supply the edge.
+The fully-on row (at most 0.8 T at ss_hot, 0.70 T now) has no room for such a loss, so
+the starving devices keep their size and the DNL margin stays unused.
+
+Doubling the replica all the time halves the lag for 62 uA more (0.11 mW), which the
+power row (2.0 mW, 1.925 mW drawn) can't take. The replica instead gets twelve more
+legs that only acq turns on. They quadruple vbp's conductance during acquisition and on
+the acquire rungs, where vctrl slews and the lag matters, and draw nothing at lock.
+With the legs off vbp sits 2.6 mV lower than with them on at tt.
+
+Changes
+-------
+
+The circuit changes are made in this order, each in its own commit:
+
+- ``df68c40`` Lock bench at a 20 ps ceiling, with a 24-cycle tail after LOCKED.
+- ``3c563ce`` The control decides every second cycle inside the window (every fourth
+  before), the upper rungs (3 and up) double after two decisions in one direction, and
+  LOCKED, once risen, falls only when the line leaves the window or the step climbs
+  past rung 2 (finding 36). The rise is unchanged: four consecutive decisions at rung 0
+  that include both directions.
+- ``7060428`` Twelve acquisition legs in the replica, switched by acq.
+- ``d5abf48`` Fast acquire path twice as wide (w = 2 um for the device and its switch).
+  Three times as wide was tried first and put the acquire down step at ss_cold's lock
+  level 27% over the up step (pump_range acquire_ratio 0.785 against at least 0.8).
+- ``90cf705`` The upper rungs double after two decisions only until the first reversal
+  after the window was entered, and after four from then on.
+
+Lock runs
+---------
+
+Cycles count from the reset release. CPU is ngspice's analysis time, with the machine
+shared by other work (3.9 s a simulated ns at tt). The runs after the first use a copy
+of the lock deck that writes its waveform every 100 ns, so that a run stopped early
+still shows its trajectory, and a span of 510 ns (125 cycles: LOCKED at cycle 100 and
+the tail), set with ``--at span=5.1e-7``. Circuit, ceiling (20 ps) and reltol (3e-3)
+are those of ``benches/lock.sp``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, commit
+     - Span (ns)
+     - lock_cycles
+     - Static error (ps)
+     - Peak error (ps)
+     - LOCKED rose at (cycles)
+     - LOCKED stayed high
+     - CPU
+   * - tt, ``df68c40``
+     - 756
+     - 100
+     - 0.89
+     - 16.27
+     - 162.6
+     - yes
+     - 2958 s
+   * - tt, ``90cf705``
+     - 310
+     - not settled
+     - -
+     - -
+     - not risen
+     - -
+     - running
+   * - ss_hot, ``90cf705``
+     - 310
+     - not settled
+     - -
+     - -
+     - not risen
+     - -
+     - running
+   * - ss_cold, ``90cf705``
+     - 310
+     - not settled
+     - -
+     - -
+     - not risen
+     - -
+     - running
+
+The runs that give no lock figures:
+
+- ``7060428`` with the fast path three times as wide, at tt and ss_hot: ngspice was
+  still running when the bench's 60-minute limit stopped it, which at the first run's
+  rate is about 900 ns. A run whose LOCKED rises ends 24 cycles later, so LOCKED most
+  likely had not risen by about 800 ns. Nothing was written.
+- ``d5abf48`` at tt entered the window at cycle 50.6 with the line at 0.917 T (62.6 and
+  0.925 T before), 12 cycles earlier than the first run. It then hunted on the acquire
+  rungs between -100 and +170 ps with a period of about 16 cycles until we stopped it
+  at cycle 75, and acq never fell. ss_hot entered the window at cycle 54.8 with the
+  line at 0.849 T, and ff_cold at cycle 41.5 with the line at 0.918 T. We stopped these
+  runs at 310 ns (tt, ss_hot) and 210 ns (ff_cold).
+
+Hunting on the acquire rungs
+----------------------------
+
+``90cf705`` did not stop the hunting at tt. A decision at tap 0's edge k acts on the
+line from tap 6 of the edge launched at k, so the decision at k + 2 sees it only in
+part, and the full correction two decisions later, when the loop has already decided
+again in the same direction. The error crossed zero at cycle 64.5, and the decisions
+at cycles 66.5 and 68.5 still pushed the same way, the second after four in one
+direction and so at rung 8. The reversal that follows drops one rung, but rung 6 (16
+tracking legs for 8/16 of a period, 2.4 mV at tt) is only 1.27 times smaller than rung
+7 (the acquire current for 2/16, 3.0 mV), so the next half swing again takes four
+decisions and climbs back. Deciding every fourth cycle, as before, waits out the
+latency, and that is why the first circuit settled, slowly.
+
+What we would do next, none of it run yet:
+
+- On a reversal at rung 7 or above, drop two rungs, so that leaving the acquire current
+  shrinks the step at least 2.5 times, and keep one rung below.
+- Decide every second cycle on rungs 0 to 3 only, where a two-decision overshoot is a
+  few picoseconds, and every fourth cycle above. LOCKED then needs 8 cycles at rung 0
+  instead of 16, and the upper rungs keep the first circuit's settling.
+- Shorten ss_hot's acquisition further: from 1.0 V to its lock level at 0.70 V the
+  acquire current gives only 11 to 12 mV a cycle there, and the fast path adds little
+  so close to the threshold.
+
+Window lower edge
+-----------------
+
+Every reset started in acquisition. The first short pump pulse, which marks the
+window's entry, came with the line at 0.917 T (tt), 0.860 T (ss_hot, 0.849 T in the
+``d5abf48`` run), 0.955 T (ss_cold) and 0.918 T (ff_cold, ``d5abf48``), read from the
+last launch before the entry. ss_hot sits at the 0.85 T limit and is the corner to
+watch. The fully-on line is 0.699 T at ss_hot.
+
+Block benches
+-------------
+
+Schematic, 4 corners each, after the replica and fast-path changes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, commit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - line_range fully on (periods), ``7060428``
+     - 0.483
+     - 0.699
+     - 0.688
+     - 0.349
+   * - line_range most starved (periods), ``7060428``
+     - 1.944
+     - 3.081
+     - 2.794
+     - 1.211
+   * - pump_range acquire up / down (mV), fast path x3
+     - 24.31 / 24.47
+     - 17.05 / 18.82
+     - 15.72 / 20.03
+     - 35.31 / 32.91
+   * - pump_range acquire_ratio, fast path x3
+     - 0.993
+     - 0.906
+     - 0.785
+     - 1.073
+   * - pump_range acquire up / down (mV), ``d5abf48``
+     -
+     -
+     - 15.74 / 18.63
+     -
+   * - pump_range acquire_ratio, ``d5abf48``
+     -
+     -
+     - 0.845
+     -
+
+line_range takes 176 to 226 s of analysis time a corner and pump_range 74 to 116 s.
+The most-starved line at ff_cold (1.211 T) meets its 1.2 T floor by little; the
+line_range run of the first circuit was not repeated, so we can't say whether the
+acquisition legs' off switches moved it. The tracking step of pump_range is unchanged
+(0.037 mV at tt, 0.070 mV at ss_cold). pump_pulse (on-time and tracking step with the
+control deciding every second cycle) was not rerun for lack of time, nor pump_range at
+tt, ss_hot and ff_cold with the final fast path, nor the taps bench (the line is
+unchanged, and the acquisition legs are off at the lock level).
