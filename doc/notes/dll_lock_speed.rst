@@ -106,6 +106,9 @@ The circuit changes are made in this order, each in its own commit:
   level 27% over the up step (pump_range acquire_ratio 0.785 against at least 0.8).
 - ``90cf705`` The upper rungs double after two decisions only until the first reversal
   after the window was entered, and after four from then on.
+- ``058e4ca`` Lock bench span 510 ns (125 cycles after the release), the span the
+  runs of ``90cf705`` used. At 20 ps the former 1100 ns outlasted the bench's 60-minute
+  limit.
 
 Lock runs
 ---------
@@ -137,29 +140,35 @@ are those of ``benches/lock.sp``.
      - yes
      - 2958 s
    * - tt, ``90cf705``
-     - 310
-     - not settled
-     - -
-     - -
+     - 510
+     - 106
+     - 0.92
+     - 13.02
      - not risen
      - -
-     - running
+     - 2686 s
    * - ss_hot, ``90cf705``
-     - 310
+     - 510
      - not settled
      - -
      - -
      - not risen
      - -
-     - running
+     - 2529 s
    * - ss_cold, ``90cf705``
-     - 310
-     - not settled
-     - -
-     - -
+     - 510
+     - 73
+     - 0.22
+     - 15.40
      - not risen
      - -
-     - running
+     - 2732 s
+
+None of the runs of ``90cf705`` raised LOCKED within its 125 cycles, so the bench
+prints failing figures for them. Their lock_cycles, static and peak errors above are
+read from the waveform with ``measure/lock.py`` (the error settled within 15 ps on an
+8-cycle mean), as the bench would have reported them with LOCKED high. ff_cold was not
+run on ``90cf705``. The goal of LOCKED within 100 cycles is not met at any corner.
 
 The runs that give no lock figures:
 
@@ -177,15 +186,21 @@ The runs that give no lock figures:
 Hunting on the acquire rungs
 ----------------------------
 
-``90cf705`` did not stop the hunting at tt. A decision at tap 0's edge k acts on the
+``90cf705`` shortened the hunting at tt but did not stop it: acq fell at cycle 76.7,
+rose again from 84.7 to 86.7, and at cycle 98.5 the error was still -24 ps on the lower
+rungs. At ss_hot the line reached lock at cycle 74.6 and then swung between -122 and
++150 ps on the acquire rungs up to cycle 98.6. ss_cold entered the window at cycle 44.9
+close to lock, left the acquire rungs at 60.9 and stayed within 12 ps from cycle 74,
+but without LOCKED by cycle 98.7: the error sat on one side for five or six decisions
+at a time. A decision at tap 0's edge k acts on the
 line from tap 6 of the edge launched at k, so the decision at k + 2 sees it only in
 part, and the full correction two decisions later, when the loop has already decided
-again in the same direction. The error crossed zero at cycle 64.5, and the decisions
-at cycles 66.5 and 68.5 still pushed the same way, the second after four in one
-direction and so at rung 8. The reversal that follows drops one rung, but rung 6 (16
-tracking legs for 8/16 of a period, 2.4 mV at tt) is only 1.27 times smaller than rung
-7 (the acquire current for 2/16, 3.0 mV), so the next half swing again takes four
-decisions and climbs back. Deciding every fourth cycle, as before, waits out the
+again in the same direction. The error crossed zero just after the launch at cycle
+64.5, yet the pulses after the edges at 64.5 and 66.5 still raised vctrl, the second
+at rung 8 after four decisions in one direction. The reversal that follows drops one
+rung, but from pump_range's steps rung 6 (16 tracking legs for 8/16 of a period, 2.4 mV
+at tt) is only 1.3 times smaller than rung 7 (the acquire current for 2/16, 3.0 mV), so
+the next half swing again takes four decisions and climbs back. Deciding every fourth cycle, as before, waits out the
 latency, and that is why the first circuit settled, slowly.
 
 What we would do next, none of it run yet:
