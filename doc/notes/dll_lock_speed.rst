@@ -190,7 +190,7 @@ Hunting on the acquire rungs
 rose again from 84.7 to 86.7, and at cycle 98.5 the error was still -24 ps on the lower
 rungs. At ss_hot the line reached lock at cycle 74.6 and then swung between -122 and
 +150 ps on the acquire rungs up to cycle 98.6. ss_cold entered the window at cycle 44.9
-close to lock, left the acquire rungs at 60.9 and stayed within 12 ps from cycle 74,
+close to lock, left the acquire rungs at 60.9 and stayed within 15.4 ps from cycle 73,
 but without LOCKED by cycle 98.7: the error sat on one side for five or six decisions
 at a time. A decision at tap 0's edge k acts on the
 line from tap 6 of the edge launched at k, so the decision at k + 2 sees it only in
