@@ -227,7 +227,7 @@ module logic_tb;
   endtask
 
   initial begin
-    int rises, decisions, peak;
+    int rises, decisions, peak, rung;
     logic held;
 
     // ACQUISITION
@@ -257,12 +257,17 @@ module logic_tb;
     decisions = 0;
     held = 1'b0;
     while (!dll_locked && decisions < 30) begin
+      rung = loop.step;
       held = ~held;
       decide(held);
       decisions++;
+      if (decisions > 1 && rung >= 4'd7)
+        dll_check(loop.step == rung - 4'd2, "a reversal on the acquire rungs drops two rungs");
+      else if (decisions > 1 && rung != 4'd0)
+        dll_check(loop.step == rung - 4'd1, "a reversal below rung 7 drops one rung");
       if (loop.step != 4'd0) dll_check(!dll_locked, "no LOCKED above rung 0");
     end
-    dll_check(dll_locked && decisions == 14, "locks after ten reversals and four decisions at rung 0");
+    dll_check(dll_locked && decisions == 12, "locks after eight reversals and four decisions at rung 0");
 
     // LOCKED HYSTERESIS
     // A line that sits on one side doubles the step, and LOCKED stays high up to rung 2.
