@@ -214,7 +214,7 @@ module logic_tb;
   // One decision inside the window with the given early, returning just after it
   task automatic decide(input logic short_line);
     dll_early = short_line;
-    do @(posedge dll_line[0]); while (loop.phase || !loop.near || !loop.was_near);
+    do @(posedge dll_line[0]); while (loop.gap != 2'd0 || !loop.near || !loop.was_near);
     #1;
   endtask
 
@@ -228,6 +228,7 @@ module logic_tb;
 
   initial begin
     int rises, decisions, peak, rung;
+    longint decided;
     logic held;
 
     // ACQUISITION
@@ -238,22 +239,23 @@ module logic_tb;
     dll_check(dll_acq && dll_dn && !dll_up && !dll_locked, "acquires a short line");
 
     // WINDOW DECISIONS
-    // Inside the window the control decides every second cycle, enters at rung 7, and
-    // climbs a rung after two decisions in one direction.
+    // Inside the window the control enters at rung 7, decides every fourth cycle on the
+    // upper rungs, and climbs a rung after two decisions in one direction.
     dll_delay = PERIOD;
     dll_early = 1'b1;
     wait (loop.near && loop.was_near);
     #1;
     dll_check(loop.step == 4'd7, "enters the window at rung 7");
     rises = dll_rises;
-    repeat (20) @(posedge dll_line[0]);
+    repeat (24) @(posedge dll_line[0]);
     #1;
-    dll_check(dll_rises - rises == 10, "decides every second cycle");
+    dll_check(dll_rises - rises == 6, "decides every fourth cycle on the upper rungs");
     dll_check(loop.step == 4'd10 && !dll_up, "climbs to the acquire step in one direction");
 
     // DESCENT AND LOCK
     // Alternating decisions halve the step at each reversal, and LOCKED rises after
-    // four decisions at rung 0 that include both directions.
+    // four decisions at rung 0 that include both directions. Decisions come every second
+    // cycle once the step is down to rung 3.
     decisions = 0;
     held = 1'b0;
     while (!dll_locked && decisions < 30) begin
@@ -261,6 +263,9 @@ module logic_tb;
       held = ~held;
       decide(held);
       decisions++;
+      if (decisions > 1)
+        dll_check($time - decided == (rung <= 4'd3 ? 2 : 4) * PERIOD, "decision cadence follows the rung");
+      decided = $time;
       if (decisions > 1 && rung >= 4'd7)
         dll_check(loop.step == rung - 4'd2, "a reversal on the acquire rungs drops two rungs");
       else if (decisions > 1 && rung != 4'd0)

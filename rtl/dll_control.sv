@@ -21,7 +21,8 @@ module dll_control (
   logic       tap4, tap6, tap8, tap12, tap14;
   logic       near, slower, first, was_near, last_slower, seen_up, seen_dn;
   logic       up_en, dn_en, end8, end10, end14, whole, stop_tap;
-  logic       phase;                // inside the window a decision every second cycle
+  logic       decide;
+  logic [1:0] gap;                  // cycles to wait before the next decision
   logic [1:0] run;                  // decisions in one direction, less one
   logic [1:0] lock_count;           // decisions at the tracking step, less one
   logic       climb;                // enough decisions in one direction to double the step
@@ -56,6 +57,13 @@ module dll_control (
 
   assign alive = toggle_sync ^ toggle_last;
 
+  // DECISION CADENCE
+  // Rungs 0 to 3 decide every second cycle, where an overshoot of two decisions is a few
+  // picoseconds. The upper rungs decide every fourth, because vbp's lag lets a
+  // correction reach the line only in part before the next decision, and deciding
+  // sooner hunts on the acquire rungs.
+  assign decide = gap == 2'd0;
+
   // RANGE DETECTOR
   // The taps are high for about 0.35 T, so tap 12 alone would open the window only
   // 0.13 T below lock, and vbp's lag carries an acquiring line well past that. Tap 14
@@ -81,7 +89,7 @@ module dll_control (
       step_next = 4'd10;
     else if (!was_near)
       step_next = first ? 4'd0 : 4'd7;
-    else if (!phase) begin
+    else if (decide) begin
       if (slower != last_slower)
         step_next = (step >= 4'd7) ? step - 4'd2 : (step == 4'd0) ? 4'd0 : step - 4'd1;
       else if (climb)
@@ -103,7 +111,7 @@ module dll_control (
       was_near    <= 1'b0;
       last_slower <= 1'b0;
       reversed    <= 1'b0;
-      phase       <= 1'b0;
+      gap         <= '0;
       run         <= '0;
       step        <= 4'd10;
       acq         <= 1'b0;              // acquire reference off in reset
@@ -128,17 +136,17 @@ module dll_control (
       if (!near || !was_near) begin
         // acquisition pumps every cycle; the first decision in the window waits
         // a cycle for the line to settle
-        phase       <= 1'b1;
+        gap         <= 2'd1;
         run         <= '0;
         reversed    <= 1'b0;
         last_slower <= slower;
         up_en       <= !near && !first && !slower;
         dn_en       <= !near && !first && slower;
       end else begin
-        phase <= ~phase;
-        up_en <= !phase && !slower;
-        dn_en <= !phase && slower;
-        if (!phase) begin
+        gap   <= !decide ? gap - 2'd1 : (step_next <= 4'd3) ? 2'd1 : 2'd3;
+        up_en <= decide && !slower;
+        dn_en <= decide && slower;
+        if (decide) begin
           last_slower <= slower;
           reversed    <= reversed | (slower != last_slower);
           run         <= (slower != last_slower || climb) ? 2'd0 : run + 2'd1;
@@ -162,7 +170,7 @@ module dll_control (
       seen_up    <= 1'b0;
       seen_dn    <= 1'b0;
       locked     <= 1'b0;
-    end else if (!phase) begin
+    end else if (decide) begin
       if (step_next != 4'd0) begin
         lock_count <= '0;
         seen_up    <= 1'b0;
