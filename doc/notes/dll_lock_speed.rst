@@ -214,6 +214,136 @@ What we would do next, none of it run yet:
   acquire current gives only 11 to 12 mV a cycle there, and the fast path adds little
   so close to the threshold.
 
+Two-rung drop and decisions by rung
+-----------------------------------
+
+We made the first two of those changes to the control and left acquisition and the
+circuit as in ``90cf705``. Each commit extends the logic bench's directed cases:
+
+- ``b9934ce`` A reversal on rung 7 or above drops two rungs, and one below rung 7 drops
+  one. A line that climbed to rung 8 after the entry therefore reverses onto rung 6, and
+  acq falls there.
+- ``fcfe642`` The control decides every second cycle on rungs 0 to 3 and every fourth
+  cycle on rungs 4 to 10. The wait after a decision follows the rung that the decision
+  chose, and the first decision in the window still comes two cycles after the entry.
+
+We ran the lock bench at all four corners with the copy of the lock deck described under
+Lock runs (waveform every 100 ns, span 510 ns, 20 ps ceiling, reltol 3e-3). Each run is
+named by its output folder. Cycles count from the reset release, and a decision is dated
+by the tap 0 edge at which it was taken. CPU is ngspice's analysis time on the shared
+machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run, commit ``fcfe642``
+     - Span (ns)
+     - lock_cycles
+     - Static error (ps)
+     - Peak error (ps)
+     - LOCKED rose at (cycles)
+     - LOCKED stayed high
+     - CPU
+   * - ``fcfe642_tt``, schematic
+     - 510
+     - 74
+     - 0.67
+     - 7.82
+     - not risen
+     - -
+     - 1463 s
+   * - ``fcfe642_ss_hot``, schematic
+     - 510
+     - 107
+     - 6.24
+     - 9.98
+     - not risen
+     - -
+     - 1337 s
+   * - ``fcfe642_ss_cold``, schematic
+     - 510
+     - 62
+     - 0.37
+     - 7.94
+     - not risen
+     - -
+     - 1514 s
+   * - ``fcfe642_ff_cold``, schematic
+     - 510
+     - 67
+     - 0.66
+     - 8.59
+     - not risen
+     - -
+     - 1828 s
+
+LOCKED did not rise in any run, so the bench printed failing figures for all four. The
+lock_cycles, static and peak errors above are read from the waveform with
+``measure/lock.py``, as for ``90cf705``. ss_hot's figures rest on the 18 cycles after
+its settling point, close to the 16 that the measurement needs. Every corner was run,
+and the goal of LOCKED within 100 cycles is still not met at any of them.
+
+Upper rungs
+~~~~~~~~~~~
+
+The two-rung drop ended the hunting on the acquire rungs. In every run acq fell once and
+did not rise again, at cycle 60.7 (``fcfe642_tt``), 54.9 (``fcfe642_ss_cold``), 55.5
+(``fcfe642_ff_cold``) and 101.9 (``fcfe642_ss_hot``), all schematic. At tt the largest
+overshoot after the entry was +98 ps and the error stayed within 8 ps from cycle 69.5,
+where ``90cf705`` was still on the acquire rungs until cycle 86.7. ss_cold overshot by
++31 ps and stayed within 8 ps from cycle 59.7, ff_cold by +67 ps and from cycle 75.4.
+
+The walk down the window legs is slow. Below rung 7 the step drops one rung a reversal,
+and at a decision every fourth cycle rungs 6, 5 and 4 took two or three decisions each
+at tt and ff_cold (a reversal and more in the same direction) and one or two at ss_cold.
+Rung 3 was reached at cycle 88.5 (``fcfe642_tt``), 70.7 (``fcfe642_ss_cold``) and 83.4
+(``fcfe642_ff_cold``), schematic, which is 36, 24 and 40 cycles after the first decision
+in the window (52.5, 46.7 and 43.4).
+
+ss_hot enters far from lock and pays for the slower cadence. In ``fcfe642_ss_hot``
+(schematic) the first decision in the window came at cycle 57.6 with the line 504 ps
+short (0.874 T). Climbing after two decisions, the ladder reached rung 10 at cycle 77.6,
+and the line reached lock at cycle 90.6, 33 cycles after the entry, against 74.6 with
+decisions every second cycle in ``90cf705``. It then overshot to -37 ps, came down
+through rungs 8 (two decisions), 6, 5 and 4 (one each) from cycle 93.6 to 109.6, and
+ended the run on rung 4 within 1 ps.
+
+Lower rungs
+~~~~~~~~~~~
+
+Below rung 4 the ladder stopped coming down. In ``fcfe642_tt``, ``fcfe642_ss_cold`` and
+``fcfe642_ff_cold`` (schematic) it cycled between rungs 2 and 3 to the end of the run,
+with the error within 4 ps from cycle 81.5, 67.7 and 79.4. A decision at rung 3 (the
+tracking current for the whole period) moved the line by about 2 ps and overshot zero by
+2 to 3.5 ps. Rung 2 brought it back by only 0.3 to 0.6 ps a decision, so the line was
+still on the far side after four decisions in one direction, and the next doubled the
+step to rung 3 again. Only ss_cold reached rung 0, once, at cycle 120.7, two decisions
+before the run ended.
+
+Rung 2 is smaller than the ladder intends. Its pulses, like those of rungs 6 and 9, are
+meant to run from tap 6 to tap 14 (8/16 of a period). At the up and dn nodes they last
+5.0/16 (``fcfe642_tt``), 4.5/16 (``fcfe642_ss_cold``), 5.3/16 (``fcfe642_ff_cold``) and
+5.5 to 5.7/16 (``fcfe642_ss_hot``), schematic. The taps are high for about 0.35 T, so
+tap 6 falls before tap 14 rises and ends the pulse. Rung 3 is then 3 to 3.6 times rung 2
+instead of twice, and rung 2 only 1.1 to 1.3 times rung 1. The same cut makes rung 6
+close to rung 5 and shortens rung 9.
+
+What we would do next, none of it run yet:
+
+- Make the 8/16 pulses last 8/16, for example by letting tap 10 hold the pulse after
+  tap 6 falls on those rungs, and rerun pump_pulse for its on-time row. With rung 2 half
+  of rung 3, the way back from a rung-3 overshoot should take two or three decisions,
+  under the climb at four.
+- Shorten the walk from rung 6 to rung 3, which took 16 to 28 cycles, for example by
+  dropping two rungs at reversals on rungs 4 to 6 as well. From rung 3, LOCKED needs at
+  least six decisions (three reversals and three more at rung 0), 12 cycles, and about
+  20 if each rung takes two decisions as the window legs did, so rung 3 must be reached
+  by about cycle 80.
+- At ss_hot, decide every second cycle until the first reversal in the window, where
+  the ladder already climbs after two decisions, and shorten acquisition as listed
+  above. The first decision in the window at cycle 57.6 leaves 42 cycles for closing
+  in 500 ps, the descent and LOCKED.
+
 Window lower edge
 -----------------
 
