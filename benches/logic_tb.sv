@@ -42,8 +42,18 @@ module logic_tb;
   logic        dll_up, dll_dn, dll_acq, dll_wide, dll_locked;
   int          dll_rises = 0;
 
+  // The taps of this line are high for 1.1 ns, a little under the shortest 8/16 pulse
+  // of the lock runs, so tap 6 falls before tap 14 rises.
+  localparam int DLL_HIGH = 1100;
+  logic dll_clock = 1'b0;
+
+  always @(posedge clk) begin
+    dll_clock = 1'b1;
+    dll_clock <= #(DLL_HIGH) 1'b0;
+  end
+
   for (genvar k = 0; k <= 16; k++) begin : dll_taps
-    always @(clk) dll_line[k] <= #(TAP0 + k * dll_delay / 16) clk;
+    always @(dll_clock) dll_line[k] <= #(TAP0 + k * dll_delay / 16) dll_clock;
   end
 
   dll_control loop (
@@ -54,6 +64,36 @@ module logic_tb;
   );
 
   always @(posedge dll_dn or posedge dll_up) dll_rises++;
+
+  // PULSE WIDTHS
+  // Every pulse in the window lasts its rung's on-time, in sixteenths of the line delay.
+  logic   dll_widths = 1'b0;
+  longint pulse_start;
+  int     pulse_rung;
+  int     pulses[11], wrong_pulses[11];
+
+  function automatic int sixteenths(input int rung);
+    case (rung)
+      0, 4, 7: return 2;
+      1, 5, 8: return 4;
+      2, 6, 9: return 8;
+      default: return 16;
+    endcase
+  endfunction
+
+  always @(posedge dll_dn or posedge dll_up) begin
+    pulse_start = $time;
+    pulse_rung  = loop.step;
+  end
+
+  always @(negedge dll_dn or negedge dll_up)
+    if (dll_widths) begin
+      pulses[pulse_rung]++;
+      if ($time - pulse_start != sixteenths(pulse_rung) * dll_delay / 16) begin
+        wrong_pulses[pulse_rung]++;
+        $display("pulse at rung %0d lasted %0d ps", pulse_rung, $time - pulse_start);
+      end
+    end
 
   // UNKNOWN OUTPUTS
   always @(posedge clk)
@@ -246,6 +286,7 @@ module logic_tb;
     wait (loop.near && loop.was_near);
     #1;
     dll_check(loop.step == 4'd7, "enters the window at rung 7");
+    dll_widths = 1'b1;
     rises = dll_rises;
     repeat (24) @(posedge dll_line[0]);
     #1;
@@ -273,6 +314,9 @@ module logic_tb;
       if (loop.step != 4'd0) dll_check(!dll_locked, "no LOCKED above rung 0");
     end
     dll_check(dll_locked && decisions == 12, "locks after eight reversals and four decisions at rung 0");
+    dll_widths = 1'b0;
+    for (int r = 0; r <= 10; r++)
+      dll_check(pulses[r] > 0 && wrong_pulses[r] == 0, $sformatf("pulses at rung %0d last their on-time", r));
 
     // LOCKED HYSTERESIS
     // A line that sits on one side doubles the step, and LOCKED stays high up to rung 2.

@@ -20,7 +20,7 @@ module dll_control (
   logic       rst_meta, rst_sync_n, toggle, toggle_meta, toggle_sync, toggle_last, alive;
   logic       tap4, tap6, tap8, tap12, tap14;
   logic       near, slower, first, was_near, last_slower, seen_up, seen_dn;
-  logic       up_en, dn_en, end8, end10, end14, whole, stop_tap;
+  logic       up_en, dn_en, end8, end10, end14, whole, stop_tap, hold;
   logic       decide;
   logic [1:0] gap;                  // cycles to wait before the next decision
   logic [1:0] run;                  // decisions in one direction, less one
@@ -186,9 +186,12 @@ module dll_control (
   // PUMP PULSES
   // A pulse runs from tap 6 to its end tap. Enable and end select are registered on
   // clk_dll and settle a quarter period before tap 6 rises, so only the taps switch
-  // inside the pulse.
+  // inside the pulse. The taps are high for only 0.32 to 0.40 T, so tap 6 falls before
+  // tap 14 rises. Tap 10 rises while tap 6 is still high and holds the 8/16 pulses to
+  // their end.
   assign stop_tap = (end8 & d8) | (end10 & d10) | (end14 & d14);
-  assign up = up_en & (whole | (d6 & ~stop_tap));
-  assign dn = dn_en & (whole | (d6 & ~stop_tap));
+  assign hold     = end14 & d10;
+  assign up = up_en & (whole | ((d6 | hold) & ~stop_tap));
+  assign dn = dn_en & (whole | ((d6 | hold) & ~stop_tap));
 
 endmodule
