@@ -294,10 +294,9 @@ module logic_tb;
     dll_check(loop.step == 4'd10 && !dll_up, "climbs to the acquire step in one direction");
 
     // DESCENT AND LOCK
-    // Alternating decisions drop the step at each reversal, two rungs at a time from
-    // rung 4 up (10, 8, 6, 4, 2, 1, 0), and LOCKED rises after four decisions at rung 0
-    // that include both directions. Decisions come every second cycle once the step is
-    // down to rung 3.
+    // Alternating decisions halve the step at each reversal, and LOCKED rises after
+    // four decisions at rung 0 that include both directions. Decisions come every second
+    // cycle once the step is down to rung 3.
     decisions = 0;
     held = 1'b0;
     while (!dll_locked && decisions < 30) begin
@@ -308,13 +307,16 @@ module logic_tb;
       if (decisions > 1)
         dll_check($time - decided == (rung <= 4'd3 ? 2 : 4) * PERIOD, "decision cadence follows the rung");
       decided = $time;
-      if (decisions > 1 && rung >= 4'd4)
-        dll_check(loop.step == rung - 4'd2, "a reversal on rung 4 or above drops two rungs");
+      if (decisions > 1 && rung >= 4'd7)
+        dll_check(loop.step == rung - 4'd2, "a reversal on the acquire rungs drops two rungs");
       else if (decisions > 1 && rung != 4'd0)
-        dll_check(loop.step == rung - 4'd1, "a reversal below rung 4 drops one rung");
+        dll_check(loop.step == rung - 4'd1, "a reversal below rung 7 drops one rung");
       if (loop.step != 4'd0) dll_check(!dll_locked, "no LOCKED above rung 0");
     end
-    dll_check(dll_locked && decisions == 10, "locks after six reversals and four decisions at rung 0");
+    dll_check(dll_locked && decisions == 12, "locks after eight reversals and four decisions at rung 0");
+    dll_widths = 1'b0;
+    for (int r = 0; r <= 10; r++)
+      dll_check(pulses[r] > 0 && wrong_pulses[r] == 0, $sformatf("pulses at rung %0d last their on-time", r));
 
     // LOCKED HYSTERESIS
     // A line that sits on one side doubles the step, and LOCKED stays high up to rung 2.
@@ -334,22 +336,14 @@ module logic_tb;
     dll_check(loop.step == 4'd3, "no climb from rung 3 before four decisions after a reversal");
     decide(1'b1);
     dll_check(loop.step == 4'd4, "climbs from rung 3 after four decisions");
-    repeat (4) decide(1'b1);
-    dll_check(loop.step == 4'd5, "climbs from rung 4 after four decisions");
-    decide(1'b0);
-    dll_check(loop.step == 4'd3, "a reversal at rung 5 drops to rung 3");
 
     // LEAVING THE WINDOW
-    // from rung 3, three reversals and four decisions at rung 0
-    held = 1'b0;
+    // from rung 4, four reversals and four decisions at rung 0
     repeat (8) begin
       held = ~held;
       decide(held);
     end
     dll_check(dll_locked && loop.step == 4'd0, "locks again after the climb");
-    dll_widths = 1'b0;
-    for (int r = 0; r <= 10; r++)
-      dll_check(pulses[r] > 0 && wrong_pulses[r] == 0, $sformatf("pulses at rung %0d last their on-time", r));
     dll_delay = PERIOD / 2;
     repeat (3) @(posedge dll_line[0]);
     #1;

@@ -79,9 +79,8 @@ module dll_control (
   // fast. After it, vbp's lag can keep a correction arriving for two decisions, and
   // doubling after two then hunts on the acquire rungs. Entering the window from
   // acquisition starts at the acquire current for 2/16 of a period, because a whole
-  // acquire step there throws the line out again. A reversal on rung 4 or above drops
-  // two rungs. On the acquire rungs a drop of one hunted, and on the window legs, which
-  // decide only every fourth cycle, it took up to 28 cycles from rung 6 to rung 3.
+  // acquire step there throws the line out again. A reversal on the acquire rungs drops
+  // two rungs, because rung 6 is only 1.3 times smaller than rung 7.
   assign climb = (slower == last_slower) && ((step >= 4'd3 && !reversed) ? run >= 2'd1 : run == 2'd3);
 
   always_comb begin
@@ -92,7 +91,7 @@ module dll_control (
       step_next = first ? 4'd0 : 4'd7;
     else if (decide) begin
       if (slower != last_slower)
-        step_next = (step >= 4'd4) ? step - 4'd2 : (step == 4'd0) ? 4'd0 : step - 4'd1;
+        step_next = (step >= 4'd7) ? step - 4'd2 : (step == 4'd0) ? 4'd0 : step - 4'd1;
       else if (climb)
         step_next = (step == 4'd10) ? 4'd10 : step + 4'd1;
     end
