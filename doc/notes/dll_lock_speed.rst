@@ -344,6 +344,177 @@ What we would do next, none of it run yet:
   above. The first decision in the window at cycle 57.6 leaves 42 cycles for closing
   in 500 ps, the descent and LOCKED.
 
+Held 8/16 pulses
+----------------
+
+We made the first two of those changes, each in its own commit with the logic bench
+extended, and took the second back after the lock runs:
+
+- ``971ee7c`` Tap 10 holds the 8/16 pulses (rungs 2, 6 and 9) after tap 6 falls, so they
+  end when tap 14 rises for any tap high time above 4/16 of the line delay. The pulse is
+  tap 6 or tap 10 (gated by the registered end14 select), and not the end tap, so only
+  taps switch inside it. The synthesised path to up and dn is still three gates (a21o,
+  a21oi, nor2b), but tap 6 now enters through the a21o. The logic bench's DLL line has
+  taps high for 1.1 ns, and every pulse in the window must last its rung's on-time in
+  sixteenths of the line delay. The pulses of rungs 2, 6 and 9 lasted 1.1 ns there
+  before the change.
+- ``12ea6e2`` A reversal on rung 4 or above drops two rungs, one below rung 4. The logic
+  bench walks down 10, 8, 6, 4, 2, 1, 0 and checks a reversal from rung 5 to rung 3.
+- ``6ebff5a`` Reverts ``12ea6e2``, with which LOCKED did not rise at tt, where
+  ``971ee7c`` raised it at cycle 120.6. The control at the tip of the branch is that of
+  ``971ee7c``.
+
+pump_pulse on ``971ee7c`` at tt (run ``971ee7c_pump_pulse_tt``, schematic, 1028 s)
+gives on-times at the switch gates of 514.7 ps up and 505.3 ps down (row at least
+150 ps) and tracking steps of 0.501 ps up and 0.373 ps down (row at most 3 ps). Its
+pulses are rung 0's (tap 6 to tap 8), whose start now passes the a21o. The other corners
+were not run, and ss is where the extra gate matters.
+
+The lock runs used the copy of the lock deck described under Lock runs (waveform every
+100 ns, span 510 ns, 20 ps ceiling, reltol 3e-3). Where LOCKED rose, the figures are the
+bench's own, and the run still ended at 510 ns because LOCKED rose less than 24 cycles
+before the end of the span. Where it did not rise, they are read from the waveform with
+``measure/lock.py`` as before. CPU is ngspice's analysis time, with up to two of these
+runs and other work sharing the machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Span (ns)
+     - lock_cycles
+     - Static error (ps)
+     - Peak error (ps)
+     - LOCKED rose at (cycles)
+     - LOCKED stayed high
+     - CPU
+   * - ``971ee7c_tt``, schematic
+     - 510
+     - 80
+     - 0.23
+     - 7.43
+     - 120.6
+     - yes, to cycle 125.0
+     - 1706 s
+   * - ``971ee7c_ss_cold``, schematic
+     - 510
+     - 61
+     - 1.34
+     - 17.06
+     - not risen
+     - -
+     - 1319 s
+   * - ``971ee7c_ff_cold``, schematic
+     - 510
+     - 64
+     - 1.27
+     - 16.33
+     - 105.5
+     - yes, to cycle 125.0
+     - 1713 s
+   * - ``971ee7c_ss_hot``, schematic
+     - 510
+     - not settled
+     - -
+     - -
+     - not risen
+     - -
+     - 1153 s
+   * - ``12ea6e2_tt``, schematic
+     - 510
+     - 90
+     - 0.99
+     - 5.74
+     - not risen
+     - -
+     - 1582 s
+   * - ``12ea6e2_ss_cold``, schematic
+     - 510
+     - 61
+     - 1.30
+     - 15.59
+     - not risen
+     - -
+     - 1463 s
+
+``12ea6e2`` was not run at ss_hot and ff_cold, and pump_pulse on ``971ee7c`` was run at
+tt only. No corner raised LOCKED within 100 cycles, so the goal is still not met.
+
+Held pulses
+~~~~~~~~~~~
+
+The 8/16 pulses at the up and dn nodes now last 8.0 to 8.2/16 in every run, against 4.5
+to 5.7/16 before. The 2/16 and 4/16 pulses are unchanged at 2.0 to 2.1/16 and 4.0 to
+4.2/16.
+
+In ``971ee7c_tt`` (schematic) acquisition and the acquire rungs ran as in
+``fcfe642_tt``, and acq fell at cycle 60.7 after an overshoot of +94 ps. The ladder then
+came down through rung 6 (from cycle 60.9, two decisions), 5 (68.9, four), 4 (84.9,
+two), 3 (92.6, three), 2 (98.9, four), 1 (106.9, three) and 0 (112.9), and LOCKED rose
+at cycle 120.6. Rung 2 now brought the line back from rung 3's overshoot, from +1.7 ps
+to 0.0 ps in four decisions, and rungs 1 and 0 followed without a climb.
+``971ee7c_ff_cold`` (schematic) came down the same way, reaching rung 3 at cycle 79.5 and
+LOCKED at 105.5. After LOCKED rose the error stayed within 0.3 ps in both runs, but the
+span left only 4.4 cycles of LOCKED at tt and 19.5 at ff_cold.
+
+In ``971ee7c_ss_cold`` (schematic) the ladder reached rung 3 at cycle 71.9 and then
+cycled between rungs 3 and 4 until cycle 107.9. Each time, four decisions at rung 3
+brought the line to zero only as the fifth was taken, that decision climbed to rung 4,
+and the line went on to 7 to 17 ps past zero. The ladder reached rung 2 at cycle 112.1
+and rung 1 at 120.1, with the error within 2.6 ps from cycle 104.7, too late for LOCKED.
+Its peak of 17.06 ps is the rung-4 overshoot at cycle 94.7.
+
+``971ee7c_ss_hot`` (schematic) went through acquisition and the climb as
+``fcfe642_ss_hot`` did. The line reached lock at cycle 90.6 and overshot to +60 ps. Its
+8/16 pulses on rung 9 lasted 7.2/16 of a period, which is 8/16 of the line's delay
+there (0.9 T). acq fell at cycle 101.9, the ladder came down through rungs 6 (102.0),
+5 (106.0, three decisions) and 4 (118.0), and the error stayed within 4.8 ps from cycle
+114.6 to the end of the run, too late for the 8-cycle mean to show 16 settled cycles.
+
+ff_cold's peak of 16.33 ps is the edge launched at cycle 63.4, the first after the
+8-cycle mean settled, on the way in from the acquire rungs and 42 cycles before LOCKED.
+
+The rest of the gap to 100 cycles is the walk down the window legs. Rung 6 to rung 3
+took 32 cycles at tt (60.9 to 92.6) and 24 at ff_cold (55.8 to 79.5), and rung 3 to
+LOCKED another 28 and 26.
+
+Two-rung drop on the window legs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``12ea6e2_tt`` (schematic) ran as ``971ee7c_tt`` up to cycle 64.9. The reversal at 68.9
+dropped from rung 6 to rung 4 with the line 24 ps short, where rung 5 had been used
+before. The up pulses still arriving took the line on to 31 ps short, and four decisions
+at rung 4 brought it back only to 26 ps. The ladder climbed to rung 5 at cycle 84.9, the
+line crossed zero at 89.5, and from there the ladder cycled through rungs 3, 4, 2, 3 and
+2 to the end of the run.
+
+In ``12ea6e2_ss_cold`` (schematic) the first decision in the window reversed from rung 7
+to rung 5, and the next reversal dropped to rung 3 at cycle 63.9. Four decisions at rung
+3 brought the line from 9.7 ps short to 3.0 ps short. The fifth, taken just before the
+line crossed zero, climbed to rung 4, and with the rung-3 pulses still arriving the line
+went on to 15.6 ps long (the run's peak of 15.59 ps, at cycle 75.7). A reversal then
+drops to rung 2, which moves the line by about 1 ps a decision, so four decisions don't
+undo the overshoot and the fifth climbs again. The ladder cycled between rungs 2, 3 and
+4 to the end of the run. The climb from rung 3 on a late answer also happens without the
+two-rung drop (``971ee7c_ss_cold``), but there the way back from it is rung 3.
+
+What we would do next, none of it run yet:
+
+- Run pump_pulse on ``971ee7c`` at ss_hot, ss_cold and ff_cold for the on-time row,
+  because tap 6 now passes one more gate.
+- Keep rung 3 from climbing on a late answer. At ss_cold the fifth decision at rung 3
+  came each time as the line reached zero, with the earlier pulses still arriving.
+  Climbing from rungs 0 to 3 only after six decisions in one direction, or deciding
+  every fourth cycle on rung 3 alone, should end the cycle between rungs 3 and 4 of
+  ``971ee7c_ss_cold``.
+- Shorten the walk from rung 6 to rung 3 without dropping from rung 4 to rung 2, for
+  example with a two-rung drop from rung 5 only. In ``971ee7c_tt`` the reversal at rung
+  5 came at cycle 84.9, eight cycles before rung 3 was reached.
+- Lengthen the lock bench's span by some 20 cycles while LOCKED comes late, so that a
+  run shows LOCKED held for 24 cycles. At tt the span ended 4.4 cycles after the rise.
+- At ss_hot, decide every second cycle until the first reversal and shorten acquisition,
+  as listed above.
+
 Window lower edge
 -----------------
 
