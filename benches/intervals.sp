@@ -1,12 +1,11 @@
-intervals: whole circuit as transistors from a warm start, four intervals a set
+intervals: whole circuit as transistors from a warm start, six intervals a set
 .include ../spice/tdc_top.spice
 .include ../build/tdc_logic.spice
 
 .param interval_set = 1
 .param period = 4n
 .param park = 1u
-* The hits below are written 100 ns early and wait for LOCKED (see the control section).
-.param lead = 100n
+* The hits are written before any LOCKED and wait for it (HITS AFTER LOCK).
 
 * WARM START
 * Bench switches hold vctrl and the replica's vbp at the corner's lock levels while
@@ -27,30 +26,65 @@ vclk clk_src 0 pulse(0 {vdd} 2n 100p 100p {period/2 - 100p} {period})
 rclk clk_src clk 50
 
 * HITS
-* Whole numbers of LSB, START phases in the bins beside the counter windows' edges
-* (fronts 2, 3, 10 and 11), and hits 25 ps before a rising and a falling reference edge.
-* Cycles count from the first START, which the control section places after LOCKED.
-* set 1: 4 LSB from cycle 33 at 975 ps, 7 LSB from cycle 38 at 1225 ps, 12 LSB from cycle 43 at 2975 ps, 16 LSB from cycle 48 at 3225 ps
-* set 2: 20 LSB from cycle 33 at 3975 ps, 27 LSB from cycle 38 at 1975 ps, 36 LSB from cycle 43 at 1225 ps, 44 LSB from cycle 48 at 2975 ps
-* set 3: 48 LSB from cycle 33 at 3225 ps, 57 LSB from cycle 39 at 975 ps, 68 LSB from cycle 45 at 3975 ps, 80 LSB from cycle 53 at 1975 ps
-.param start0 = {(interval_set == 1 ? 134.975n : (interval_set == 2 ? 137.975n : 137.225n)) - lead}
-.param size0 = {interval_set == 1 ? 4 : (interval_set == 2 ? 20 : 48)}
-.param start1 = {(interval_set == 1 ? 155.225n : (interval_set == 2 ? 155.975n : 158.975n)) - lead}
-.param size1 = {interval_set == 1 ? 7 : (interval_set == 2 ? 27 : 57)}
-.param start2 = {(interval_set == 1 ? 176.975n : (interval_set == 2 ? 175.225n : 185.975n)) - lead}
-.param size2 = {interval_set == 1 ? 12 : (interval_set == 2 ? 36 : 68)}
-.param start3 = {(interval_set == 1 ? 197.225n : (interval_set == 2 ? 196.975n : 215.975n)) - lead}
-.param size3 = {interval_set == 1 ? 16 : (interval_set == 2 ? 44 : 80)}
-.param span = {(interval_set == 1 ? 220n : (interval_set == 2 ? 226n : 254n)) - lead}
-.param release = {interval_set == 1 ? 20.1n : (interval_set == 2 ? 23n : 20.1n)}
-vstart start_src 0 pwl(0 0 {start0 - 50p} 0 {start0 + 50p} {vdd} {start0 + 2.95n} {vdd} {start0 + 3.05n} 0 {start1 - 50p} 0 {start1 + 50p} {vdd} {start1 + 2.95n} {vdd} {start1 + 3.05n} 0 {start2 - 50p} 0 {start2 + 50p} {vdd} {start2 + 2.95n} {vdd} {start2 + 3.05n} 0 {start3 - 50p} 0 {start3 + 50p} {vdd} {start3 + 2.95n} {vdd} {start3 + 3.05n} 0 td={park})
-vstop stop_src 0 pwl(0 0 {(start0 + size0 * 250p) - 50p} 0 {(start0 + size0 * 250p) + 50p} {vdd} {(start0 + size0 * 250p) + 2.95n} {vdd} {(start0 + size0 * 250p) + 3.05n} 0 {(start1 + size1 * 250p) - 50p} 0 {(start1 + size1 * 250p) + 50p} {vdd} {(start1 + size1 * 250p) + 2.95n} {vdd} {(start1 + size1 * 250p) + 3.05n} 0 {(start2 + size2 * 250p) - 50p} 0 {(start2 + size2 * 250p) + 50p} {vdd} {(start2 + size2 * 250p) + 2.95n} {vdd} {(start2 + size2 * 250p) + 3.05n} 0 {(start3 + size3 * 250p) - 50p} 0 {(start3 + size3 * 250p) + 50p} {vdd} {(start3 + size3 * 250p) + 2.95n} {vdd} {(start3 + size3 * 250p) + 3.05n} 0 td={park})
+* Whole numbers of LSB. START phases sit in the bins beside the counter windows' edges
+* (975, 1225, 2975 and 3225 ps after a rising reference edge at the source, fronts 2, 3,
+* 10 and 11), and 25 ps before a rising and a falling edge. Each START comes in the
+* first cycle that puts it two periods after the previous VALID, which rises 1.82 ns
+* after the third rising edge past the STOP's own cycle (the fourth for a STOP within
+* 0.5 ns of an edge). Cycles count from the first START.
+* set 1: 12 LSB from cycle 0 at 975 ps, 48 from 7 at 1225, 68 from 15 at 2975, 20 from 25 at 3225, 4 from 32 at 3975, 44 from 38 at 1975
+* set 2: 57 LSB from cycle 0 at 975 ps, 7 from 9 at 1225, 36 from 14 at 2975, 80 from 22 at 3225, 27 from 32 at 3975, 16 from 39 at 1975
+.param start0 = 34.975n
+.param size0 = {interval_set == 1 ? 12 : 57}
+.param start1 = {interval_set == 1 ? 63.225n : 71.225n}
+.param size1 = {interval_set == 1 ? 48 : 7}
+.param start2 = {interval_set == 1 ? 96.975n : 92.975n}
+.param size2 = {interval_set == 1 ? 68 : 36}
+.param start3 = {interval_set == 1 ? 137.225n : 125.225n}
+.param size3 = {interval_set == 1 ? 20 : 80}
+.param start4 = 165.975n
+.param size4 = {interval_set == 1 ? 4 : 27}
+.param start5 = {interval_set == 1 ? 187.975n : 191.975n}
+.param size5 = {interval_set == 1 ? 44 : 16}
+.param span = {interval_set == 1 ? 223n : 220n}
+.param release = {interval_set == 1 ? 20.1n : 23n}
+.param stop0 = {start0 + size0 * 250p}
+.param stop1 = {start1 + size1 * 250p}
+.param stop2 = {start2 + size2 * 250p}
+.param stop3 = {start3 + size3 * 250p}
+.param stop4 = {start4 + size4 * 250p}
+.param stop5 = {start5 + size5 * 250p}
+
+* SECOND EDGES
+* Set 1 rings on START and on STOP of two pairs, once each inside the channel's busy
+* time, and every result must come from the first edges. The 48 LSB pair's START rings
+* after 4.75 ns and its STOP after 3 ns, the 20 LSB pair's START after 2.75 ns (before
+* its STOP) and its STOP after 3.5 ns. Every low time is at least 1.25 ns, so the
+* receivers pass each second edge to the logic. Set 2 keeps the same pulse shapes with
+* the second edges at 0 V.
+.param ring = {interval_set == 1 ? vdd : 0}
+vstart start_src 0 pwl(0 0
++ {start0 - 50p} 0 {start0 + 50p} {vdd} {start0 + 2.95n} {vdd} {start0 + 3.05n} 0
++ {start1 - 50p} 0 {start1 + 50p} {vdd} {start1 + 2.45n} {vdd} {start1 + 2.55n} 0 {start1 + 4.7n} 0 {start1 + 4.8n} {ring} {start1 + 7.7n} {ring} {start1 + 7.8n} 0
++ {start2 - 50p} 0 {start2 + 50p} {vdd} {start2 + 2.95n} {vdd} {start2 + 3.05n} 0
++ {start3 - 50p} 0 {start3 + 50p} {vdd} {start3 + 1.45n} {vdd} {start3 + 1.55n} 0 {start3 + 2.7n} 0 {start3 + 2.8n} {ring} {start3 + 5.7n} {ring} {start3 + 5.8n} 0
++ {start4 - 50p} 0 {start4 + 50p} {vdd} {start4 + 2.95n} {vdd} {start4 + 3.05n} 0
++ {start5 - 50p} 0 {start5 + 50p} {vdd} {start5 + 2.95n} {vdd} {start5 + 3.05n} 0
++ td={park})
+vstop stop_src 0 pwl(0 0
++ {stop0 - 50p} 0 {stop0 + 50p} {vdd} {stop0 + 2.95n} {vdd} {stop0 + 3.05n} 0
++ {stop1 - 50p} 0 {stop1 + 50p} {vdd} {stop1 + 1.7n} {vdd} {stop1 + 1.8n} 0 {stop1 + 2.95n} 0 {stop1 + 3.05n} {ring} {stop1 + 5.95n} {ring} {stop1 + 6.05n} 0
++ {stop2 - 50p} 0 {stop2 + 50p} {vdd} {stop2 + 2.95n} {vdd} {stop2 + 3.05n} 0
++ {stop3 - 50p} 0 {stop3 + 50p} {vdd} {stop3 + 1.95n} {vdd} {stop3 + 2.05n} 0 {stop3 + 3.45n} 0 {stop3 + 3.55n} {ring} {stop3 + 6.45n} {ring} {stop3 + 6.55n} 0
++ {stop4 - 50p} 0 {stop4 + 50p} {vdd} {stop4 + 2.95n} {vdd} {stop4 + 3.05n} 0
++ {stop5 - 50p} 0 {stop5 + 50p} {vdd} {stop5 + 2.95n} {vdd} {stop5 + 3.05n} 0
++ td={park})
 rstart start_src start 50
 rstop stop_src stop 50
 
 * RESET
 * Low through the operating point and five cycles more, so the logic starts from its
-* reset state. Set 2 releases it in the high half of the clock, the others in the low
+* reset state. Set 2 releases it in the high half of the clock, set 1 in the low
 * half.
 vreset rst_n 0 pwl(0 0 {release} 0 {release + 100p} {vdd})
 
@@ -85,36 +119,18 @@ xout_neg neg vss output_load
 xout_locked locked vss output_load
 
 * HITS AFTER LOCK
-* The hit sources are parked 1 us late (td). The run stops when LOCKED rises and
-* delays them by the whole number of periods that puts the first START at least two
-* periods after it, so each hit keeps its phase against the reference. A run whose
-* LOCKED never rises has no hits, and the post script prints its failing figures.
+.csparam period = {period}
 .csparam first_hit = {start0}
+.csparam hit_lead = {2 * period}
 .csparam hits_span = {span - start0}
 .csparam run_end = {span + 400n}
 .options klu reltol=3e-3
 .tran 50p {span + 400n}
 .control
 set num_threads=1
-save v(start) v(stop) v(valid) v(locked) v(vdda) v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(count7) v(code0) v(code1) v(code2) v(code3)
-stop when v(locked) > 0.8
-run
-let t_lock = time[length(time) - 1]
-let delay = 4n * ceil((t_lock + 8n - first_hit) / 4n)
-if delay < 0 or t_lock > run_end - 1n
-  let delay = 0
-end
-let t_end = first_hit + delay + hits_span
-* resume only a stopped run; resuming a finished one runs it again from the start
-if t_lock < run_end - 1n
-  delete all
-  alter @vstart[td] = delay
-  alter @vstop[td] = delay
-  stop when time > $&t_end
-  resume
-end
-echo "hit_delay_ns = $&delay"
-wrdata intervals.dat v(start) v(stop) v(valid) v(locked) v(vdda) v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(count7) v(code0) v(code1) v(code2) v(code3)
+save v(start) v(stop) v(xdut.start_int) v(xdut.stop_int) v(valid) v(locked) v(vdda) v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(count7) v(code0) v(code1) v(code2) v(code3)
+.include hits_after_lock.inc
+wrdata intervals.dat v(start) v(stop) v(xdut.start_int) v(xdut.stop_int) v(valid) v(locked) v(vdda) v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(count7) v(code0) v(code1) v(code2) v(code3)
 rusage
 .endc
 .end

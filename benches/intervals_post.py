@@ -5,50 +5,60 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from measure.conversion import interval_figures, sample_words  # noqa: E402
-from measure.waveform import crossings, load_wrdata  # noqa: E402
+from measure.conversion import interval_run  # noqa: E402
+from measure.waveform import load_wrdata  # noqa: E402
 
 PERIOD = 4e-9
 LSB = 250e-12
+GAP = 10e-9  # longer than any ringing, shorter than the time between pairs
 FAILED = 999.0
-OUTPUTS = [f"count{k}" for k in range(8)]
-CODES = [f"code{k}" for k in range(4)]
+NAMES = (["start", "stop", "start_int", "stop_int", "valid", "locked", "vdda"]
+         + [f"count{k}" for k in range(8)] + [f"code{k}" for k in range(4)])
+FIGURES = ("error_lsb", "slips", "latency_cycles", "second_edge_error_lsb")
 
 
 def figures(path):
-    names = ["start", "stop", "valid", "locked", "vdda"] + OUTPUTS + CODES
-    time, wave = load_wrdata(path, names)
-    level = np.median(wave["vdda"]) / 2
-    starts = crossings(time, wave["start"], level)
-    stops = crossings(time, wave["stop"], level)
-    valids = crossings(time, wave["valid"], level)
-    words = sample_words(time, [wave[name] for name in CODES + OUTPUTS], valids + PERIOD / 2, level)
-    found = interval_figures(starts, stops, valids, words, PERIOD, LSB)
-    hits = np.concatenate([starts, stops])
-    found["unlocked_hits"] = int(np.sum(np.interp(hits, time, wave["locked"]) < level))
-    found["span_ns"] = time[-1] * 1e9
-    return found, words, np.round((stops - starts) / LSB)
+    time, wave = load_wrdata(path, NAMES)
+    return interval_run(time, wave, PERIOD, LSB, GAP, np.median(wave["vdda"]) / 2)
 
 
 def main():
     try:
-        found, words, expected = figures(Path(os.environ["SIGNOFF_DIR"]) / "intervals.dat")
+        found = figures(Path(os.environ["SIGNOFF_DIR"]) / "intervals.dat")
     except (KeyError, OSError, ValueError) as error:
         print(f"intervals_post: {error}", file=sys.stderr)
-        for name in ("error_lsb", "slips", "latency_cycles"):
+        for name in FIGURES:
             print(f"{name} = {FAILED}")
         return 1
-    for index, (word, size) in enumerate(zip(words, expected)):
-        print(f"pair {index}: {size:.0f} LSB read {word}")
-    if found["unlocked_hits"]:
-        # a hit taken while the DLL was not locked says nothing of the converter
-        print(f"intervals_post: LOCKED low at {found['unlocked_hits']} hits", file=sys.stderr)
-        found["error_lsb"] = FAILED
+
+    for index, (size, result, rung) in enumerate(zip(found["expected"], found["results"], found["rung"])):
+        print(f"pair {index}: {size:.0f} LSB read {result}{' (second edges)' if rung else ''}")
     print(f"span_ns = {found['span_ns']:.1f}")
+    if found["locked_ns"] is not None:
+        print(f"locked_ns = {found['locked_ns']:.1f}")
+        print(f"first_hit_cycles = {found['first_hit_cycles']:.2f}")
+    if len(found["hit_gap_cycles"]):
+        print(f"hit_gap_min_cycles = {np.min(found['hit_gap_cycles']):.2f}")
+        print(f"hit_gap_max_cycles = {np.max(found['hit_gap_cycles']):.2f}")
     print(f"unlocked_hits = {found['unlocked_hits']}")
+    print(f"second_edges = {found['second_edges']}")
+    print(f"ringing_inputs = {found['ringing_inputs']}")
+
+    # A hit taken while the DLL is unlocked says nothing of the converter
+    if found["unlocked_hits"]:
+        print(f"intervals_post: LOCKED low at {found['unlocked_hits']} hits", file=sys.stderr)
+        for name in FIGURES:
+            found[name] = FAILED
+    if found["second_edges"] != found["ringing_inputs"]:
+        print(f"intervals_post: only {found['second_edges']} of {found['ringing_inputs']} second edges "
+              "reached the logic", file=sys.stderr)
+        found["second_edge_error_lsb"] = FAILED
+
     print(f"error_lsb = {found['error_lsb']:.0f}")
-    print(f"slips = {found['slips']}")
+    print(f"slips = {found['slips']:.0f}")
     print(f"latency_cycles = {found['latency_cycles']:.2f}")
+    if found["second_edge_error_lsb"] is not None:
+        print(f"second_edge_error_lsb = {found['second_edge_error_lsb']:.0f}")
     return 0
 
 

@@ -68,34 +68,22 @@ xout_neg neg vss output_load
 xout_locked locked vss output_load
 
 * WINDOW AFTER LOCK
-* The hit sources are parked 1 us late (td). The run stops when LOCKED rises, and the
-* 100 ns window and its hits are delayed by the whole number of periods that opens the
-* window at least one period after it. A run whose LOCKED never rises has no hits and
-* prints 999.
+* The 100 ns window opens at 72 ns as written and moves with the hits, at least one
+* period after LOCKED. A run whose LOCKED never rises has no hits and prints 999.
+.csparam period = {period}
+.csparam first_hit = 72n
+.csparam hit_lead = {period}
+.csparam hits_span = 100n
 .csparam run_end = {span + 400n}
 .options klu reltol=3e-3
 .tran 50p {span + 400n}
 .control
 set num_threads=1
 save i(vdda) i(vddd) v(locked) v(vdda) v(valid)
-stop when v(locked) > 0.8
-run
-let t_lock = time[length(time) - 1]
-let delay = 4n * ceil((t_lock + 4n - 72n) / 4n)
-if delay < 0 or t_lock > run_end - 1n
-  let delay = 0
-end
+.include hits_after_lock.inc
 let w0 = 72n + delay
 let w1 = 172n + delay
 let t_hit = 141.7n + delay
-* resume only a stopped run; resuming a finished one runs it again from the start
-if t_lock < run_end - 1n
-  delete all
-  alter @vstart[td] = delay
-  alter @vstop[td] = delay
-  stop when time > $&w1
-  resume
-end
 meas tran analog_ma avg i(vdda) from=$&w0 to=$&w1
 meas tran logic_ma avg i(vddd) from=$&w0 to=$&w1
 meas tran locked_at_hit find v(locked) at=$&t_hit

@@ -217,7 +217,7 @@ in it (findings 21 to 25). The numbers follow that review.
        closed from the accepted edge until the channel is armed again (3 to 4
        cycles); the START front is held from its detect.
      - Logic testbench: a second edge on each channel from 0.1 to 18 ns in 100 ps
-       steps and four-edge bursts in every bin; second_edge bench at tt.
+       steps and four-edge bursts in every bin; interval set 1 at tt.
    * - 21
      - LOCKED after 16 decisions at one decision every four cycles would need 64
        cycles.

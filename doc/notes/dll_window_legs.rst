@@ -92,9 +92,8 @@ With vbp held as well, at the means of the lock run's last 80 ns (vctrl 0.6688 V
 0.6130 V), the line started within 5 ps and LOCKED rose at 216 ns, 49 cycles after the
 release, still after the bench's first hits at 135 ns.
 
-The benches that take results (intervals, second_edge, power) now stop when LOCKED
-rises and delay their hit sources by the whole number of periods that puts the first
+The benches that take results (intervals and power, through the control commands
+they share in ``benches/hits_after_lock.inc``) now stop when LOCKED rises and delay their hit sources by the whole number of periods that puts the first
 hit two periods after it (one period for the power window), so every hit keeps its
 phase against the reference and no run waits longer than its lock needs. A run whose
-LOCKED never rises keeps its hits where they are written, before any lock, and prints
-its failing figure.
+LOCKED never rises has no hits and prints its failing figure.

@@ -38,7 +38,7 @@ Limits of the rule
   flag's clock-to-Q and the NOR. The first pulse at the gate must stay high until
   then, or a second edge that follows quickly can still be taken. The receiver
   narrows a pulse by about 0.6 ns at tt (the clock's 2 ns high time comes out as
-  1.38 ns), so the shortest first pulse in the second_edge bench (1.5 ns at the pin)
+  1.38 ns), so the shortest first pulse in interval set 1 (1.5 ns at the pin)
   leaves about 0.9 ns at the gate.
 - An edge that arrives as ``armed`` rises can leave the gate's latch metastable for
   that edge. This is the same hazard the flag had at its reset release before the
@@ -54,8 +54,10 @@ second START, 48.4 from the first), because the second edge overwrote the patter
 and the captured counter bits of a stamp whose cycle count was already running.
 The logic testbench now sweeps a second edge on each channel in 100 ps steps from
 100 ps to 18 ns, and bursts of four edges, and the earlier RTL fails 258 of those
-cases. The second_edge bench shows the rule once on transistors at tt, where both
-pairs read exactly (48 and 20 LSB) with all four second edges at the logic's inputs.
+cases. A separate second_edge bench then showed the rule once on transistors at tt,
+where both pairs read exactly (48 and 20 LSB) with all four second edges at the
+logic's inputs. The same two pairs now ring inside interval set 1, whose post script
+prints their worst error as ``second_edge_error_lsb`` (``interval_packing.rst``).
 
 Synthesis of the START register
 -------------------------------
