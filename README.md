@@ -50,9 +50,9 @@ figures below are from single runs.
 | Lock at slow, cold (stretch) | at most 100 cycles | 72 | ss_cold | met |
 | Tap DNL (taps, 20 samples) | at most 0.25 LSB | 0.0564 LSB worst (sample 10) | tt | met |
 | Tap INL (taps, 3 sigma of 20) | at most 0.5 LSB | 0.166 LSB | tt | met |
-| Conversion error (intervals) | at most 1 LSB | 0 LSB in sets 1 and 3 at tt and set 1 at ff_cold, LOCKED high at every hit | tt, ff_cold | met where run |
-| Latency (intervals) | at most 4 cycles | 2.96 and 3.21 cycles (tt), 2.87 (ff_cold) | tt, ff_cold | met where run |
-| Second edge inside the busy time (second_edge) | at most 1 LSB | 0 LSB, four second edges | tt | met |
+| Conversion error (intervals) | at most 1 LSB | 0 LSB over the six intervals of set 1, LOCKED high at every hit; set 2 not run yet | tt | met where run |
+| Latency (intervals) | at most 4 cycles | 3.46 cycles (set 1) | tt | met where run |
+| Second edge inside the busy time (intervals set 1) | at most 1 LSB | 0 LSB, four second edges at the logic | tt | met |
 | Trim residual (trim) | at most 0.25 LSB | 0.150 LSB, 0 decode failures | tt | met |
 | Power (power) | at most 2.0 mW | 1.925 mW (1.254 analog, 0.671 logic), LOCKED high at the hit | tt | met |
 | Tracking pulse at the pump (pump_pulse) | at least 150 ps | 521.7 ps | tt | met |
@@ -121,7 +121,8 @@ loaded with eight runs at once, so they overstate a quieter run. The twelve inte
 runs come to about 250 CPU-minutes, and the whole sign-off to about 510, which is
 above the plan's 480. The lock runs (600 ns each) and the trim bench exceed the plan's
 25 CPU-minutes a run. With six runs at once CI needs about 90 minutes on this 8-core
-machine. The logic testbench and pytest take seconds.
+machine. On this circuit one packed interval run (set 1 at tt, 483 ns) took 53.2
+CPU-minutes, 31 of them before LOCKED rose. The logic testbench and pytest take seconds.
 
 The per-bench time is ngspice's own report of its analyses (`python3 tools/bench_cpu.py`,
 which CI prints at its end); loading the models comes on top.
