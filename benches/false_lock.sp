@@ -39,7 +39,7 @@ xcontrol clk_dll rst_n early d4 d6 d8 d10 d12 d14 d15 up dn acq wide locked vddd
 .tran 50p {span}
 .control
 set num_threads=1
-save v(s0) v(s16) v(vctrl) v(locked) v(vdda) v(up) v(dn) v(acq) v(vbp)
+save v(s0) v(s4) v(s8) v(s12) v(s16) v(vctrl) v(locked) v(vdda) v(up) v(dn) v(acq) v(vbp)
 * The run ends 35 cycles after LOCKED rises, or at the end of the span without it.
 stop when v(locked) > 0.9
 run
@@ -51,7 +51,7 @@ if stopped_at < 849n
   stop when time > $&tail_end
   resume
 end
-wrdata false_lock.dat v(s0) v(s16) v(vctrl) v(locked) v(vdda) v(up) v(dn) v(acq) v(vbp)
+wrdata false_lock.dat v(s0) v(s4) v(s8) v(s12) v(s16) v(vctrl) v(locked) v(vdda) v(up) v(dn) v(acq) v(vbp)
 rusage
 .endc
 .end

@@ -10,13 +10,13 @@ from measure.waveform import crossings, load_wrdata  # noqa: E402
 
 PERIOD = 4e-9
 FAILED = 1e6
+TAPS = ["s0", "s4", "s8", "s12", "s16"]
 
 
-def figures(path, release, fast_at_release=True):
-    time, wave = load_wrdata(path, ["s0", "s16", "vctrl", "locked", "vdda", "up", "dn", "acq", "vbp"])
+def figures(path, release):
+    time, wave = load_wrdata(path, TAPS + ["vctrl", "locked", "vdda", "up", "dn", "acq", "vbp"])
     level = np.median(wave["vdda"]) / 2
-    found = lock_figures(crossings(time, wave["s0"], level), crossings(time, wave["s16"], level), PERIOD, release,
-                         fast_at_release=fast_at_release)
+    found = lock_figures([crossings(time, wave[tap], level) for tap in TAPS], PERIOD, release)
     raised = crossings(time, wave["locked"], level)
     found["locked_cycles"] = (raised[0] - release) / PERIOD if len(raised) else None
     found["locked_at_end"] = int(wave["locked"][-1] > level)
@@ -26,14 +26,13 @@ def figures(path, release, fast_at_release=True):
 
 
 def main():
-    # the waveform file's stem, the reset release in ns as the deck sets them, and
-    # "empty" where no reset pull-up makes the line fully on before the release
-    if len(sys.argv) not in (3, 4) or (len(sys.argv) == 4 and sys.argv[3] != "empty"):
-        print("usage: lock_post.py STEM RELEASE_NS [empty]", file=sys.stderr)
+    # the waveform file's stem and the reset release in ns, as the deck sets them
+    if len(sys.argv) != 3:
+        print("usage: lock_post.py STEM RELEASE_NS", file=sys.stderr)
         return 2
-    stem, release, fast = sys.argv[1], float(sys.argv[2]) * 1e-9, len(sys.argv) == 3
+    stem, release = sys.argv[1], float(sys.argv[2]) * 1e-9
     try:
-        found = figures(Path(os.environ["SIGNOFF_DIR"]) / f"{stem}.dat", release, fast)
+        found = figures(Path(os.environ["SIGNOFF_DIR"]) / f"{stem}.dat", release)
     except (KeyError, OSError, ValueError) as error:
         print(f"lock_post: {error}", file=sys.stderr)
         for name in ("lock_cycles", "phase_error_ps", "peak_error_ps"):

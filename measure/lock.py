@@ -1,33 +1,24 @@
 import numpy as np
 
 
-def line_delays(launch, arrival, period, fast_from=None):
-    """Delay of each tap 16 edge from the tap 0 edge that launched it, and the count of
-    launched edges that never arrived.
+def line_delays(launch, arrival, period):
+    """Delay of each tap 16 edge from the tap 0 edge that launched it, paired by count,
+    and the count of launched edges that never arrived.
 
-    Without fast_from the line holds no edge at the start of the run. With it, the line
-    is shorter than a period at that time (a reset pull-up has made it fully on), so
-    the first edge at tap 16 after fast_from belongs to the last tap 0 edge before it,
-    and earlier edges are left out. Edges can't overtake one another, so from there the
-    k-th arrival belongs to the k-th launch until the line loses a pulse. A lost pulse pairs every later arrival with a launch one period too early,
-    which shows as the delay growing by about a period from one edge to the next. A
-    line that slows down moves far less than half a period in a cycle, so such a jump
-    is taken as lost pulses and the pairing is moved on by their number.
+    The line must hold no edge at the start of the run and lose none before its first
+    arrival. Edges can't overtake one another, so the k-th arrival belongs to the k-th
+    launch until the line loses a pulse. A lost pulse pairs every later arrival with a
+    launch one period too early, which shows as the delay growing by about a period from
+    one edge to the next. A line that slows down moves far less than half a period in a
+    cycle, so such a jump is taken as lost pulses and the pairing is moved on by their
+    number. A line that may swallow edges before its first arrival needs follow_line.
     """
     launch, arrival = np.asarray(launch, float), np.asarray(arrival, float)
     if len(launch) < 2 or len(arrival) < 2:
         raise ValueError(f"too few edges to measure the line ({len(launch)} launched, {len(arrival)} arrived)")
-    first = 0
-    if fast_from is not None:
-        arrival = arrival[arrival > fast_from]
-        if len(arrival) < 2:
-            raise ValueError("too few tap 16 edges after the line was made fully on")
-        first = int(np.searchsorted(launch, arrival[0])) - 1
-        if first < 0:
-            raise ValueError("the first tap 16 edge comes before any tap 0 edge")
     times, delays, lost = [], [], 0
     for number, edge in enumerate(arrival):
-        index = first + number + lost
+        index = number + lost
         if index >= len(launch):
             raise ValueError(f"tap 16 edge at {edge:.4g} s has no tap 0 edge left to launch it")
         delay = edge - launch[index]
@@ -43,6 +34,42 @@ def line_delays(launch, arrival, period, fast_from=None):
         times.append(launch[index])
         delays.append(delay)
     return np.array(times), np.array(delays), int(lost)
+
+
+def follow_line(taps, period):
+    """Follow every edge out of the line back to the tap 0 edge that launched it.
+
+    taps holds the rising edges at tap 0, at each saved tap along the line and at the
+    last tap, in line order. Each section's edge is paired with the latest edge into
+    the section before it, which is right while every section is shorter than a period
+    (a line below four periods, saved at taps 4, 8 and 12). A pulse swallowed anywhere
+    in the line, before the first arrival or after it, then leaves its launch unpaired.
+    Returns the launch time and delay of each edge out of the line, and the count of
+    launches that never arrived, among those older than the last launch that did.
+    """
+    taps = [np.asarray(edges, float) for edges in taps]
+    if len(taps) < 2 or len(taps[0]) < 2 or len(taps[-1]) < 2:
+        raise ValueError(f"too few edges to follow the line ({[len(edges) for edges in taps]} a tap)")
+    source = np.arange(len(taps[0]))
+    for number in range(1, len(taps)):
+        upstream, edges = taps[number - 1], taps[number]
+        if np.any(np.diff(edges) <= 0):
+            raise ValueError(f"the edges at saved tap {number} are not in time order")
+        index = np.searchsorted(upstream, edges) - 1
+        if np.any(index < 0):
+            raise ValueError(f"an edge at saved tap {number} comes before any edge into its section")
+        if np.any(np.diff(index) == 0):
+            raise ValueError(f"section {number} passes two edges for one edge in")
+
+        # a section longer than a period reads one period short, and the reading jumps
+        # up by nearly a period as the section comes back below a period
+        section = edges - upstream[index]
+        if np.any(np.diff(section) > period / 2):
+            raise ValueError(f"section {number} grows by more than half a period in one edge")
+        source = source[index]
+
+    launch = taps[0][source]
+    return launch, taps[-1] - launch, int(source[-1] + 1 - len(source))
 
 
 def settled_from(errors, limit, window=8, hold=16):
@@ -62,16 +89,23 @@ def settled_from(errors, limit, window=8, hold=16):
     return first + window - 1
 
 
-def lock_figures(launch, arrival, period, release, limit=15e-12, fast_at_release=False):
-    """Figures of a lock run as a dict.
+def lock_figures(taps, period, release, limit=15e-12):
+    """Figures of a lock run as a dict, from the rising edges at tap 0, the saved taps
+    along the line and the last tap (see follow_line).
 
-    cycles: reference cycles from reset release to lock, None without lock.
-    phase_ps: magnitude of the mean line delay less one period after lock, None
-    without lock. peak_ps: largest magnitude of a single edge's error after lock,
-    None without lock. lost: launched edges that never reached tap 16. With
-    fast_at_release the line is shorter than a period at the release.
+    Only edges out of the line after the release count. cycles: reference cycles from
+    the release to lock, None without lock. phase_ps: magnitude of the mean line delay
+    less one period after lock, None without lock. peak_ps: largest magnitude of a
+    single edge's error after lock, None without lock. lost: launches from the release
+    on that never reached the last tap.
     """
-    times, delays, lost = line_delays(launch, arrival, period, release if fast_at_release else None)
+    taps = [np.asarray(edges, float) for edges in taps]
+    times, delays, _ = follow_line(taps, period)
+    after_release = taps[-1] > release
+    times, delays = times[after_release], delays[after_release]
+    if len(times) == 0:
+        raise ValueError("no edge came out of the line after the release")
+    lost = int(np.sum((taps[0] >= release) & (taps[0] <= times[-1])) - np.sum(times >= release))
     errors = delays - period
     start = settled_from(errors, limit)
     if start is None:
