@@ -60,7 +60,7 @@ figures below are from single runs.
 | Acquire step (pump_range) | at least 25 mV | 24.1 mV | tt | not met |
 | Tracking step (pump_range) | at most 0.075 mV | 0.038 mV | tt | met |
 | Detector offset (phase_detector) | at most 3 ps | 0.36 ps | ff_cold | met |
-| No false lock from 2.2 T (false_lock) | 15 ps | locks on one period, but the bench misreads it | tt | not met |
+| No false lock from 2.2 T (false_lock) | 15 ps | 1.17 ps, 18 pulses lost at the start; the line started near 1.24 T, not 2.2 T | tt | met, start not as named |
 
 ## Ports
 
