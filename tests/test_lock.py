@@ -33,8 +33,8 @@ def line(errors, start=2e-9, lost=None):
     return taps
 
 
-def post_run(path, release="10"):
-    return subprocess.run([sys.executable, str(ROOT / "benches" / "lock_post.py"), "lock", release],
+def post_run(path):
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "lock_post.py"), "lock", "10"],
                           capture_output=True, text=True, env={**os.environ, "SIGNOFF_DIR": str(path)})
 
 
