@@ -36,7 +36,7 @@ vhold hold 0 pwl(0 1 {release} 1 {release + 10p} 0)
 xcontrol clk_dll rst_n early d4 d6 d8 d10 d12 d14 d15 up dn acq wide locked vddd vss dll_control
 
 .options klu reltol=3e-3
-.tran 50p {span}
+.tran 10p {span}
 .control
 set num_threads=1
 save v(s0) v(s16) v(vctrl) v(locked) v(vdda) v(up) v(dn) v(acq) v(vbp)

@@ -109,7 +109,7 @@ xtwinload16b r16 vdda vss sampler_input
 cwr16 r16 vss 5f
 
 .options klu reltol=1e-4
-.tran 50p 150n
+.tran 10p 150n
 .control
 set num_threads=1
 save v(s0) v(s16) v(r0) v(r16) v(vctrl) v(vdda) v(up) v(dn) v(acq) v(xpump.up_n) v(xpump.dn_t)
