@@ -227,6 +227,201 @@ What the runs do not show:
   0.7 ps a decision. ff_cold and ss_hot raised LOCKED at 19.0 and 18.3 cycles, and
   ss_hot dropped it once.
 
+Lock rows at the other corners
+------------------------------
+
+This section fills the cells of the lock table above that are marked not run. We ran
+the comparison at ss_hot, ss_cold and ff_cold on the same circuit (commit 28d2613,
+schematic), with ``signoff sim`` from a scratch configuration and copies of
+``benches/lock.sp`` that are not committed. Run names below are those scratch
+runs. Phase errors are in ps, positive for a long line, and the line delay is the
+period (4000 ps) plus the error.
+
+The warm-start deck is the one described above. We ran the ss_hot 50 ps warm start
+again first (run ss_hot_50), measured with ``measure.lock.line_delays`` and
+``measure.detector.decisions``, and it gave the figures of the table above exactly:
+decision 0.04 ps with 9 of 33 readings on the wrong side, mean 0.27 ps, LOCKED at 18.3
+cycles and dropped once. The settled cycles are the tap 0 edges from 8 cycles after
+the release to the end, 33 at every corner. Where several thresholds leave the same
+number of readings on the wrong side, we take the one that splits them most evenly.
+
+The warm start does not work at ss_hot below 50 ps. At 20 ps the line came out of the
+release 33 ps short, reached 36.6 ps short while vbp settled, and was still 34.3 ps
+short after 41 cycles, with every reading short, so it gives no decision point (run
+ss_hot_20). The detector changes its decision at ss_hot with vctrl 6.5 to 7.5 mV below
+the 50 ps level (0.6936 V at 20 ps, 0.6928 V at 10 ps, 0.6926 V at 5 ps, with vbp held
+at 0.5319 V), against about 3 mV at tt. We therefore used the ramp at ss_hot, and at
+ff_cold as the earlier rows did. Our ramp deck holds the logic in reset and vbp at its
+level for the whole run. It starts vctrl at the 50 ps level less an offset (chosen to
+start 4 to 25 ps short), lowers it by 0.1 mV a cycle from 20.6 ns, and stops three
+cycles after the first edge read long, at every ceiling. That lengthens the line by
+0.64 to 0.66 ps a cycle at ss_hot and ff_cold (0.94 ps at ss_hot at 50 ps) and 1.2 ps
+at tt, so the resolution is half that either way. A first ss_hot 20 ps ramp from 1.8 mV below the level was still
+5.2 ps short after 40 cycles and is not used (run ss_hot_20r).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, ceiling
+     - Run
+     - Decision point
+     - Mean error, line delay
+     - Against 5 ps
+     - CPU (s), span (ns)
+   * - ss_hot, 50 ps
+     - ss_hot_50 (warm)
+     - 0.04 (9 of 33 on the wrong side)
+     - 0.27, 4000.27
+     - +0.03
+     - 277, 185
+   * - ss_hot, 50 ps
+     - ss_hot_50r (ramp)
+     - -0.44 +- 0.33
+     -
+     - -0.45
+     - 204, 145
+   * - ss_hot, 20 ps
+     - ss_hot_20r2 (ramp)
+     - -0.20 +- 0.34
+     -
+     - -0.21
+     - 345, 129
+   * - ss_hot, 10 ps
+     - ss_hot_10r (ramp)
+     - 0.03 +- 0.33
+     -
+     - +0.02
+     - 650, 145
+   * - ss_hot, 5 ps, reltol 1e-4
+     - ss_hot_5r (ramp)
+     - 0.01 +- 0.33
+     -
+     -
+     - 1312, 153
+   * - ss_cold, 50 ps
+     - ss_cold_50 (warm)
+     - 0.08 (12 of 33 on the wrong side)
+     - 0.10, 4000.10
+     - -0.26 (mean +0.09)
+     - 348, 185
+   * - ss_cold, 20 ps
+     - ss_cold_20 (warm)
+     - 0.28 (8 of 33 on the wrong side)
+     - 0.22, 4000.22
+     - -0.06 (mean +0.21)
+     - 485, 185
+   * - ss_cold, 10 ps
+     - ss_cold_10 (warm)
+     - -0.28 (8 of 33 on the wrong side)
+     - -0.32, 3999.68
+     - -0.62 (mean -0.33)
+     - 910, 185
+   * - ss_cold, 5 ps, reltol 1e-4
+     - ss_cold_5 (warm)
+     - 0.34 (9 of 33 on the wrong side)
+     - 0.01, 4000.01
+     -
+     - 1678, 185
+   * - ff_cold, 50 ps
+     - ff_cold_50r (ramp)
+     - none, see below
+     -
+     -
+     - 99, 44
+   * - ff_cold, 20 ps
+     - ff_cold_20r (ramp)
+     - 0.42 +- 0.33
+     -
+     - +0.21
+     - 239, 88
+   * - ff_cold, 10 ps
+     - ff_cold_10r (ramp)
+     - -0.09 +- 0.33
+     -
+     - -0.30
+     - 285, 60
+   * - ff_cold, 5 ps, reltol 1e-4
+     - ff_cold_5r (ramp)
+     - 0.21 +- 0.32
+     -
+     -
+     - 733, 88
+   * - tt, 20 ps
+     - tt_20r (ramp)
+     - 0.52 +- 0.58
+     -
+     - +0.79
+     - 155, 68
+   * - tt, 10 ps
+     - tt_10r (ramp)
+     - 0.70 +- 0.59
+     -
+     - +0.97
+     - 261, 68
+   * - tt, 5 ps, reltol 1e-4
+     - tt_5r (ramp)
+     - -0.27 +- 0.58
+     -
+     -
+     - 427, 57
+
+The 50, 20 and 10 ps runs use reltol 3e-3. At ss_cold every warm start raised LOCKED at
+18.4 cycles and kept it, because the ss_cold lock level hardly moves with the ceiling
+(vctrl ends at 0.8157 V at 50 ps and 0.8155 V at 5 ps). CPU is analysis time with
+three of these runs and one or two others sharing the machine.
+
+The last column is the decision point less that of the 5 ps run of the same corner and
+deck (warm start against warm start at ss_cold, ramp against ramp elsewhere, and the
+ss_hot warm start against the 5 ps ramp). A second ff_cold 10 ps ramp from 10 ps short
+(run ff_cold_10r2, 447 s, 100 ns) crossed at the same edges, so the start does not
+move the result.
+
+ss_hot and ss_cold hold the decision point within 0.7 ps of their converged runs at
+every ceiling, 50 ps included, and the ss_cold mean within 0.33 ps. Neither corner
+asks for a finer ceiling than 50 ps.
+
+ff_cold at 10 ps decides at -0.09 ps. Against the 5 ps ramp of the table above
+(2.68 +- 0.73) that is 2.77 ps off, inside 3 ps but with about 1 ps of resolution
+between the two runs. Against our own 5 ps ramp (0.21 +- 0.32) it is 0.30 ps off.
+
+The two ramp decks disagree at the fine ceilings. Ours reads 3.25 ps lower than the
+earlier one at tt at 5 ps, 2.47 ps lower at ff_cold at 5 ps and 2.03 ps lower at tt at
+10 ps, while at tt at 20 ps the two agree within 0.73 ps, inside their resolution of
+about 0.6 ps each. A faster ramp of 0.22 mV a cycle at ff_cold at 5 ps (run
+ff_cold_5f, 0.23 +- 0.70, 477 s, 60 ns) reads as the slow one, so the ramp rate is not
+the cause, and we did not find it. For this reason tt and ff_cold were also run at 20,
+10 and 5 ps with our deck, so that every corner is compared within one deck. There,
+every corner is within 1 ps of its converged run at 20 and 10 ps, and the worst is tt
+(+0.79 and +0.97 ps). At 50 ps our ff_cold ramps gave no single decision point (runs
+ff_cold_50r and ff_cold_50r2, the second 79 s for 33 ns). The detector read long at
++2.05 and +4.69 ps and short at +2.39 to +4.87 ps. The warm start
+of the table above (decision 7.9 ps) lies 7.7 ps from our 5 ps run, so 50 ps fails at
+ff_cold against either deck.
+
+What this means for the lock deck:
+
+- At 10 ps with reltol 3e-3 every lock corner is within 3 ps of a converged run,
+  against either deck's 5 ps runs. The worst figure is ff_cold's -2.77 ps against the
+  earlier 5 ps ramp, and against ours the worst corner is tt at +0.97 ps. The lock deck
+  stays at 10 ps, and relock and false_lock with it.
+- 20 ps fails only through the earlier 5 ps ramp at tt (-3.2 ps). Against our 5 ps
+  runs its worst corner is tt at +0.79 ps. The lock deck can move to 20 ps, at 60 to
+  70% of the CPU of 10 ps, once the 2.0 to 3.3 ps between the two decks' fine runs is
+  explained, and not before.
+- ss_hot needs the largest change of warm-start level at a fine ceiling. With vbp held,
+  its detector changes decision 7.3 mV below the 50 ps vctrl level at 10 ps, and the
+  warm start from the present level at 20 ps came out 33 ps short and moved less than
+  3 ps in 41 cycles. The new levels must be read from the 10 ps lock runs before the
+  warm-start benches move to a finer ceiling.
+
+What these runs do not show:
+
+- The mean phase error at ss_hot below 50 ps and at ff_cold and tt at every ceiling
+  below 50 ps, because the ramp gives the decision point only.
+- 14 ps, and the from-reset pair of reltol 1e-4 against 3e-3, were not run.
+- Each 5 ps reference is a single ramp or warm start, resolved to 0.3 ps (ss_hot,
+  ff_cold, ss_cold) or 0.6 ps (tt) either way.
+
 Cost
 ----
 
