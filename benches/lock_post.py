@@ -19,7 +19,10 @@ def figures(path, release):
     found = lock_figures([crossings(time, wave[tap], level) for tap in TAPS], PERIOD, release)
     raised = crossings(time, wave["locked"], level)
     found["locked_cycles"] = (raised[0] - release) / PERIOD if len(raised) else None
+    fallen = crossings(time, wave["locked"], level, rising=False)
     found["locked_at_end"] = int(wave["locked"][-1] > level)
+    # high from its first rise to the end of the run, with no fall between
+    found["locked_held"] = int(len(raised) > 0 and not np.any(fallen > raised[0]) and found["locked_at_end"] == 1)
     found["span_ns"] = time[-1] * 1e9
     found["vctrl_final"] = wave["vctrl"][-1]
     return found
@@ -35,8 +38,9 @@ def main():
         found = figures(Path(os.environ["SIGNOFF_DIR"]) / f"{stem}.dat", release)
     except (KeyError, OSError, ValueError) as error:
         print(f"lock_post: {error}", file=sys.stderr)
-        for name in ("lock_cycles", "phase_error_ps", "peak_error_ps"):
+        for name in ("lock_cycles", "phase_error_ps", "peak_error_ps", "locked_cycles"):
             print(f"{name} = {FAILED}")
+        print("locked_held = 0")
         return 1
     if found["cycles"] is None:
         print("lock_post: the phase error never settled within 15 ps", file=sys.stderr)
@@ -51,6 +55,7 @@ def main():
     print(f"peak_error_ps = {found['peak_ps'] if settled else FAILED:.2f}")
     print(f"locked_cycles = {found['locked_cycles'] if found['locked_cycles'] is not None else FAILED:.1f}")
     print(f"locked_at_end = {found['locked_at_end']}")
+    print(f"locked_held = {found['locked_held']}")
     print(f"vctrl_final = {found['vctrl_final']:.4f}")
     return 0
 

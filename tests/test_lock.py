@@ -181,7 +181,20 @@ def test_case_settles(tmp_path):
     assert found["phase_error_ps"] == pytest.approx(6, abs=0.2)
     assert found["peak_error_ps"] == pytest.approx(9, abs=0.2)
     assert found["locked_cycles"] == pytest.approx(35, abs=0.1)
+    assert found["locked_held"] == 1
     assert found["lost_pulses"] == 0
+
+
+def test_case_dropped_lock_is_not_held(tmp_path):
+    found = post("lock_dropped", tmp_path)
+    assert found["locked_cycles"] == pytest.approx(35, abs=0.1)
+    assert found["locked_held"] == 0
+    assert found["phase_error_ps"] == pytest.approx(6, abs=0.2)
+
+
+def test_case_never_locked_is_not_held(tmp_path):
+    found = post("lock_never_locked", tmp_path)
+    assert found["locked_held"] == 0 and found["locked_cycles"] >= 1e6
 
 
 def test_case_never_locked_fails(tmp_path):
@@ -239,3 +252,4 @@ def test_missing_file_fails(tmp_path):
     result = post_run(tmp_path)
     assert result.returncode != 0
     assert "lock_cycles = 1000000" in result.stdout
+    assert "locked_held = 0" in result.stdout

@@ -29,6 +29,15 @@ def square(time, rises, high):
     return value
 
 
+def locked_wave(time, locked_at, dropped, end):
+    """LOCKED high from locked_at to the end, low between the two times of dropped."""
+    if locked_at is None:
+        return np.zeros_like(time)
+    if dropped is None:
+        return square(time, [locked_at], end)
+    return square(time, [locked_at], dropped[0] - locked_at) + square(time, [dropped[1]], end)
+
+
 def tap_edges(errors, lost):
     """Rising edges at each saved tap for a line one period plus errors long.
 
@@ -43,19 +52,21 @@ def tap_edges(errors, lost):
     return edges
 
 
-def write(name, errors, locked_at=None, lost=None, taps=TAPS):
+def write(name, errors, locked_at=None, lost=None, taps=TAPS, dropped=None):
     edges = tap_edges(errors, lost or {})
     end = max(tap[-1] for tap in edges) + 2 * PERIOD
     highs = [PERIOD / 2 - NARROWING * number for number in range(len(SECTIONS))]
     breaks = [0.0, end] + [edge + offset for tap, high in zip(edges, highs) for edge in tap for offset in (0, high)]
     if locked_at is not None:
         breaks.append(locked_at)
+    if dropped is not None:
+        breaks.extend(dropped)
     breaks = np.array(breaks)
     time = np.unique(np.round(np.concatenate([breaks - RAMP, breaks + RAMP]).clip(0, end) / 1e-14)) * 1e-14
     waves = {tap: square(time, tap_edges_at, high) for tap, tap_edges_at, high in zip(TAPS, edges, highs)}
     waves.update({
         "vctrl": np.full_like(time, 0.7),
-        "locked": square(time, [] if locked_at is None else [locked_at], end),
+        "locked": locked_wave(time, locked_at, dropped, end),
         "vdda": np.full_like(time, VDD),
         "up": np.zeros_like(time), "dn": np.zeros_like(time), "acq": np.zeros_like(time),
         "vbp": np.full_like(time, 0.9),
@@ -75,6 +86,8 @@ def main():
     write("lock_settles", approach + settled, locked_at=150e-9)
     write("lock_never_locked", approach + settled)
     write("lock_hunting", [60e-12 * (-1) ** (k // 3) + 30e-12 for k in range(60)], locked_at=150e-9)
+    # LOCKED falls at 180 ns and rises again at 200 ns
+    write("lock_dropped", approach + settled, locked_at=150e-9, dropped=(180e-9, 200e-9))
     write("lock_limit_cycle", approach + [40e-12 * (1 if k % 4 < 2 else -1) for k in range(40)], locked_at=150e-9)
 
     # LOST PULSES
