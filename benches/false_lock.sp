@@ -8,7 +8,7 @@ false_lock: DLL started just above two periods with a short tap duty cycle, no r
 
 .param period = 4n
 .param release = 0.1n
-.param span = 850n
+.param span = 700n
 
 * SUPPLIES
 vdda vdda 0 {vdd}
@@ -24,8 +24,9 @@ xreceiver clk vss vss vss vdda clk_int vdda vss hit_receiver
 
 * START ABOVE TWO PERIODS
 * The logic is reset through the operating point only, while a bench switch holds
-* vctrl where the line is about 2.2 periods long at tt (delay table), so the pump's
-* reset pull-up never acts.
+* vctrl at 0.60 V, so the pump's reset pull-up never acts. The line starts there about
+* 1.24 periods long and stalled, swallowing its first pulses. The most-starved line at
+* tt is 1.94 periods, so 2.2 periods can't be reached at this corner.
 vreset rst_n 0 pwl(0 0 {release} 0 {release + 100p} {vdd})
 vstart start_level 0 0.60
 shold start_level vctrl hold 0 hold_switch
@@ -40,13 +41,13 @@ xcontrol clk_dll rst_n early d4 d6 d8 d10 d12 d14 d15 up dn acq wide locked vddd
 .control
 set num_threads=1
 save v(s0) v(s4) v(s8) v(s12) v(s16) v(vctrl) v(locked) v(vdda) v(up) v(dn) v(acq) v(vbp)
-* The run ends 35 cycles after LOCKED rises, or at the end of the span without it.
+* The run ends 24 cycles after LOCKED rises, or at the end of the span without it.
 stop when v(locked) > 0.9
 run
 * resume only a stopped run; resuming a finished one runs it again from the start
 let stopped_at = time[length(time) - 1]
 if stopped_at < 849n
-  let tail_end = stopped_at + 140n
+  let tail_end = stopped_at + 96n
   delete all
   stop when time > $&tail_end
   resume

@@ -8,9 +8,9 @@ lock: DLL from reset, line and bias, detector, pump and DLL control as transisto
 
 .param period = 4n
 .param release = 10n
-* 125 cycles after the release, LOCKED at cycle 100 and its tail. At the 20 ps ceiling
-* an 1100 ns run outlasted the bench's 60-minute limit on a shared machine.
-.param span = 510n
+* 162 cycles after the release, so that a LOCKED as late as cycle 138 still shows its
+* 24-cycle tail
+.param span = 660n
 
 * SUPPLIES
 vdda vdda 0 {vdd}

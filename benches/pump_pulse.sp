@@ -41,8 +41,8 @@ xpump up dn acq wide vdda itrk vctrl vdda vss charge_pump
 * The product's control netlist forms the pulses from the taps. Its early input comes
 * from the bench instead of the detector, low (line sped up) in the first burst and
 * high in the second. Each burst leaves reset for about 11 cycles, which holds four
-* decisions at the tracking step and no fifth, at which the step would double, and the
-* control is held in reset between bursts so that the line settles.
+* decisions at the tracking step, well short of the eight at which it would double, and
+* the control is held in reset between bursts so that the line settles.
 vreset rst_n 0 pwl(0 0 {release} 0 {release + 100p} {vdd} 48n {vdd} 48.1n 0 62n 0 62.1n {vdd} 108n {vdd} 108.1n 0)
 vearly early_src 0 pwl(0 0 48n 0 48.1n {vdd})
 xearly early_src vss vss vdda vdda bench_early sky130_fd_sc_hd__buf_1

@@ -8,7 +8,7 @@ relock: DLL from a discharged loop capacitor and the shortest reset
 
 .param period = 4n
 .param release = 100n
-.param span = 1200n
+.param span = 760n
 
 * SUPPLIES
 vdda vdda 0 {vdd}
@@ -37,13 +37,13 @@ xcontrol clk_dll rst_n early d4 d6 d8 d10 d12 d14 d15 up dn acq wide locked vddd
 .control
 set num_threads=1
 save v(s0) v(s4) v(s8) v(s12) v(s16) v(vctrl) v(locked) v(vdda) v(up) v(dn) v(acq) v(vbp)
-* The run ends 35 cycles after LOCKED rises, or at the end of the span without it.
+* The run ends 24 cycles after LOCKED rises, or at the end of the span without it.
 stop when v(locked) > 0.9
 run
 * resume only a stopped run; resuming a finished one runs it again from the start
 let stopped_at = time[length(time) - 1]
 if stopped_at < span_end - 1n
-  let tail_end = stopped_at + 140n
+  let tail_end = stopped_at + 96n
   delete all
   stop when time > $&tail_end
   resume

@@ -23,10 +23,11 @@ module dll_control (
   logic       up_en, dn_en, end8, end10, end14, whole, stop_tap, hold;
   logic       decide;
   logic [1:0] gap;                  // cycles to wait before the next decision
-  logic [1:0] run;                  // decisions in one direction, less one
+  logic [2:0] run;                  // decisions in one direction, less one
   logic [1:0] lock_count;           // decisions at the tracking step, less one
   logic       climb;                // enough decisions in one direction to double the step
   logic       reversed;             // a reversal since the window was entered
+  logic       reversed_now;         // the same, counting this decision
   logic [3:0] step, step_next;      // rungs 0-3 tracking, 4-6 window legs, 7-10 acquire current
   logic [1:0] on_time;              // 2, 4, 8 or 16 sixteenths
 
@@ -58,10 +59,11 @@ module dll_control (
   assign alive = toggle_sync ^ toggle_last;
 
   // DECISION CADENCE
-  // Rungs 0 to 3 decide every second cycle, where an overshoot of two decisions is a few
-  // picoseconds. The upper rungs decide every fourth, because vbp's lag lets a
-  // correction reach the line only in part before the next decision, and deciding
-  // sooner hunts on the acquire rungs.
+  // The window legs (rungs 4 to 6) decide every fourth cycle, because vbp follows the
+  // tracking current with a lag of about three periods and a correction reaches the line
+  // only in part before the next decision. The acquire rungs, where the replica's
+  // acquisition legs shorten the lag to about a period, and the tracking rungs, where an
+  // overshoot of two decisions is a few picoseconds, decide every second cycle.
   assign decide = gap == 2'd0;
 
   // RANGE DETECTOR
@@ -73,15 +75,19 @@ module dll_control (
   assign slower = alive & (near ? early : (~tap4 & ~tap8 & ~tap6));
 
   // STEP LADDER
-  // Inside the window the step halves at each reversal and doubles after four decisions
-  // in one direction. Until the first reversal after the window was entered, the upper
-  // rungs double after two, so a line that enters far below lock (ss_hot) closes in
-  // fast. After it, vbp's lag can keep a correction arriving for two decisions, and
-  // doubling after two then hunts on the acquire rungs. Entering the window from
-  // acquisition starts at the acquire current for 2/16 of a period, because a whole
-  // acquire step there throws the line out again. A reversal on the acquire rungs drops
-  // two rungs, because rung 6 is only 1.3 times smaller than rung 7.
-  assign climb = (slower == last_slower) && ((step >= 4'd3 && !reversed) ? run >= 2'd1 : run == 2'd3);
+  // Inside the window the step halves at each reversal and doubles after a run of
+  // decisions in one direction: two on the upper rungs until the first reversal after
+  // the window was entered, so a line that enters far below lock (ss_hot) closes in
+  // fast, then four on the acquire rungs, six on the window legs and eight on the
+  // tracking rungs. A decision reaches the detector two decisions late, so shorter runs
+  // climb on answers that are already out of date. Entering the window from acquisition
+  // starts at the acquire current for 2/16 of a period, because a whole acquire step
+  // there throws the line out again. A reversal on the acquire rungs drops two rungs,
+  // because rung 6 is only 1.3 times smaller than rung 7, and so does one on rung 5,
+  // which shortens the walk down the window legs.
+  assign climb = (slower == last_slower) &&
+                 ((step >= 4'd3 && !reversed) ? run >= 3'd1 : (step <= 4'd3) ? run == 3'd7 : (step <= 4'd6) ? run == 3'd5 : run == 3'd3);
+  assign reversed_now = reversed | (slower != last_slower);
 
   always_comb begin
     step_next = step;
@@ -91,7 +97,7 @@ module dll_control (
       step_next = first ? 4'd0 : 4'd7;
     else if (decide) begin
       if (slower != last_slower)
-        step_next = (step >= 4'd7) ? step - 4'd2 : (step == 4'd0) ? 4'd0 : step - 4'd1;
+        step_next = (step >= 4'd7 || step == 4'd5) ? step - 4'd2 : (step == 4'd0) ? 4'd0 : step - 4'd1;
       else if (climb)
         step_next = (step == 4'd10) ? 4'd10 : step + 4'd1;
     end
@@ -143,35 +149,35 @@ module dll_control (
         up_en       <= !near && !first && !slower;
         dn_en       <= !near && !first && slower;
       end else begin
-        gap   <= !decide ? gap - 2'd1 : (step_next <= 4'd3) ? 2'd1 : 2'd3;
+        gap   <= !decide ? gap - 2'd1 : (step_next <= 4'd3 || step_next >= 4'd7) ? 2'd1 : 2'd3;
         up_en <= decide && !slower;
         dn_en <= decide && slower;
         if (decide) begin
           last_slower <= slower;
-          reversed    <= reversed | (slower != last_slower);
-          run         <= (slower != last_slower || climb) ? 2'd0 : run + 2'd1;
+          reversed    <= reversed_now;
+          run         <= (slower != last_slower || climb) ? 3'd0 : run + 3'd1;
         end
       end
     end
 
   // LOCK DETECT
-  // LOCKED rises after four consecutive decisions at the tracking step that include
-  // both directions. It falls only when the line leaves the window or the step climbs
-  // past rung 2, because a locked line can sit on one side for four decisions and
-  // double the step without moving more than a picosecond.
+  // LOCKED rises after four consecutive decisions on rungs 0 to 2 (the tracking current
+  // for 2, 4 and 8 sixteenths) that include both directions. It falls only when the line
+  // leaves the window or the step climbs past rung 3, which takes eight decisions in
+  // one direction on each tracking rung.
   always_ff @(posedge clk_dll or negedge rst_sync_n)
     if (!rst_sync_n) begin
       lock_count <= '0;
       seen_up    <= 1'b0;
       seen_dn    <= 1'b0;
       locked     <= 1'b0;
-    end else if (!near || !was_near || step_next > 4'd2) begin
+    end else if (!near || !was_near || step_next > 4'd3) begin
       lock_count <= '0;
       seen_up    <= 1'b0;
       seen_dn    <= 1'b0;
       locked     <= 1'b0;
     end else if (decide) begin
-      if (step_next != 4'd0) begin
+      if (step_next > 4'd2) begin
         lock_count <= '0;
         seen_up    <= 1'b0;
         seen_dn    <= 1'b0;
