@@ -1,0 +1,133 @@
+Window legs close the step ladder gap
+=====================================
+
+This describes the rework kept in history at commit 28d2613, not the current circuit.
+Its whole sign-off run would have taken about as long as CI may (see the end of this note),
+so it was not landed.
+
+``dll_step_gap.rst`` found LOCKED low because the ladder jumped twentyfold from its
+fourth rung (tracking current, 16/16 of a period) to its fifth (acquire current,
+2/16). The pump now has fifteen more tracking legs, switched in by a control output
+``wide``, and the ladder has eleven rungs: tracking current for 2, 4, 8 and 16
+sixteenths (rungs 0 to 3), sixteen tracking legs for 2, 4 and 8 sixteenths (rungs 4 to
+6), and the acquire current for 2, 4, 8 and 16 sixteenths (rungs 7 to 10). Each rung
+is about twice the one below. Entering the window from acquisition still starts at
+rung 7, the acquire current for 2/16 of a period. The legs are held off in the pump
+benches (pump_range, vctrl_leak), whose rows read the tracking and acquire paths.
+
+Lock runs from reset
+--------------------
+
+``signoff sim signoff/tuned_taps.toml lock --corner C --samples 0``, schematic, with
+the lock bench's span at 850 ns (1100 ns for the second ss_hot run). Cycles count from
+the reset release.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - lock_cycles
+     - Static error (ps)
+     - Peak error after lock (ps)
+     - LOCKED rose at (cycles)
+   * - tt
+     - 76
+     - 0.11
+     - 8.99
+     - 153.6
+   * - ss_cold
+     - 72
+     - 0.01
+     - 5.48
+     - 146.9
+   * - ff_cold
+     - 163
+     - 10.78
+     - 16.94
+     - 197.5
+   * - ss_hot, 850 ns
+     - no LOCKED in the run
+     - (settled within 0.3 ps from about 720 ns)
+     -
+     -
+   * - ss_hot, 1100 ns
+     - 157
+     - 0.67
+     - 21.2
+     - 216.8
+
+No pulse was lost at any corner. The lock bench now runs 1100 ns, so that the ss_hot
+run sees LOCKED; the runs that lock earlier stop 35 cycles after it.
+
+What is still open:
+
+- ss_hot is slow at both ends. Acquisition from vctrl at 1.62 V takes about 70
+  cycles, because the line's delay hardly moves with vctrl above 1 V and the acquire
+  current gives 12 mV a cycle there. The window then opens about 570 ps below lock,
+  and the walk up the ladder from rung 7 (four decisions, 16 cycles, on each rung)
+  takes another 55 cycles. The overshoot after the walk sets the 21.2 ps peak.
+- ff_cold settles where the bench measures the line about 9 ps long, and the loop's
+  own decisions go both ways there, so the detector's decision point and the bench's
+  measurement differ by that much. The phase_detector bench reads an offset of
+  0.36 ps at ff_cold with its ideal 2 ns wide inputs, and the rise times of s0 and s16
+  in the lock run are equal (75.4 and 75.9 ps, 20 to 80%), so neither explains it;
+  not yet found. Excursions of 8 ps about that point give the 16.94 ps peak.
+
+Attempt: window opened by tap 12 alone
+--------------------------------------
+
+To shorten the ss_hot walk, the window was opened by tap 12 alone instead of taps 12
+or 14 (a copy of the tree, lock bench at tt and ss_hot). tt entered the window at full
+acquire speed, vbp's lag carried the line out of it on the far side, and the loop
+hunted between acquiring up and down with 58 lost pulses and no lock; ss_hot did not
+lock in 850 ns either. Tap 14 stays.
+
+Warm starts
+-----------
+
+The whole-circuit benches hold vctrl at the corner's lock level until the reset
+release. At tt with the level of the lock run's last cycle (0.6695 V), the intervals
+sets read every result (0 slips, latency 2.96 to 3.28 cycles) but LOCKED was low at
+all eight hits of every set, and the power bench's hit found it low too. A scratch
+copy of the intervals bench run to 300 ns (saving vctrl, vbp and the taps) showed why:
+the line started 23 ps short and drifted for some 60 ns while vbp settled from 0.605
+to 0.611 V, and the loop then needed the lower rungs for the last few picoseconds.
+With vbp held as well, at the means of the lock run's last 80 ns (vctrl 0.6688 V, vbp
+0.6130 V), the line started within 5 ps and LOCKED rose at 216 ns, 49 cycles after the
+release, still after the bench's first hits at 135 ns.
+
+The benches that take results (intervals, second_edge, power) now stop when LOCKED
+rises and delay their hit sources by the whole number of periods that puts the first
+hit two periods after it (one period for the power window), so every hit keeps its
+phase against the reference and no run waits longer than its lock needs. A run whose
+LOCKED never rises keeps its hits where they are written, before any lock, and prints
+its failing figure.
+
+Sign-off run of commit 28d2613
+------------------------------
+
+``.ci/run`` on a clean clone of commit 28d2613 (empty HOME, six runs at once), started
+at 02:35. The rework was not landed, because this run would have ended at about the
+120 minutes that CI may take: at 83 minutes the interval runs at ss_cold and ff_cold
+were still going, the power run had just started, and relock (1200 ns), second_edge and
+false_lock had not started. Figures read from the run's folders at that point:
+
+- Lock rows as in the table above (the runs are deterministic): lock_cycles met at
+  every corner, static error met, peak error missed at ss_hot (21.2 ps) and ff_cold
+  (16.94 ps). Analysis CPU of the lock runs: 20.5 (tt), 23.5 (ss_hot), 21.8 (ss_cold)
+  and 42.7 (ff_cold) minutes.
+- Intervals, every result read exact with LOCKED high at every hit and no slip: tt sets
+  1, 2 and 3 (LOCKED after 66 to 99 cycles, spans 380 to 514 ns), ss_hot sets 1 and 3,
+  ss_cold sets 1 and 3, ff_cold set 1. ss_hot set 2 (reset released in the clock's high
+  half) saw no LOCKED within its 526 ns, so it had no hits, and its error, slips and
+  latency print failing figures. The finished interval runs took 22 to 36 CPU-minutes
+  each (ngspice's analysis time).
+- The delay_line configuration: DRC, LVS and the planted tap-open fault passed; the
+  extracted line read 0.857 periods fully on at ss_hot (row 0.8) and 1.542 periods
+  most starved at ff_cold (row 1.2).
+
+What the next attempt needs, in order: a shorter wait for LOCKED from the warm start
+(the interval runs at tt and ss_hot spend 70 to 100 cycles of a 100 to 130 cycle run
+waiting for it), a longer allowance for LOCKED in the interval decks than 400 ns past
+the written span, or a LOCKED that rises sooner, for set 2 at ss_hot, and the pending
+rows latency and cycle_slips for as long as that run fails.

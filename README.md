@@ -80,6 +80,12 @@ first hits, so the interval-error row is unmet there. The remaining runs at thos
 corners were killed for memory and have not been repeated. The
 trim, timing-noise and model rows have no model yet, and the flow rows no flow.
 
+A rework of the loop and the line (equal-stage cells, the drawn line, an eleven-rung
+step ladder with switched window legs in the pump, whole-circuit benches whose hits wait
+for LOCKED) is kept in the project's history at commit 28d2613 and is not the circuit
+described here. Its lock runs and its sign-off run are in
+`doc/notes/dll_window_legs.rst`.
+
 The whole circuit holds 4,918 transistors counted from the netlists by `make count`
 (logic 4,252, analog 666), against a budget of 4,000. The
 synthesised logic is most of it, and its 88 flip-flops alone hold about 2,300.
