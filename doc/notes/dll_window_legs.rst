@@ -2,7 +2,7 @@ Window legs close the step ladder gap
 =====================================
 
 This describes the rework kept in history at commit 28d2613, not the current circuit.
-Its whole sign-off run would have taken about as long as CI may (see the end of this note),
+Its whole sign-off run would have taken longer than CI may (see the end of this note),
 so it was not landed.
 
 ``dll_step_gap.rst`` found LOCKED low because the ladder jumped twentyfold from its
@@ -107,8 +107,8 @@ Sign-off run of commit 28d2613
 ------------------------------
 
 ``.ci/run`` on a clean clone of commit 28d2613 (empty HOME, six runs at once), started
-at 02:35. The rework was not landed, because this run would have ended at about the
-120 minutes that CI may take: at 83 minutes the interval runs at ss_cold and ff_cold
+at 02:35. The rework was not landed, because this run would have ended past the 120 minutes
+that CI may take: at 83 minutes the interval runs at ss_cold and ff_cold
 were still going, the power run had just started, and relock (1200 ns), second_edge and
 false_lock had not started. Figures read from the run's folders at that point:
 
@@ -122,6 +122,10 @@ false_lock had not started. Figures read from the run's folders at that point:
   half) saw no LOCKED within its 526 ns, so it had no hits, and its error, slips and
   latency print failing figures. The finished interval runs took 22 to 36 CPU-minutes
   each (ngspice's analysis time).
+- At 94 minutes ss_cold set 2 and ff_cold set 2 had read every interval exactly too
+  (40.8 and 29.6 CPU-minutes), while relock, second_edge, false_lock and hit_receiver had
+  still not started, so the run would have ended after about 130 minutes. It was
+  stopped before the end, so there is no verdict and no per-bench CPU table of it.
 - The delay_line configuration: DRC, LVS and the planted tap-open fault passed; the
   extracted line read 0.857 periods fully on at ss_hot (row 0.8) and 1.542 periods
   most starved at ff_cold (row 1.2).
