@@ -124,8 +124,9 @@ false_lock had not started. Figures read from the run's folders at that point:
   each (ngspice's analysis time).
 - At 94 minutes ss_cold set 2 and ff_cold set 2 had read every interval exactly too
   (40.8 and 29.6 CPU-minutes), while relock, second_edge, false_lock and hit_receiver had
-  still not started; from their lengths in single runs (25 to 36 CPU-minutes) the run
-  would have ended after about 130 minutes, an estimate. It was
+  still not started; from their single runs (second_edge 26, relock 19.5 at 900 ns
+  rather than 1200, false_lock 16 CPU-minutes) the run would have ended after about 130
+  minutes, an estimate. It was
   stopped before the end, so there is no verdict and no per-bench CPU table of it.
 - The delay_line configuration: DRC, LVS and the planted tap-open fault passed; the
   extracted line read 0.857 periods fully on at ss_hot (row 0.8) and 1.542 periods
