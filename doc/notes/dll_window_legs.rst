@@ -94,14 +94,67 @@ the line started 23 ps short and drifted for some 60 ns while vbp settled from 0
 to 0.611 V, and the loop then needed the lower rungs for the last few picoseconds.
 With vbp held as well, at the means of the lock run's last 80 ns (vctrl 0.6688 V, vbp
 0.6130 V), the line started within 5 ps and LOCKED rose at 216 ns, 49 cycles after the
-release, still after the bench's first hits at 135 ns.
+release, still after the bench's first hits at 135 ns. The levels now hold vctrl as it
+stands at the tap 0 edges of the lock run's last cycles (0.6695 V at tt) and vbp at
+its mean.
 
 The benches that take results (intervals, second_edge, power) now stop when LOCKED
 rises and delay their hit sources by the whole number of periods that puts the first
 hit two periods after it (one period for the power window), so every hit keeps its
-phase against the reference and no run waits longer than its lock needs. A run whose
-LOCKED never rises keeps its hits where they are written, before any lock, and prints
-its failing figure.
+phase against the reference and no run waits longer than its lock needs. Until then
+the sources are parked 1 us late (their td), so no hit reaches the circuit before
+LOCKED. A run whose LOCKED never rises has no hits, and prints its failing figures.
+A first version left the hits where they were written and only delayed them once
+LOCKED rose, so the early copies still arrived before the lock; the parked sources
+replaced it.
+
+Runs with these benches (``signoff sim``, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - LOCKED rose at (ns)
+     - First START (ns)
+     - Result
+     - Analysis CPU (s)
+   * - intervals tt, set 1
+     - 284.5
+     - 295.0
+     - all four exact, 0 slips, latency 2.96 cycles
+     - 1645
+   * - intervals tt, set 2 (reset released in the clock's high half)
+     - 416.5
+     - 426.0
+     - all four exact, 0 slips, latency 3.27 cycles
+     - 2147
+   * - intervals tt, set 3
+     - 284.5
+     - 293.2
+     - all four exact, 0 slips, latency 3.21 cycles
+     - 1779
+   * - intervals ff_cold, set 1
+     - 96.0
+     - 107.0
+     - all four exact, 0 slips, latency 2.87 cycles
+     - 1626
+   * - power tt
+     - before the window
+     -
+     - 1.925 mW (1.254 analog, 0.671 logic), LOCKED high at the hit
+     - 1684
+   * - second_edge tt
+     -
+     -
+     - 0 LSB error with four second edges inside the busy time
+     - 1567
+
+From the warm start LOCKED takes 66 to 99 cycles at tt, against 19 at ff_cold, so the
+tt runs spend most of their time waiting. In the scratch run with the earlier levels
+the error was within 5 ps from the start, so the wait there was the lower rungs' walk
+and the four decisions in both directions that LOCKED asks for; the runs with the
+present levels saved no waveform of the line to show it. Shortening the wait is open,
+and with it the whole sign-off's time.
 
 Sign-off run of commit 28d2613
 ------------------------------
