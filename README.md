@@ -127,31 +127,30 @@ machine and not part of this repository. Its last line is the verdict: only
 
 ## Simulation cost
 
-| Bench | ngspice runs | analysis CPU (min) | per run (min) |
+From the clean-clone `.ci/run` of commit acba10a on 2026-12-20 (empty HOME, six runs at
+once), whose sign-off inputs are those of this tree: `SIGNOFF OPEN tuned_taps`, 25 of 41
+spec items passed, every failure in `signoff/pending`, ci_wall_s = 4496 (75 minutes).
+Per bench, as `python3 tools/bench_cpu.py` printed it at the end of that run:
+
+| Bench | ngspice runs | analysis CPU (min) | elapsed (min) |
 |---|---|---|---|
-| line_range | 3 | 9.2 | 3.1 |
-| taps | 20 | 19.0 | 1.0 |
-| pump_buffer | 4 | 0.2 | 0.1 |
-| pump_range | 4 | 0.4 | 0.1 |
-| phase_detector | 4 | 6.6 | 1.7 |
-| hit_receiver | 4 | 5.9 | 1.5 |
-| pump_step | 4 | 28.1 | 7.0 |
-| lock | 4 | 100.6 | 25.2 |
-| relock | 1 | 12.8 | 12.8 |
-| false_lock | 1 | 11.8 | 11.8 |
-| intervals | 3 of 12 | 63.2 | 21.1 |
-| power | 1 | 20.7 | 20.7 |
-| trim | 4 decks | 43.1 | 43.1 for the bench |
+| false_lock | 1 | 6.0 | 6.1 |
+| hit_receiver | 4 | 1.7 | 1.8 |
+| intervals | 12 | 258.9 | 263.4 |
+| line_range | 3 | 4.2 | 4.4 |
+| lock | 4 | 61.0 | 61.3 |
+| phase_detector | 4 | 2.4 | 2.5 |
+| power | 1 | 11.7 | 12.1 |
+| pump_buffer | 4 | 0.0 | 0.0 |
+| pump_range | 4 | 0.1 | 0.2 |
+| pump_step | 4 | 12.8 | 13.0 |
+| relock | 1 | 6.9 | 7.0 |
+| taps | 20 | 9.7 | 10.7 |
+| trim | 4 | 16.1 | 16.4 |
+| all | 66 | 391.7 | 398.8 |
 
-These are the runs of the sign-off run named above that ended normally, on a machine
-loaded with eight runs at once, so they overstate a quieter run. The twelve interval
-runs come to about 250 CPU-minutes, and the whole sign-off to about 510, which is
-above the plan's 480. The lock runs (600 ns each) and the trim bench exceed the plan's
-25 CPU-minutes a run. With six runs at once CI needs about 90 minutes on this 8-core
-machine. The logic testbench and pytest take seconds.
-
-The per-bench time is ngspice's own report of its analyses (`python3 tools/bench_cpu.py`,
-which CI prints at its end); loading the models comes on top.
+The intervals take two thirds of the CPU, and CI misses the 60-minute target. The
+per-bench time is ngspice's own report of its analyses; loading the models comes on top.
 
 ## Layout of the repository
 
