@@ -128,7 +128,7 @@ machine and not part of this repository. Its last line is the verdict: only
 ## Simulation cost
 
 From the clean-clone `.ci/run` of commit acba10a on 2026-12-20 (empty HOME, six runs at
-once), whose sign-off inputs are those of this tree: `SIGNOFF OPEN tuned_taps`, 25 of 41
+once), whose CI inputs are those of this tree but for one reason text in `signoff/pending`: `SIGNOFF OPEN tuned_taps`, 25 of 41
 spec items passed, every failure in `signoff/pending`, ci_wall_s = 4496 (75 minutes).
 Per bench, as `python3 tools/bench_cpu.py` printed it at the end of that run:
 
