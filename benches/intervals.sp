@@ -1,4 +1,4 @@
-intervals: whole circuit as transistors from a warm start, four intervals a set
+intervals: whole circuit as transistors from a warm start, six intervals a set
 .include ../spice/tdc_top.spice
 .include ../build/tdc_logic.spice
 
@@ -27,22 +27,27 @@ rclk clk_src clk 50
 
 * HITS
 * Whole numbers of LSB, START phases in the bins beside the counter windows' edges
-* (fronts 2, 3, 10 and 11), and hits 25 ps before a rising and a falling reference edge.
-* set 1: 4 LSB from cycle 38 at 975 ps, 7 LSB from cycle 43 at 1225 ps, 12 LSB from cycle 48 at 2975 ps, 16 LSB from cycle 53 at 3225 ps
-* set 2: 20 LSB from cycle 38 at 3975 ps, 27 LSB from cycle 43 at 1975 ps, 36 LSB from cycle 48 at 1225 ps, 44 LSB from cycle 53 at 2975 ps
-* set 3: 48 LSB from cycle 38 at 3225 ps, 57 LSB from cycle 44 at 975 ps, 68 LSB from cycle 50 at 3975 ps, 80 LSB from cycle 58 at 1975 ps
-.param start0 = {interval_set == 1 ? 154.975n : (interval_set == 2 ? 157.975n : 157.225n)}
-.param size0 = {interval_set == 1 ? 4 : (interval_set == 2 ? 20 : 48)}
-.param start1 = {interval_set == 1 ? 175.225n : (interval_set == 2 ? 175.975n : 178.975n)}
-.param size1 = {interval_set == 1 ? 7 : (interval_set == 2 ? 27 : 57)}
-.param start2 = {interval_set == 1 ? 196.975n : (interval_set == 2 ? 195.225n : 205.975n)}
-.param size2 = {interval_set == 1 ? 12 : (interval_set == 2 ? 36 : 68)}
-.param start3 = {interval_set == 1 ? 217.225n : (interval_set == 2 ? 216.975n : 235.975n)}
-.param size3 = {interval_set == 1 ? 16 : (interval_set == 2 ? 44 : 80)}
-.param span = {interval_set == 1 ? 240n : (interval_set == 2 ? 246n : 274n)}
-.param release = {interval_set == 1 ? 20.1n : (interval_set == 2 ? 23n : 20.1n)}
-vstart start_src 0 pwl(0 0 {start0 - 50p} 0 {start0 + 50p} {vdd} {start0 + 2.95n} {vdd} {start0 + 3.05n} 0 {start1 - 50p} 0 {start1 + 50p} {vdd} {start1 + 2.95n} {vdd} {start1 + 3.05n} 0 {start2 - 50p} 0 {start2 + 50p} {vdd} {start2 + 2.95n} {vdd} {start2 + 3.05n} 0 {start3 - 50p} 0 {start3 + 50p} {vdd} {start3 + 2.95n} {vdd} {start3 + 3.05n} 0)
-vstop stop_src 0 pwl(0 0 {(start0 + size0 * 250p) - 50p} 0 {(start0 + size0 * 250p) + 50p} {vdd} {(start0 + size0 * 250p) + 2.95n} {vdd} {(start0 + size0 * 250p) + 3.05n} 0 {(start1 + size1 * 250p) - 50p} 0 {(start1 + size1 * 250p) + 50p} {vdd} {(start1 + size1 * 250p) + 2.95n} {vdd} {(start1 + size1 * 250p) + 3.05n} 0 {(start2 + size2 * 250p) - 50p} 0 {(start2 + size2 * 250p) + 50p} {vdd} {(start2 + size2 * 250p) + 2.95n} {vdd} {(start2 + size2 * 250p) + 3.05n} 0 {(start3 + size3 * 250p) - 50p} 0 {(start3 + size3 * 250p) + 50p} {vdd} {(start3 + size3 * 250p) + 2.95n} {vdd} {(start3 + size3 * 250p) + 3.05n} 0)
+* (fronts 2, 3, 10 and 11), and hits 25 ps before a rising and a falling reference edge,
+* in each set. Each START comes at least 22 ns after the previous STOP, two cycles after
+* the previous result at the longest latency seen (3.4 cycles).
+* set 1: 4 LSB from cycle 38 at 975 ps, 7 LSB from cycle 44 at 1225 ps, 12 LSB from cycle 50 at 2975 ps, 16 LSB from cycle 57 at 3225 ps, 68 LSB from cycle 64 at 3975 ps, 80 LSB from cycle 75 at 1975 ps
+* set 2: 20 LSB from cycle 38 at 3975 ps, 27 LSB from cycle 46 at 1975 ps, 36 LSB from cycle 54 at 1225 ps, 44 LSB from cycle 62 at 2975 ps, 48 LSB from cycle 71 at 3225 ps, 57 LSB from cycle 81 at 975 ps
+.param start0 = {interval_set == 1 ? 154.975n : 157.975n}
+.param size0 = {interval_set == 1 ? 4 : 20}
+.param start1 = {interval_set == 1 ? 179.225n : 187.975n}
+.param size1 = {interval_set == 1 ? 7 : 27}
+.param start2 = {interval_set == 1 ? 204.975n : 219.225n}
+.param size2 = {interval_set == 1 ? 12 : 36}
+.param start3 = {interval_set == 1 ? 233.225n : 252.975n}
+.param size3 = {interval_set == 1 ? 16 : 44}
+.param start4 = {interval_set == 1 ? 261.975n : 289.225n}
+.param size4 = {interval_set == 1 ? 68 : 48}
+.param start5 = {interval_set == 1 ? 303.975n : 326.975n}
+.param size5 = {interval_set == 1 ? 80 : 57}
+.param span = {interval_set == 1 ? 344n : 362n}
+.param release = {interval_set == 1 ? 20.1n : 23n}
+vstart start_src 0 pwl(0 0 {start0 - 50p} 0 {start0 + 50p} {vdd} {start0 + 2.95n} {vdd} {start0 + 3.05n} 0 {start1 - 50p} 0 {start1 + 50p} {vdd} {start1 + 2.95n} {vdd} {start1 + 3.05n} 0 {start2 - 50p} 0 {start2 + 50p} {vdd} {start2 + 2.95n} {vdd} {start2 + 3.05n} 0 {start3 - 50p} 0 {start3 + 50p} {vdd} {start3 + 2.95n} {vdd} {start3 + 3.05n} 0 {start4 - 50p} 0 {start4 + 50p} {vdd} {start4 + 2.95n} {vdd} {start4 + 3.05n} 0 {start5 - 50p} 0 {start5 + 50p} {vdd} {start5 + 2.95n} {vdd} {start5 + 3.05n} 0)
+vstop stop_src 0 pwl(0 0 {(start0 + size0 * 250p) - 50p} 0 {(start0 + size0 * 250p) + 50p} {vdd} {(start0 + size0 * 250p) + 2.95n} {vdd} {(start0 + size0 * 250p) + 3.05n} 0 {(start1 + size1 * 250p) - 50p} 0 {(start1 + size1 * 250p) + 50p} {vdd} {(start1 + size1 * 250p) + 2.95n} {vdd} {(start1 + size1 * 250p) + 3.05n} 0 {(start2 + size2 * 250p) - 50p} 0 {(start2 + size2 * 250p) + 50p} {vdd} {(start2 + size2 * 250p) + 2.95n} {vdd} {(start2 + size2 * 250p) + 3.05n} 0 {(start3 + size3 * 250p) - 50p} 0 {(start3 + size3 * 250p) + 50p} {vdd} {(start3 + size3 * 250p) + 2.95n} {vdd} {(start3 + size3 * 250p) + 3.05n} 0 {(start4 + size4 * 250p) - 50p} 0 {(start4 + size4 * 250p) + 50p} {vdd} {(start4 + size4 * 250p) + 2.95n} {vdd} {(start4 + size4 * 250p) + 3.05n} 0 {(start5 + size5 * 250p) - 50p} 0 {(start5 + size5 * 250p) + 50p} {vdd} {(start5 + size5 * 250p) + 2.95n} {vdd} {(start5 + size5 * 250p) + 3.05n} 0)
 rstart start_src start 50
 rstop stop_src stop 50
 
