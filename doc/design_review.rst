@@ -122,3 +122,150 @@ the pending list in ``signoff/pending`` carries it.
        wiring, and the extracted tap-to-D and hit-to-clock delays added to the taps
        bench's DNL and INL.
      - Not built: the logic has not been through the flow (pending).
+
+Reviews after the first landing
+-------------------------------
+
+The landed circuit was read again for faults, the revised plan was reviewed by a
+reader who had no part in it, and the loop rework kept in history at commit 28d2613
+(window legs) was read and rerun at finer step ceilings. The circuit described in
+the README is still the first one, so most fixes below exist only in that rework and
+are not covered on this tree. Where that is so, the row says it, and the item stands
+in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - The 250 ps tracking pulse, cut from the taps by six synthesised gates, reached
+       the pump's switch gates as nothing at the ss corners.
+     - serious
+     - Each pulse formed from its start and end taps, end tap by a registered
+       select, direction by a registered enable.
+     - Not on this circuit. In the rework, a pump_pulse bench through the control
+       netlist.
+   * - 12
+     - vbp lags vctrl by 12 to 14 ns, so halving and doubling of the step nearly
+       cancelled.
+     - serious
+     - Decide every four cycles inside the window, double after four decisions,
+       halve at each reversal.
+     - Not on this circuit (lock_cycles pending at ss_hot and ff_cold). In the
+       rework, the lock bench at every corner.
+   * - 13
+     - Tap-buffer input devices of 0.42/0.15 um set the DNL (0.249 LSB worst of 20).
+     - serious
+     - Sampler-side buffer inputs of 0.6 um2.
+     - Not on this circuit. Rework: taps bench, 0.070 LSB worst of 20.
+   * - 14
+     - The taps bench took the LSB from s16 - s0 while the loop locked d16 - d0.
+     - serious
+     - Detector on s0 and s16, wrap bin against that period.
+     - Not on this circuit.
+   * - 15
+     - LOCKED rose after 16 cycles at a step that carried no charge.
+     - serious
+     - LOCKED after four decisions at the tracking step in both directions.
+     - Not on this circuit. The interval bench prints a failing error when LOCKED
+       is low at a hit.
+   * - 16
+     - The lock measurement printed a settled error without a lock and paired
+       edges by count.
+     - serious
+     - Failing figures without a lock, peak error row, lost-pulse re-pairing.
+     - Not on this circuit.
+   * - 17
+     - At ff, 125 C the reset PMOS leaked 309 to 628 nA into vctrl.
+     - serious
+     - Long or stacked devices on vctrl.
+     - Not on this circuit. Rework: vctrl_leak rows.
+   * - 18
+     - 10 fF more on one tap wire moves it 42.5 ps.
+     - serious
+     - Folded drawn line with matched tap wires.
+     - Not on this circuit (delay_line_layout pending).
+   * - 19, 24
+     - CI took 93 to 113 minutes, and the cost table summed past its target.
+     - serious
+     - Shorter closed-loop spans, priced targets.
+     - README CPU table from the clean-clone run.
+   * - 20
+     - A second edge on START or STOP inside the busy time overwrote a stamp.
+     - serious
+     - Hit gated from the accepted edge until the channel is armed again.
+     - Not on this circuit (second_edge pending).
+   * - 21, 22
+     - LOCKED after 16 decisions needs 64 cycles; entering the window at the whole
+       acquire step throws the line out again.
+     - serious
+     - Four decisions; window entry at the acquire current for 2/16 of a period.
+     - Not on this circuit.
+   * - 23, 25
+     - The detector's inputs unbalanced the sampler taps; 0.25 um2 inputs still
+       give 5 to 9 ps of buffer sigma.
+     - serious
+     - Dummy detector inputs on every sampler tap, 0.6 um2 inputs.
+     - Not on this circuit.
+   * - 26
+     - The closed-loop benches run at a 50 ps step ceiling, where single taps are
+       off by up to 41 ps and the line reads 32 ps long.
+     - serious
+     - Each bench's judged figure within a fifth of its row's tolerance against a
+       converged run; picosecond rows at 10 ps or finer.
+     - Not yet: the comparison runs stand in converged_ceilings (pending). The
+       lock, interval and power decks of this tree still run at 50 ps.
+   * - 27
+     - LOCKED rises after 147 to 217 cycles (rework), which sets the cost of every
+       closed-loop run.
+     - serious
+     - LOCKED within 100 cycles of reset and 48 of a warm start.
+     - Not yet (locked_within_100 pending).
+   * - 28
+     - CI could not hold the rework (about 130 minutes).
+     - serious
+     - Two conversion runs a corner with six intervals each; lock runs that end
+       soon after LOCKED.
+     - Interval bench: two sets of six intervals, each START two cycles after the
+       previous result. The lock spans are unchanged on this tree.
+   * - 29
+     - The drawn line is 0.857 T fully on at ss_hot, and the rework draws 1.925 mW.
+     - serious
+     - Less switched capacitance per cell; power at most 1.8 mW as a project row.
+     - Not yet (delay_line_layout and power_project pending).
+   * - 30
+     - Most-starved line over 4 T and trim unit under 54 ps at two crossed corners.
+     - serious
+     - Mend and hold as project rows with ``at``.
+     - Not yet (crossed_line_starved, crossed_trim_step pending).
+   * - 31, 32
+     - Cost targets priced at 50 ps and summing past 90 minutes.
+     - serious
+     - Targets priced from span, rate and ceiling.
+     - README CPU table.
+   * - 33
+     - A cold reset at ss_hot would start inside the window.
+     - serious
+     - Window lower edge at 0.85 T or above.
+     - Not yet (locked_within_100 pending).
+   * - 34
+     - A warm start can't reach LOCKED in 24 cycles.
+     - serious
+     - Levels from a lock run at the bench's own ceiling, LOCKED within 48 cycles.
+     - Not yet.
+   * - 35
+     - A ceiling checked at tt alone can pass a failing lock at ff_cold.
+     - serious
+     - Locked-loop comparison at every lock corner against 5 ps and reltol 1e-4.
+     - Not yet (converged_ceilings pending).
+   * - 36
+     - LOCKED falls while the line stays locked.
+     - serious
+     - LOCKED falls only past the lowest few rungs or outside the window; a
+       project row holds it high to the end of the lock run.
+     - Not yet (locked_within_100 pending).
