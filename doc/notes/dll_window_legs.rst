@@ -190,3 +190,50 @@ What the next attempt needs, in order: a shorter wait for LOCKED from the warm s
 waiting for it), a longer allowance for LOCKED in the interval decks than 400 ns past
 the written span, or a LOCKED that rises sooner, for set 2 at ss_hot, and the pending
 rows latency and cycle_slips for as long as that run fails.
+
+Work on the rework after its sign-off run
+-----------------------------------------
+
+Four pieces of work on the rework are kept in history, each on its own line from
+commit 28d2613 and merged into main with the "ours" strategy, so main's tree is
+unchanged by them. Each carries its own note with its runs. All figures are from the
+schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line (last commit)
+     - What it holds
+     - Where it stands
+   * - false-lock pairing (475f612)
+     - ``measure/lock.py`` follows each edge down the line through taps 4, 8 and 12,
+       so edges swallowed before the first arrival are found and not paired by count
+       (``doc/notes/false_lock_pairing.rst`` there)
+     - false_lock at tt reads 1.17 ps with 18 lost pulses counted (50 ps ceiling).
+       The run starts the line at about 1.24 periods, not 2.2, so the hold level of
+       that deck must be set again before the row means what it says.
+   * - packed intervals (05fea4e)
+     - two interval sets of six, second edges on START and STOP in set 1 (the
+       second_edge bench retired into it), one shared include for the wait on
+       LOCKED (``doc/notes/interval_packing.rst`` there)
+     - Set 1 at tt read all six intervals and both second edges exactly, but LOCKED
+       came 66 cycles after the warm release, and the run took 53 CPU-minutes. Set 2,
+       power and the other corners were not run.
+   * - converged ceilings (c5c5e44)
+     - the locked loop's decision point against converged runs, and block benches at
+       their ceilings against 5 ps and reltol 1e-4 (``doc/notes/converged_ceilings.rst``
+       there)
+     - The lock deck needs a 10 ps ceiling. At 50 ps the decision point is 5.2 ps off
+       at ff_cold, and at 20 ps 3.2 ps off at tt. The block benches were within a
+       fifth of their rows at 20 ps. ss_hot and ss_cold, pump_pulse and the reltol
+       pair from reset were not run. A lock run from reset at 10 ps costs about 90
+       CPU-minutes at tt.
+   * - lock speed (1753897)
+     - decisions every second cycle in the window, LOCKED held high until the step
+       passes rung 2, twelve replica legs switched on only in acquisition, a wider
+       fast acquire path (``doc/notes/dll_lock_speed.rst`` there)
+     - Not met. At 20 ps LOCKED did not rise within 125 cycles at tt, ss_hot or
+       ss_cold, because a correction reaches the detector two decisions later and the
+       loop overshoots on the acquire rungs. The proposed next step drops two rungs
+       on a reversal from the acquire current and decides every second cycle only on
+       the lowest rungs.
