@@ -224,8 +224,9 @@ schematic.
        their ceilings against 5 ps and reltol 1e-4 (``doc/notes/converged_ceilings.rst``
        there)
      - The lock deck needs a 10 ps ceiling. At 50 ps the decision point is 5.2 ps off
-       at ff_cold, and at 20 ps 3.2 ps off at tt. The block benches were within a
-       fifth of their rows at 20 ps. ss_hot and ss_cold, pump_pulse and the reltol
+       at ff_cold, and at 20 ps 3.2 ps off at tt. phase_detector, hit_receiver, taps and
+       line_range moved by less than a fifth of their rows' limits from 20 ps to
+       finer ceilings. ss_hot and ss_cold, pump_pulse and the reltol
        pair from reset were not run. A lock run from reset at 10 ps costs about 90
        CPU-minutes at tt.
    * - lock speed (1753897)
