@@ -131,30 +131,31 @@ machine and not part of this repository. Its last line is the verdict: only
 
 ## Simulation cost
 
-From the clean-clone `.ci/run` of commit acba10a on 2026-12-20 (empty HOME, six runs at
-once), whose CI inputs are those of this tree but for one reason text in `signoff/pending`: `SIGNOFF OPEN tuned_taps`, 25 of 41
-spec items passed, every failure in `signoff/pending`, ci_wall_s = 4496 (75 minutes).
-Per bench, as `python3 tools/bench_cpu.py` printed it at the end of that run:
+From the clean-clone `.ci/run` of commit d1876bd on 2026-12-21 (empty HOME, six runs at
+once): `SIGNOFF OPEN tuned_taps (not signed off): 1 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals, faults`, 25 of 41 items passed, 6914 s, every failure in `signoff/pending`,
+ci_wall_s = 6924 (115 minutes). Per bench, as `python3 tools/bench_cpu.py` printed it
+at the end of that run:
 
-| Bench | ngspice runs | analysis CPU (min) | elapsed (min) |
+| Bench | ngspice runs | analysis CPU (min) | ngspice elapsed (min) |
 |---|---|---|---|
-| false_lock | 1 | 6.0 | 6.1 |
-| hit_receiver | 4 | 1.7 | 1.8 |
-| intervals | 12 | 258.9 | 263.4 |
-| line_range | 3 | 4.2 | 4.4 |
-| lock | 4 | 61.0 | 61.3 |
-| phase_detector | 4 | 2.4 | 2.5 |
-| power | 1 | 11.7 | 12.1 |
+| false_lock | 1 | 10.9 | 11.1 |
+| hit_receiver | 4 | 4.1 | 4.2 |
+| intervals | 8 | 347.3 | 351.4 |
+| line_range | 3 | 7.2 | 7.4 |
+| lock | 4 | 86.0 | 86.4 |
+| phase_detector | 4 | 5.7 | 5.8 |
+| power | 1 | 17.8 | 18.2 |
 | pump_buffer | 4 | 0.0 | 0.0 |
-| pump_range | 4 | 0.1 | 0.2 |
-| pump_step | 4 | 12.8 | 13.0 |
-| relock | 1 | 6.9 | 7.0 |
-| taps | 20 | 9.7 | 10.7 |
-| trim | 4 | 16.1 | 16.4 |
-| all | 66 | 391.7 | 398.8 |
+| pump_range | 4 | 0.3 | 0.3 |
+| pump_step | 4 | 22.2 | 22.5 |
+| relock | 1 | 12.5 | 12.6 |
+| taps | 20 | 14.8 | 16.3 |
+| trim | 4 | 31.6 | 32.0 |
+| all | 62 | 560.3 | 568.2 |
 
-The intervals take two thirds of the CPU, and CI misses the 60-minute target. The
-per-bench time is ngspice's own report of its analyses; loading the models comes on top.
+The intervals take most of the CPU. Each ff_cold set runs about an hour, and they
+started last, so they set the wall time, which misses the 90-minute target. The per-bench time is ngspice's own
+report of its analyses; loading the models comes on top.
 
 ## Layout of the repository
 
