@@ -132,7 +132,7 @@ machine and not part of this repository. Its last line is the verdict: only
 ## Simulation cost
 
 From the clean-clone `.ci/run` of commit d1876bd on 2026-12-21 (empty HOME, six runs at
-once): `SIGNOFF OPEN tuned_taps (not signed off): 1 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals, faults`, 25 of 41 items passed, 6914 s, every failure in `signoff/pending`,
+once): `SIGNOFF OPEN tuned_taps (not signed off): 1 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals, faults`, spec 25 of 41 items passed, every failure in `signoff/pending`,
 ci_wall_s = 6924 (115 minutes). Per bench, as `python3 tools/bench_cpu.py` printed it
 at the end of that run:
 
