@@ -29,7 +29,9 @@ rclk clk_src clk 50
 * Whole numbers of LSB, START phases in the bins beside the counter windows' edges
 * (fronts 2, 3, 10 and 11), and hits 25 ps before a rising and a falling reference edge,
 * in each set. Each START comes at least 22 ns after the previous STOP, two cycles after
-* the previous result at the longest latency seen (3.4 cycles).
+* the previous result at the longest latency seen (3.4 cycles). The times below are the
+* latest schedule. The sources are written advance earlier and parked until the control
+* section moves them, by whole periods, to two cycles after LOCKED.
 * set 1: 4 LSB from cycle 38 at 975 ps, 7 LSB from cycle 44 at 1225 ps, 12 LSB from cycle 50 at 2975 ps, 16 LSB from cycle 57 at 3225 ps, 68 LSB from cycle 64 at 3975 ps, 80 LSB from cycle 75 at 1975 ps
 * set 2: 20 LSB from cycle 38 at 3975 ps, 27 LSB from cycle 46 at 1975 ps, 36 LSB from cycle 54 at 1225 ps, 44 LSB from cycle 62 at 2975 ps, 48 LSB from cycle 71 at 3225 ps, 57 LSB from cycle 81 at 975 ps
 .param start0 = {interval_set == 1 ? 154.975n : 157.975n}
@@ -46,8 +48,24 @@ rclk clk_src clk 50
 .param size5 = {interval_set == 1 ? 80 : 57}
 .param span = {interval_set == 1 ? 344n : 362n}
 .param release = {interval_set == 1 ? 20.1n : 23n}
-vstart start_src 0 pwl(0 0 {start0 - 50p} 0 {start0 + 50p} {vdd} {start0 + 2.95n} {vdd} {start0 + 3.05n} 0 {start1 - 50p} 0 {start1 + 50p} {vdd} {start1 + 2.95n} {vdd} {start1 + 3.05n} 0 {start2 - 50p} 0 {start2 + 50p} {vdd} {start2 + 2.95n} {vdd} {start2 + 3.05n} 0 {start3 - 50p} 0 {start3 + 50p} {vdd} {start3 + 2.95n} {vdd} {start3 + 3.05n} 0 {start4 - 50p} 0 {start4 + 50p} {vdd} {start4 + 2.95n} {vdd} {start4 + 3.05n} 0 {start5 - 50p} 0 {start5 + 50p} {vdd} {start5 + 2.95n} {vdd} {start5 + 3.05n} 0)
-vstop stop_src 0 pwl(0 0 {(start0 + size0 * 250p) - 50p} 0 {(start0 + size0 * 250p) + 50p} {vdd} {(start0 + size0 * 250p) + 2.95n} {vdd} {(start0 + size0 * 250p) + 3.05n} 0 {(start1 + size1 * 250p) - 50p} 0 {(start1 + size1 * 250p) + 50p} {vdd} {(start1 + size1 * 250p) + 2.95n} {vdd} {(start1 + size1 * 250p) + 3.05n} 0 {(start2 + size2 * 250p) - 50p} 0 {(start2 + size2 * 250p) + 50p} {vdd} {(start2 + size2 * 250p) + 2.95n} {vdd} {(start2 + size2 * 250p) + 3.05n} 0 {(start3 + size3 * 250p) - 50p} 0 {(start3 + size3 * 250p) + 50p} {vdd} {(start3 + size3 * 250p) + 2.95n} {vdd} {(start3 + size3 * 250p) + 3.05n} 0 {(start4 + size4 * 250p) - 50p} 0 {(start4 + size4 * 250p) + 50p} {vdd} {(start4 + size4 * 250p) + 2.95n} {vdd} {(start4 + size4 * 250p) + 3.05n} 0 {(start5 + size5 * 250p) - 50p} 0 {(start5 + size5 * 250p) + 50p} {vdd} {(start5 + size5 * 250p) + 2.95n} {vdd} {(start5 + size5 * 250p) + 3.05n} 0)
+.param advance = 100n
+.param park = 1u
+vstart start_src 0 pwl(0 0
++ {start0 - advance - 50p} 0 {start0 - advance + 50p} {vdd} {start0 - advance + 2.95n} {vdd} {start0 - advance + 3.05n} 0
++ {start1 - advance - 50p} 0 {start1 - advance + 50p} {vdd} {start1 - advance + 2.95n} {vdd} {start1 - advance + 3.05n} 0
++ {start2 - advance - 50p} 0 {start2 - advance + 50p} {vdd} {start2 - advance + 2.95n} {vdd} {start2 - advance + 3.05n} 0
++ {start3 - advance - 50p} 0 {start3 - advance + 50p} {vdd} {start3 - advance + 2.95n} {vdd} {start3 - advance + 3.05n} 0
++ {start4 - advance - 50p} 0 {start4 - advance + 50p} {vdd} {start4 - advance + 2.95n} {vdd} {start4 - advance + 3.05n} 0
++ {start5 - advance - 50p} 0 {start5 - advance + 50p} {vdd} {start5 - advance + 2.95n} {vdd} {start5 - advance + 3.05n} 0
++ td={park})
+vstop stop_src 0 pwl(0 0
++ {(start0 + size0 * 250p) - advance - 50p} 0 {(start0 + size0 * 250p) - advance + 50p} {vdd} {(start0 + size0 * 250p) - advance + 2.95n} {vdd} {(start0 + size0 * 250p) - advance + 3.05n} 0
++ {(start1 + size1 * 250p) - advance - 50p} 0 {(start1 + size1 * 250p) - advance + 50p} {vdd} {(start1 + size1 * 250p) - advance + 2.95n} {vdd} {(start1 + size1 * 250p) - advance + 3.05n} 0
++ {(start2 + size2 * 250p) - advance - 50p} 0 {(start2 + size2 * 250p) - advance + 50p} {vdd} {(start2 + size2 * 250p) - advance + 2.95n} {vdd} {(start2 + size2 * 250p) - advance + 3.05n} 0
++ {(start3 + size3 * 250p) - advance - 50p} 0 {(start3 + size3 * 250p) - advance + 50p} {vdd} {(start3 + size3 * 250p) - advance + 2.95n} {vdd} {(start3 + size3 * 250p) - advance + 3.05n} 0
++ {(start4 + size4 * 250p) - advance - 50p} 0 {(start4 + size4 * 250p) - advance + 50p} {vdd} {(start4 + size4 * 250p) - advance + 2.95n} {vdd} {(start4 + size4 * 250p) - advance + 3.05n} 0
++ {(start5 + size5 * 250p) - advance - 50p} 0 {(start5 + size5 * 250p) - advance + 50p} {vdd} {(start5 + size5 * 250p) - advance + 2.95n} {vdd} {(start5 + size5 * 250p) - advance + 3.05n} 0
++ td={park})
 rstart start_src start 50
 rstop stop_src stop 50
 
@@ -87,12 +105,40 @@ xout_over over vss output_load
 xout_neg neg vss output_load
 xout_locked locked vss output_load
 
+* HITS AFTER LOCK
+.csparam period = {period}
+.csparam earliest = {start0 - advance}
+.csparam advance = {advance}
+.csparam span = {span}
 .options klu reltol=3e-3
 .tran 50p {span}
 .control
 set num_threads=1
 save v(start) v(stop) v(valid) v(locked) v(vdda) v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(count7) v(code0) v(code1) v(code2) v(code3)
+
+* First START two cycles after LOCKED, and at the latest schedule if LOCKED is still low
+* two cycles before it, so a late lock still shows as unlocked hits.
+let latest = earliest + advance - 2 * period
+stop when v(locked) > 0.8
+stop when time > $&latest
 run
+let t_stop = time[length(time) - 1]
+let cycles = ceil((t_stop + 2 * period - earliest) / period)
+if cycles < 0
+  let cycles = 0
+end
+if cycles > advance / period
+  let cycles = advance / period
+end
+let shift = cycles * period
+let t_end = span - advance + shift
+delete all
+alter @vstart[td] = shift
+alter @vstop[td] = shift
+stop when time > $&t_end
+resume
+let first_start_ns = (earliest + shift) * 1e9
+echo "first_start_ns = $&first_start_ns"
 wrdata intervals.dat v(start) v(stop) v(valid) v(locked) v(vdda) v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(count7) v(code0) v(code1) v(code2) v(code3)
 rusage
 .endc

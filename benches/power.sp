@@ -25,11 +25,15 @@ vclk clk_src 0 pulse(0 {vdd} 2n 100p 100p {period/2 - 100p} {period})
 rclk clk_src clk 50
 
 * HITS
-* One pair in the 100 ns window, so hits arrive at 10 MHz. LOCKED has risen by then.
+* One pair in the 100 ns window, so hits arrive at 10 MHz. The window opens at the first
+* rising reference edge after LOCKED, and the sources, written from the window's start,
+* stay parked until the control section moves them there.
 .param release = 20.1n
-.param span = 172n
-vstart start_src 0 pwl(0 0 141.675n 0 141.775n {vdd} 144.725n {vdd} 144.825n 0)
-vstop stop_src 0 pwl(0 0 144.925n 0 145.025n {vdd} 147.975n {vdd} 148.075n 0)
+.param latest = 300n
+.param span = {latest + 100n}
+.param park = 1u
+vstart start_src 0 pwl(0 0 69.675n 0 69.775n {vdd} 72.725n {vdd} 72.825n 0 td={park})
+vstop stop_src 0 pwl(0 0 72.925n 0 73.025n {vdd} 75.975n {vdd} 76.075n 0 td={park})
 rstart start_src start 50
 rstop stop_src stop 50
 
@@ -68,27 +72,47 @@ xout_over over vss output_load
 xout_neg neg vss output_load
 xout_locked locked vss output_load
 
+.csparam period = {period}
+.csparam latest = {latest}
 .options klu reltol=3e-3
 .tran 50p {span}
 .control
 set num_threads=1
 save i(vdda) i(vddd) v(locked) v(vdda) v(valid)
+
+* WINDOW AFTER LOCK
+stop when v(locked) > 0.8
+stop when time > $&latest
 run
-meas tran analog_ma avg i(vdda) from=72n to=172n
-meas tran logic_ma avg i(vddd) from=72n to=172n
-meas tran locked_at_hit find v(locked) at=141.7n
+let t_lock = time[length(time) - 1]
+let window = period * ceil(t_lock / period)
+let window_end = window + 100n
+let hit = window + 69.725n
+delete all
+alter @vstart[td] = window
+alter @vstop[td] = window
+stop when time > $&window_end
+resume
+
+meas tran analog_ma avg i(vdda) from=$&window to=$&window_end
+meas tran logic_ma avg i(vddd) from=$&window to=$&window_end
+meas tran locked_at_hit find v(locked) at=$&hit
+meas tran locked_at_end find v(locked) at=$&window_end
 let supply = v(vdda)[0]
 let total_mw = -(analog_ma + logic_ma) * supply * 1e3
 let analog_mw = -analog_ma * supply * 1e3
 let logic_mw = -logic_ma * supply * 1e3
-* a run whose hit finds the DLL unlocked measures nothing of interest
-if locked_at_hit < supply / 2
+* a window that finds the DLL unlocked measures nothing of interest
+if locked_at_hit < supply / 2 or locked_at_end < supply / 2 or t_lock > latest - 1n
   let total_mw = 999
 end
 print analog_mw logic_mw
 let power_mw = total_mw
 print power_mw
-echo "span_ns = 172"
+let window_ns = window * 1e9
+echo "window_ns = $&window_ns"
+let span_ns = window_end * 1e9
+echo "span_ns = $&span_ns"
 rusage
 .endc
 .end
