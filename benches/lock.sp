@@ -30,9 +30,9 @@ vreset rst_n 0 pwl(0 0 {release} 0 {release + 100p} {vdd})
 .tran 50p {span}
 .control
 set num_threads=1
-save v(s0) v(s16) v(vctrl) v(locked) v(vdda)
+save v(s0) v(s4) v(s8) v(s12) v(s16) v(vctrl) v(locked) v(vdda)
 run
-wrdata lock.dat v(s0) v(s16) v(vctrl) v(locked) v(vdda)
+wrdata lock.dat v(s0) v(s4) v(s8) v(s12) v(s16) v(vctrl) v(locked) v(vdda)
 rusage
 .endc
 .end

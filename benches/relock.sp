@@ -34,9 +34,9 @@ vhold hold 0 pwl(0 1 10p 0)
 .tran 50p {span}
 .control
 set num_threads=1
-save v(s0) v(s16) v(vctrl) v(locked) v(vdda)
+save v(s0) v(s4) v(s8) v(s12) v(s16) v(vctrl) v(locked) v(vdda)
 run
-wrdata relock.dat v(s0) v(s16) v(vctrl) v(locked) v(vdda)
+wrdata relock.dat v(s0) v(s4) v(s8) v(s12) v(s16) v(vctrl) v(locked) v(vdda)
 rusage
 .endc
 .end
