@@ -179,7 +179,8 @@ in ``signoff/pending``.
        edges by count.
      - serious
      - Failing figures without a lock, peak error row, lost-pulse re-pairing.
-     - Not on this circuit.
+     - Lock measurement in ``measure/lock.py`` (edges followed through taps 4, 8 and
+       12, LOCKED required) with ``tests/test_lock.py``; peak_error row (pending).
    * - 17
      - At ff, 125 C the reset PMOS leaked 309 to 628 nA into vctrl.
      - serious

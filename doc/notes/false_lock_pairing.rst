@@ -14,9 +14,7 @@ launched, so every later delay reads 18 periods too long (72,000 ps from the pai
 of the saved waveform). Its jump test only finds pulses lost between two arrivals, not
 before the first.
 
-Fix, not yet built: the bench saves taps 4, 8 and 12 as well, and the measurement pairs
-each quarter of the line with the latest upstream edge before it, which is unambiguous
-while a quarter is shorter than a period (0.55 periods at the 2.2-period start), and
-sums the quarters. It needs a test waveform in tests/cases/ with edges swallowed before
-the first arrival. Whether the same pairing also misreads the landed circuit's
-false_lock run (pending for its stall and overshoot) was not checked.
+The fix is now built on the landed circuit: the lock decks save taps 4, 8 and 12, and
+the measurement follows each edge down the line section by section
+(``lock_measurement.rst``). On that circuit the same pairing fault had misread the
+false_lock run at tt, whose line swallows its first 14 pulses.
