@@ -47,7 +47,7 @@ xff19 out 0 0 0 vddd vddd q19 sky130_fd_sc_hd__dfxtp_1
 * wire estimate
 cwire out 0 30f
 
-.tran 20p 80n
+.tran 10p 80n
 
 .control
 set num_threads=1

@@ -103,7 +103,7 @@ Cd16 d16 0 10f  $ wire estimate
 set num_threads=1
 
 * FULLY ON
-tran 20p 13n
+tran 10p 13n
 let half = v(vdda)[0] / 2
 let floor = v(floor_ref)[0]
 set level = "$&half"
@@ -128,7 +128,7 @@ let supply = v(vdda)[0]
 set supply = "$&supply"
 alter vc dc = $floor
 alter @vclk[pulse] = [ 0 $supply 0.5n 100p 100p 40n 80n ]
-tran 20p 40n
+tran 10p 40n
 let starved_first = -1
 let starved_last = -1
 meas tran starved_first when v(s0)=$level rise=1

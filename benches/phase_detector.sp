@@ -74,7 +74,7 @@ xclkload16 clk_dll vss vss vss vdda vdda q16 sky130_fd_sc_hd__dfxtp_1
 xclkload17 clk_dll vss vss vss vdda vdda q17 sky130_fd_sc_hd__dfxtp_1
 xclkload18 clk_dll vss vss vss vdda vdda q18 sky130_fd_sc_hd__dfxtp_1
 
-.tran 20p 70n
+.tran 10p 70n
 
 .control
 set num_threads=1

@@ -50,7 +50,7 @@ spreset vctrl preset_level preset_gate 0 preset_switch
 xdut up dn acq rst_n itrk vctrl vdda vss charge_pump
 .ic v(vctrl)=0
 
-.tran 0.1n 420n
+.tran 10p 420n
 
 .control
 set num_threads=1

@@ -157,7 +157,7 @@ xtwinload16b r16 vdda vss sampler_input
 cwr16 r16 vss 5f
 
 .options klu reltol=1e-4
-.tran 50p 112n
+.tran 10p 112n
 .control
 set num_threads=1
 save v(s0) v(s16) v(r0) v(r16) v(vctrl) v(vdda)

@@ -100,7 +100,7 @@ Cd16 d16 0 10f  $ wire estimate
 
 .save v(vdda) i(Vline) v(s0) v(s1) v(s2) v(s3) v(s4) v(s5) v(s6) v(s7) v(s8)
 + v(s9) v(s10) v(s11) v(s12) v(s13) v(s14) v(s15) v(s16)
-.tran 20p 13n
+.tran 10p 13n
 
 .control
 set num_threads=1
