@@ -218,8 +218,10 @@ in ``signoff/pending``.
      - serious
      - Each bench's judged figure within a fifth of its row's tolerance against a
        converged run; picosecond rows at 10 ps or finer.
-     - Not yet: the comparison runs stand in converged_ceilings (pending). The
-       lock, interval and power decks of this tree still run at 50 ps.
+     - Block benches: compared at tt and moved to 10 ps
+       (``doc/notes/converged_ceilings.rst``). Not yet for the lock, interval and
+       power decks of this tree, which still run at 50 ps (converged_ceilings
+       pending).
    * - 27
      - LOCKED rises after 147 to 217 cycles (rework), which sets the cost of every
        closed-loop run.

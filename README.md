@@ -46,8 +46,13 @@ those of `signoff sim signoff/tuned_taps.toml intervals --corner C` on commit d8
 which runs the same bench.
 
 Numerical error. The lock, interval and power decks run at a 50 ps step ceiling and
-reltol 3e-3, and the block benches at 20 ps (pump_step at 50 ps, pump_range at 100 ps). None has been compared with a converged
-run on this circuit. On the rework's line (see below; `doc/notes/converged_ceilings.rst` at commit c5c5e44) the open-loop line read 35 to 41
+reltol 3e-3, and the transient block benches at 10 ps. At tt every block figure at
+10 ps is within a fifth of its row's tolerance of a converged run (5 ps, reltol 1e-4),
+as `doc/notes/converged_ceilings.rst` shows. The block figures in the table below
+come from the sign-off run at the earlier ceilings (20 ps, pump_step 50 ps, pump_range
+100 ps), and the note gives their tt figures at 10 ps. The closed-loop decks have not
+been compared on this circuit. On the rework's line (see below; the converged-ceiling
+note of commit c5c5e44) the open-loop line read 35 to 41
 ps long at 50 ps against a 5 ps, reltol 1e-4 run, and the locked loop's decision point
 moved by up to 5.2 ps, so the lock figures in picoseconds carry an error of that size.
 The interval rows count whole LSB (250 ps), where that error is under 0.2 LSB.
