@@ -170,23 +170,31 @@ Other corners
 
 The README's results come from the sign-off run of commit d1876bd at the old
 ceilings. Every met block row has more margin at its worst corner there than the
-shift measured at tt, so those corners were not rerun:
+shift measured at tt, so the rule called for no other corner. We still ran the
+committed 10 ps benches once at ss_hot, ss_cold and ff_cold (schematic), to confirm
+the rows and to measure the cost:
 
-=====================  =============  ============  ============  ========================
-Row                    Worst corner   Result        Margin        Shift at tt, old ceiling
-=====================  =============  ============  ============  ========================
-line_fully_on          ss_hot         0.565 T       0.235 T       +0.0044 T
-line_most_starved      ff_cold        1.381 T       0.181 T       -0.0002 T
-line_starved_ceiling   ss_cold        3.41 T        0.59 T        -0.0002 T
-detector_offset        worst of four  0.58 ps       2.42 ps       +0.078 ps
-tracking_step          ss_cold        1.36 ps       1.64 ps       -0.087 ps
-trim_step_min          ff_cold        61.6 ps       7.6 ps        -0.865 ps
-pump_buffer_stability  worst of four  85.2 degrees  25.2 degrees  0 (no transient)
-=====================  =============  ============  ============  ========================
+=====================  =============  ====================  ============  =====================  ==================
+Row                    Worst corner   d1876bd, old ceiling  Margin        tt shift, old ceiling  10 ps, same corner
+=====================  =============  ====================  ============  =====================  ==================
+line_fully_on          ss_hot         0.565 T               0.235 T       +0.0044 T              0.5625 T
+line_most_starved      ff_cold        1.381 T               0.181 T       -0.0002 T              1.3794 T
+line_starved_ceiling   ss_cold        3.41 T                0.59 T        -0.0002 T              3.4102 T
+detector_offset        worst of four  0.58 ps               2.42 ps       +0.078 ps              0.520 ps (tt)
+detector_settle        ss_hot                                             -7.6 ps                842.5 ps
+detector_hold          ff_cold                                            -0.5 ps                114.7 ps
+tracking_step          ss_cold        1.36 ps               1.64 ps       -0.087 ps              1.298 ps
+trim_step_min          ff_cold        61.6 ps               7.6 ps        -0.865 ps              62.643 ps
+trim_monotonic         all four       0                     0             0                      0
+pump_buffer_stability  worst of four  85.2 degrees          25.2 degrees  0 (no transient)       unchanged
+=====================  =============  ====================  ============  =====================  ==================
 
-The README gives no per-corner figures for the pump rows other than the acquire step,
-so we ran the committed pump_range bench at 10 ps at the other three corners
-(schematic):
+Every row holds at every corner at 10 ps. As in the sign-off run, line_range reads
+a 4.63 T starved line at ss_hot, which no row judges (crossed_line_starved in
+``signoff/pending``).
+
+The README gives no per-corner figures for the pump rows other than the acquire step.
+pump_range at 10 ps (schematic):
 
 ================  =======  =======  =========
 Figure            ss_hot   ss_cold  ff_cold
@@ -209,31 +217,32 @@ at tt and 10 ps.
 Cost
 ----
 
-The 10 ps decks were each run once at tt (schematic) after the change, and every
-row held there as it did before, except pump_range's acquire step, which missed
-at every ceiling.
-The sign-off CPU at the new ceiling below is the README's figure for each bench (the
-clean-clone run of d1876bd, six jobs at once) times the tt ratio measured here, so it
-is in that run's terms. A finer ceiling costs the cold corners relatively less than
-tt, so this errs high. For taps the tt columns are the 20-sample sets. Measured directly
-on this machine, the 20 taps samples take 9.7 CPU-minutes at 10 ps and pump_range's
-four corners 1.0.
+The table lists the analysis CPU of every run that the sign-off makes of each bench,
+measured here at 10 ps on the runs above (tt and the three corners, taps as 20
+samples at tt). Beside it is the README's figure at the old ceilings, from the
+clean-clone run of d1876bd with six jobs at once. That run was slower per run than
+this machine (its 20 taps samples took 14.8 CPU-minutes at 20 ps, against 6.9 here),
+so the last column scales it by the tt ratio measured here to give the new cost in
+its terms. A finer ceiling costs the cold corners relatively less than tt, so the
+scaled column errs high.
 
-==============  =============  ===========  =============  =====  ===================  =====================
-Bench           Sign-off runs  tt, old (s)  tt, 10 ps (s)  Ratio  Sign-off, old (min)  Sign-off, 10 ps (min)
-==============  =============  ===========  =============  =====  ===================  =====================
-line_range      3              41.8         103.6          2.5    7.2                  17.8
-taps            20             6.9 min      9.7 min        1.4    14.8                 20.8
-pump_buffer     4              0.03         0.03           1      0.0                  0.0
-pump_range      4              1.4          14.6           10     0.3                  3.1
-phase_detector  4              23.0         38.2           1.7    5.7                  9.5
-pump_step       4              144.5        170.0          1.2    22.2                 26.1
-hit_receiver    4              19.3         39.5           2.0    4.1                  8.4
-All             43                                                54.3                 85.7
-==============  =============  ===========  =============  =====  ===================  =====================
+==============  ====  ===========  =============  =====================  =================  ====================
+Bench           Runs  tt, old (s)  tt, 10 ps (s)  All runs, 10 ps (min)  README, old (min)  README x ratio (min)
+==============  ====  ===========  =============  =====================  =================  ====================
+line_range      3     41.8         103.6          5.6                    7.2                17.8
+taps            20    6.9 min      9.7 min        9.7                    14.8               20.8
+pump_buffer     4     0.03         0.03           0.0                    0.0                0.0
+pump_range      4     1.4          14.6           1.0                    0.3                3.1
+phase_detector  4     23.0         38.2           3.1                    5.7                9.5
+pump_step       4     144.5        170.0          13.6                   22.2               26.1
+hit_receiver    4     19.3         39.5           3.3                    4.1                8.4
+All             43                                36.3                   54.3               85.7
+==============  ====  ===========  =============  =====================  =================  ====================
 
-The block benches grow from about 54 to about 86 CPU-minutes of a sign-off run, and
-no single block run comes near the 50-minute target for one run.
+At 10 ps the block benches take 36 CPU-minutes of a sign-off run on this machine, and
+about 86 in the terms of the README's run against its 54 at the old ceilings.
+pump_step is the largest, at 3 to 4 minutes a corner, and no block run comes near
+the 50-minute target for one run.
 
 Not covered
 -----------
@@ -241,8 +250,8 @@ Not covered
 - The lock, relock, false_lock, intervals and power decks (50 ps, reltol 3e-3) and the
   trim bench (20 ps) are not in this note. Their ceilings follow the closed-loop and
   whole-circuit parts of the accuracy rule and need their own comparison.
-- The converged runs are at tt only. The other corners were judged by margin, and
-  only pump_range was rerun there.
+- The converged runs are at tt only. The other corners were judged by margin and
+  rerun only at 10 ps.
 - There is no model or flow bench yet, and pump_pulse has no bench in this tree.
 - Everything here is the schematic. Once the line is drawn, the benches that use it
   should be compared again on the extracted line.
