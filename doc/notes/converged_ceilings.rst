@@ -151,8 +151,8 @@ step_down_ps                    0.615  0.614  0.592
 Analysis CPU (s)                144.5  170.0  266.6
 ================  ============  =====  =====  ==========  ================  ======
 
-All three runs are at reltol 1e-4, the deck's own, and the Newton iterations rather
-than the number of steps set most of its cost, so 10 ps costs only 1.2 times 50 ps.
+All three runs are at reltol 1e-4, the deck's own. At that reltol 10 ps costs only
+1.2 times 50 ps.
 
 hit_receiver
 ------------
