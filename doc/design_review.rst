@@ -235,12 +235,16 @@ in ``signoff/pending``.
      - Two conversion runs a corner with six intervals each; lock runs that end
        soon after LOCKED.
      - Interval bench: two sets of six intervals, each START two cycles after the
-       previous result. The lock spans are unchanged on this tree.
+       previous result, the first two cycles after LOCKED (at the latest at the
+       fixed schedule of before). The lock spans are unchanged on this tree.
    * - 29
      - The drawn line is 0.857 T fully on at ss_hot, and the rework draws 1.925 mW.
      - serious
      - Less switched capacitance per cell; power at most 1.8 mW as a project row.
-     - Not yet (delay_line_layout and power_project pending).
+     - Power bench: project row power_project at 1.8 mW, met at tt on this tree
+       (1.483 mW over 100 ns after LOCKED). The line is not drawn
+       (delay_line_layout pending), and the table by block is pending
+       (power_by_block).
    * - 30
      - Most-starved line over 4 T and trim unit under 54 ps at two crossed corners.
      - serious
