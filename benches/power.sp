@@ -30,7 +30,7 @@ rclk clk_src clk 50
 * stay parked until the control section moves them there.
 .param release = 20.1n
 .param latest = 300n
-.param span = {latest + 100n}
+.param span = {latest + 120n}
 .param park = 1u
 vstart start_src 0 pwl(0 0 69.675n 0 69.775n {vdd} 72.725n {vdd} 72.825n 0 td={park})
 vstop stop_src 0 pwl(0 0 72.925n 0 73.025n {vdd} 75.975n {vdd} 76.075n 0 td={park})
