@@ -238,3 +238,14 @@ schematic.
        loop overshoots on the acquire rungs. The proposed next step drops two rungs
        on a reversal from the acquire current and decides every second cycle only on
        the lowest rungs.
+   * - lock speed, second round (d63524d)
+     - on lock speed: a reversal at rung 7 or above drops two rungs, and the loop
+       decides every second cycle on rungs 0 to 3 and every fourth above
+       (``doc/notes/dll_lock_speed.rst`` there)
+     - Not met. At 20 ps and 510 ns LOCKED rose at no corner. The acquire rungs no
+       longer hunt, and the 8-cycle mean settles at cycle 74 (tt), 107 (ss_hot), 62
+       (ss_cold) and 67 (ff_cold) with peaks of 7.8 to 10.0 ps, read from the
+       waveforms. The ladder then cycles between rungs 2 and 3, because the 8/16
+       pulses of rungs 2, 6 and 9 last only 4.5 to 5.7 sixteenths at the pump's
+       inputs (tap 6 falls before tap 14 rises), so rung 2 is barely larger than
+       rung 1.
