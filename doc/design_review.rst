@@ -242,9 +242,9 @@ in ``signoff/pending``.
      - serious
      - Less switched capacitance per cell; power at most 1.8 mW as a project row.
      - Power bench: project row power_project at 1.8 mW, met at tt on this tree
-       (1.483 mW over 100 ns after LOCKED). The line is not drawn
-       (delay_line_layout pending), and the table by block is pending
-       (power_by_block).
+       (1.483 mW over 100 ns after LOCKED), with the table by block in
+       ``doc/notes/power_by_block.rst``. The line is not drawn
+       (delay_line_layout pending).
    * - 30
      - Most-starved line over 4 T and trim unit under 54 ps at two crossed corners.
      - serious
