@@ -37,67 +37,74 @@ so no figure comes from an extracted layout, although the specification asks for
 extracted line in the lock, linearity and model rows. The model rows and the flow rows
 have no bench yet. Every unmet row stands in `signoff/pending` with its reason.
 
-Every figure comes from the clean-clone sign-off run (`bash .ci/run`) of commit d1876bd
-on 2026-12-21, which reproduced the block, lock, trim and power figures of the earlier
-run of commit baa1b7c exactly (the runs are deterministic). The interval bench is new in
-that run: two sets of six intervals, each START at least 22 ns after the previous STOP,
-so two cycles after the previous result. Its figures at tt, ss_hot and ss_cold match
-those of `signoff sim signoff/tuned_taps.toml intervals --corner C` on commit d8bd719,
-which runs the same bench.
+Every figure in the table comes from the clean-clone sign-off run (`bash .ci/run`) of commit a1a5fb9
+on 2026-12-21 (empty HOME, six runs at once). Since the run of commit d1876bd that the
+previous figures came from, the block benches run at a 10 ps step ceiling, the lock
+measurement follows each edge down the line and prints the peak error, the interval
+sets fire their first START two cycles after LOCKED, and the power window opens after
+LOCKED.
 
-Numerical error. The lock, interval and power decks run at a 50 ps step ceiling and
-reltol 3e-3, and the transient block benches at 10 ps. At tt every block figure at
-10 ps is within a fifth of its row's tolerance of a converged run (5 ps, reltol 1e-4),
-as `doc/notes/converged_ceilings.rst` shows. The block figures in the table below
-come from the sign-off run at the earlier ceilings (20 ps, pump_step 50 ps, pump_range
-100 ps), and the note gives their tt figures at 10 ps. The closed-loop decks have not
-been compared on this circuit. On the rework's line (see below; the converged-ceiling
-note of commit c5c5e44) the open-loop line read 35 to 41
+Numerical error. The lock, relock, false_lock, interval and power decks run at a 50 ps
+step ceiling and reltol 3e-3, the trim bench at 20 ps, and the transient block benches
+at 10 ps. At tt every block figure at 10 ps is within a fifth of its row's tolerance of
+a converged run (5 ps, reltol 1e-4), as `doc/notes/converged_ceilings.rst` shows. The
+tap DNL is the exception that matters: its worst sample reads 0.2496 LSB at 10 ps and
+0.2500 LSB converged, so the row is met by less than its numerical error. The
+closed-loop decks have not been compared on this circuit. On the rework's line (see
+below; the converged-ceiling note of commit c5c5e44) the open-loop line read 35 to 41
 ps long at 50 ps against a 5 ps, reltol 1e-4 run, and the locked loop's decision point
 moved by up to 5.2 ps, so the lock figures in picoseconds carry an error of that size.
 The interval rows count whole LSB (250 ps), where that error is under 0.2 LSB.
 
 | Row | Limit | Result | Corners | Status |
 |---|---|---|---|---|
-| Fully-on line (line_range) | at most 0.8 T | 0.565 T | ss_hot | met |
-| Most-starved line (line_range) | at least 1.2 T | 1.381 T | ff_cold | met |
-| Most-starved line, project row | below 4 T | 3.41 T at ss_cold, 4.63 T at ss_hot | ss_cold | met at ss_cold |
+| Fully-on line (line_range) | at most 0.8 T | 0.562 T | ss_hot | met |
+| Most-starved line (line_range) | at least 1.2 T | 1.379 T | ff_cold | met |
+| Most-starved line, project row | below 4 T | 3.41 T | ss_cold | met |
 | Lock from reset (lock) | at most 200 cycles | 81 (tt), 83 (ss_cold), no lock (ss_hot, ff_cold) | all four | not met |
-| Static phase error (lock) | at most 15 ps | 0.03 (tt), 1.4 (ss_cold), 13.0 (ss_hot), 17.6 (ff_cold) | all four | not met |
+| Static phase error (lock) | at most 15 ps | 0.03 (tt), 1.41 (ss_cold), no lock (ss_hot, ff_cold) | all four | not met |
+| Peak phase error after lock (lock, project row) | at most 15 ps | 18.33 (tt), 38.47 (ss_cold), no lock (ss_hot, ff_cold) | all four | not met |
 | Lock at slow, cold (stretch) | at most 100 cycles | 83 | ss_cold | met |
-| Tap DNL (taps, 20 samples) | at most 0.25 LSB | 0.249 LSB worst | tt | met |
-| Tap INL (taps, 3 sigma of 20) | at most 0.5 LSB | 0.36 LSB | tt | met |
-| Conversion error, sets 1 and 2 (intervals) | at most 1 LSB | 0 LSB, every result exact, LOCKED high at every hit (tt, ss_hot, ss_cold); ff_cold set 1 exact but LOCKED low at 6 hits | all four | met at tt, ss_hot, ss_cold |
-| Cycle slips (intervals) | 0 | 0 | all four | met where run |
-| Latency (intervals) | at most 4 cycles | 3.49 cycles worst (ss_cold) | all four | met where run |
-| Trim residual (trim, +1.5 and -1.5 LSB) | at most 0.25 LSB | 0.13 LSB (codes 2 and 14) | tt | met |
-| Power (power) | at most 2.0 mW | 1.476 mW (0.86 analog, 0.61 logic) | tt | met |
+| Tap DNL (taps, 20 samples) | at most 0.25 LSB | 0.2496 LSB worst (sample 17) | tt | met, within its numerical error |
+| Tap INL (taps, 3 sigma of 20) | at most 0.5 LSB | 0.366 LSB | tt | met |
+| Conversion error, sets 1 and 2 (intervals) | at most 1 LSB | 0 LSB, every result exact, LOCKED high at every hit (tt, ss_hot, ss_cold); ff_cold every result exact, but LOCKED low at 4 and 5 hits | all four | met at tt and ss_cold |
+| Cycle slips (intervals) | 0 | 0 | all four | met at tt and ss_cold |
+| Latency (intervals) | at most 4 cycles | 3.49 cycles worst (ss_cold) | all four | met at tt and ss_cold |
+| Trim residual (trim, +1.5 and -1.5 LSB) | at most 0.25 LSB | 0.13 LSB | tt | met |
+| Power (power) | at most 2.0 mW | 1.483 mW (0.865 analog, 0.618 logic) | tt | met |
+| Power, project row | at most 1.8 mW | 1.483 mW | tt | met |
 | Pump buffer phase margin | at least 60 degrees | 85.2 degrees worst | all four | met |
-| Line step per tracking event (pump_step) | at most 3 ps | 1.36 ps worst (ss_cold) | all four | met |
-| Trim step per code (hit_receiver) | at least 54 ps, monotonic | 61.6 ps worst (ff_cold) | all four | met |
-| Detector offset (phase_detector) | at most 3 ps | 0.58 ps worst | all four | met |
-| Acquire step (pump_range) | at least 25 mV | 23.9 (tt), 15.5 (ss_cold), 34.2 (ff_cold) | all four | not met |
+| Line step per tracking event (pump_step) | at most 3 ps | 1.30 ps worst (ss_cold) | all four | met |
+| Trim step per code (hit_receiver) | at least 54 ps, monotonic | 62.6 ps worst (ff_cold) | all four | met |
+| Detector offset (phase_detector) | at most 3 ps | 0.52 ps worst | all four | met |
+| Acquire step (pump_range) | at least 25 mV | 15.5 mV worst (ss_cold), 34.2 mV at ff_cold | all four | not met |
 | Relock from vctrl = 0 V (relock) | lock, 15 ps | no lock | ss_hot | not met |
-| No false lock from 2.2 T (false_lock) | 15 ps | no lock | tt | not met |
+| No false lock from 2.2 T (false_lock) | 15 ps | 0.25 ps (lock in 42 cycles) | tt | met |
 | Logic testbench (logic) | 0 failures, 0 unknown outputs | 84 checks passed, 0 unknown | none | met |
 
-The power bench printed 1.476 mW (0.86 mW analog, 0.61 mW logic). The interval rows count as
-met at a corner only where that corner's lock rows are met, which holds at tt and
-ss_cold. At ss_hot the interval sets convert exactly from the warm start, but the lock
-bench finds no lock from reset. At ff_cold, set 1 read all six intervals exactly with no
-slip and 3.12 cycles of latency, but LOCKED rose only at 220 ns, after the hits of the
-first three intervals, so the bench prints a failing error. The
-trim, timing-noise and model rows have no model yet, and the flow rows no flow.
+The interval rows count as met at a corner only where that corner's lock rows are
+met, which holds at tt and ss_cold. At ss_hot the interval sets convert exactly from
+the warm start, but the lock bench finds no lock from reset. At ff_cold both sets read
+every interval exactly with no slip (3.12 and 3.18 cycles of latency), but LOCKED rose
+only after the latest schedule of the hits, so the first hits came with LOCKED low and
+the bench prints a failing error. The peak error is the largest single edge's error
+after the 8-cycle mean has settled. At tt and ss_cold the loop still rings for a few
+cycles after that, and LOCKED rose at cycle 110.6 and 128.8. The false_lock run locks
+at tt once the measurement follows each edge down the line: 14 pulses die in the
+starved line before the first reaches tap 16, and pairing edges by count had read the
+line as 14.9 periods long (`doc/notes/lock_measurement.rst`). The power by block is in
+`doc/notes/power_by_block.rst`. The trim, timing-noise and model rows have no model
+yet, and the flow rows no flow.
 
 A rework of the loop and the line (equal-stage cells, the drawn line, an eleven-rung
 step ladder with switched window legs in the pump, whole-circuit benches whose hits wait
 for LOCKED) is kept in the project's history at commit 28d2613 and is not the circuit
 described here. Its lock runs and its sign-off run are in
-`doc/notes/dll_window_legs.rst`.
+`doc/notes/dll_window_legs.rst`, with the later rounds of its lock-speed work.
 
-The whole circuit holds 4,918 transistors counted from the netlists by `make count`
-(logic 4,252, analog 666), against a budget of 4,000. The
-synthesised logic is most of it, and its 88 flip-flops alone hold about 2,300.
+The whole circuit holds 4,934 transistors counted from the netlists by `make count` in
+that run (logic 4,268, analog 666), against a budget of 4,000. The synthesised logic is
+most of it.
 
 ## Ports
 
@@ -136,31 +143,36 @@ machine and not part of this repository. Its last line is the verdict: only
 
 ## Simulation cost
 
-From the clean-clone `.ci/run` of commit d1876bd on 2026-12-21 (empty HOME, six runs at
-once): `SIGNOFF OPEN tuned_taps (not signed off): 1 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals, faults`, spec 25 of 41 items passed, every failure in `signoff/pending`,
-ci_wall_s = 6924 (115 minutes). Per bench, as `python3 tools/bench_cpu.py` printed it
+From the clean-clone `.ci/run` of commit a1a5fb9 on 2026-12-21 (empty HOME, six runs at
+once): `SIGNOFF OPEN tuned_taps (not signed off): 1 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals, faults`, spec 27 of 43 items passed, every failure in `signoff/pending`,
+ci_wall_s = 4254 (71 minutes). Per bench, as `python3 tools/bench_cpu.py` printed it
 at the end of that run:
 
 | Bench | ngspice runs | analysis CPU (min) | ngspice elapsed (min) |
 |---|---|---|---|
-| false_lock | 1 | 10.9 | 11.1 |
-| hit_receiver | 4 | 4.1 | 4.2 |
-| intervals | 8 | 347.3 | 351.4 |
-| line_range | 3 | 7.2 | 7.4 |
-| lock | 4 | 86.0 | 86.4 |
-| phase_detector | 4 | 5.7 | 5.8 |
-| power | 1 | 17.8 | 18.2 |
+| false_lock | 1 | 7.2 | 7.3 |
+| hit_receiver | 4 | 3.3 | 3.4 |
+| intervals | 8 | 204.2 | 206.6 |
+| line_range | 3 | 5.9 | 6.0 |
+| lock | 4 | 49.8 | 50.1 |
+| phase_detector | 4 | 3.6 | 3.7 |
+| power | 1 | 13.3 | 13.6 |
 | pump_buffer | 4 | 0.0 | 0.0 |
-| pump_range | 4 | 0.3 | 0.3 |
-| pump_step | 4 | 22.2 | 22.5 |
-| relock | 1 | 12.5 | 12.6 |
-| taps | 20 | 14.8 | 16.3 |
-| trim | 4 | 31.6 | 32.0 |
-| all | 62 | 560.3 | 568.2 |
+| pump_range | 4 | 1.0 | 1.0 |
+| pump_step | 4 | 13.9 | 14.0 |
+| relock | 1 | 8.3 | 8.4 |
+| taps | 20 | 11.5 | 12.4 |
+| trim | 4 | 12.0 | 12.2 |
+| all | 62 | 333.9 | 338.7 |
 
-The intervals take most of the CPU. Each ff_cold set runs about an hour, and they
-started last, so they set the wall time, which misses the 90-minute target. The per-bench time is ngspice's own
-report of its analyses; loading the models comes on top.
+The whole circuit holds 4,934 transistors. The intervals take most of the CPU. The
+ff_cold sets ran 41.0 and 42.2 CPU-minutes, ss_cold 23.3 and 24.2, tt 19.9 and 20.0 and
+ss_hot 16.0 and 17.8, and the ff_cold sets started about 23 minutes into the run and
+finished last. The same benches took 560 CPU-minutes and 115 minutes of wall time in
+the run of d1876bd on the same day, so the machine's speed varies by more than the
+changes since: the block benches at 10 ps cost more, and the interval sets at tt and
+ss_hot start up to 24 ns sooner. The per-bench time is ngspice's own report of its
+analyses; loading the models comes on top.
 
 ## Layout of the repository
 
