@@ -229,6 +229,14 @@ schematic.
        finer ceilings. ss_hot and ss_cold, pump_pulse and the reltol
        pair from reset were not run. A lock run from reset at 10 ps costs about 90
        CPU-minutes at tt.
+   * - converged ceilings, second round (3589c6a)
+     - on converged ceilings: the locked-loop comparison at ss_hot and ss_cold at 50,
+       20, 10 and 5 ps, and ff_cold at 10 ps (``doc/notes/converged_ceilings.rst``
+       there)
+     - ss_hot and ss_cold keep the decision point within 0.7 ps of their 5 ps runs at
+       every ceiling, ff_cold at 10 ps within 3 ps, so the worst corner asks for 10 ps
+       with reltol 3e-3. New 5 ps ramps at tt and ff_cold read 2.5 to 3.3 ps lower than
+       the first round's, unexplained, and 20 ps stands or falls with that difference.
    * - lock speed (1753897)
      - decisions every second cycle in the window, LOCKED held high until the step
        passes rung 2, twelve replica legs switched on only in acquisition, a wider
