@@ -257,3 +257,13 @@ schematic.
        pulses of rungs 2, 6 and 9 last only 4.5 to 5.7 sixteenths at the pump's
        inputs (tap 6 falls before tap 14 rises), so rung 2 is barely larger than
        rung 1.
+   * - lock speed, third round (3f60bfe)
+     - on the second round: tap 10 holds the 8/16 pulses after tap 6 falls, so they
+       last 8.0 to 8.2 sixteenths (pump_pulse at tt: 505 ps narrowest, tracking step
+       0.50 ps); a two-rung drop from rung 4 up was tried and reverted
+       (``doc/notes/dll_lock_speed.rst`` there)
+     - Not met. At 20 ps LOCKED rose at cycle 120.6 (tt) and 105.5 (ff_cold) and
+       stayed high to the end of the 125-cycle run, with the error within 0.3 ps after
+       it and peaks of 7.4 and 16.3 ps after the settle point. ss_cold settled at
+       cycle 61 but LOCKED did not rise (rung 3 climbs to rung 4 on a late answer),
+       and ss_hot did not settle. pump_pulse at the other corners was not run.
