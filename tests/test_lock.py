@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 
 from measure.lock import first_rise, follow_line, line_delays, lock_figures, settled_from
+from cases.make_lock_cases import tap_edges
 
 PERIOD = 4e-9
 ROOT = Path(__file__).resolve().parent.parent
@@ -21,16 +22,8 @@ def run(errors, start=2e-9):
 
 
 def line(errors, start=2e-9, lost=None):
-    """Edges at the saved taps of a line one period plus errors long; lost maps a
-    launch to the section in which its pulse dies."""
-    lost = lost or {}
-    launch = start + PERIOD * np.arange(len(errors))
-    delay = PERIOD + np.asarray(errors)
-    taps = []
-    for number, fraction in enumerate(SECTIONS):
-        kept = [index for index in range(len(launch)) if lost.get(index, len(SECTIONS)) > number]
-        taps.append(launch[kept] + fraction * delay[kept])
-    return taps
+    """Edges at the saved taps, with the test's own section lengths."""
+    return tap_edges(errors, lost, start, SECTIONS)
 
 
 def post_run(path):

@@ -28,22 +28,24 @@ def square(time, rises, high):
     return value
 
 
-def tap_edges(errors, lost):
-    """Rising edges at each saved tap for a line one period plus errors long.
+def tap_edges(errors, lost=None, start=RELEASE, sections=SECTIONS):
+    """Rising edges at each saved tap for a line one period plus errors long, launched
+    every period from start.
 
     lost maps a launch to the section (1 to 4) in which its pulse dies.
     """
-    launch = RELEASE + PERIOD * np.arange(len(errors))
+    lost = lost or {}
+    launch = start + PERIOD * np.arange(len(errors))
     delay = PERIOD + np.asarray(errors)
     edges = []
-    for number, fraction in enumerate(SECTIONS):
-        kept = [index for index in range(len(launch)) if lost.get(index, len(SECTIONS)) > number]
+    for number, fraction in enumerate(sections):
+        kept = [index for index in range(len(launch)) if lost.get(index, len(sections)) > number]
         edges.append(launch[kept] + fraction * delay[kept])
     return edges
 
 
 def write(name, errors, locked_at=None, lost=None, taps=TAPS):
-    edges = tap_edges(errors, lost or {})
+    edges = tap_edges(errors, lost)
     end = max(tap[-1] for tap in edges) + 2 * PERIOD
     highs = [PERIOD / 2 - NARROWING * number for number in range(len(SECTIONS))]
     breaks = [0.0, end] + [edge + offset for tap, high in zip(edges, highs) for edge in tap for offset in (0, high)]
