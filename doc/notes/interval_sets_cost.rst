@@ -40,7 +40,11 @@ not found why the whole circuit takes 12 cycles more.
 
 The power deck uses the same stop: its 100 ns window opens at the first rising
 reference edge after LOCKED, with the pair placed as before inside it, and the figure
-fails if LOCKED is low at the hit or at the window's end, or has not risen by 300 ns (the run then goes on to 420 ns, room for the window).
+fails if LOCKED is low at the hit or at the window's end, or has not risen by 300 ns. The first version ran to 400 ns, so a window that opened
+after a LOCKED at 300 ns ran past the end of the run. A scratch copy with the limit at
+200 ns showed it at ff_cold: the measure at the window's end failed, and with it the
+check that should have set the failing figure. The run now goes on to 420 ns, room for
+the window whatever LOCKED does.
 Before, the window ran from 72 to 172 ns and LOCKED was checked at the hit only, so
 the first 70 ns of it came before LOCKED. At tt the window now opens at 144 ns and the
 power reads 1.483 mW (0.865 analog, 0.618 logic) against 1.476 mW before, for 727 s
