@@ -1,8 +1,6 @@
 Lock speed at a converged ceiling
 =================================
 
-WORK IN PROGRESS
-
 The lock bench now runs at a 20 ps step ceiling (fourth field of ``.tran``, reltol 3e-3
 as before) and ends 24 cycles after LOCKED rises. It prints its simulated span
 (``span_ns``). Every figure here is from the schematic.
@@ -576,3 +574,89 @@ acquisition legs' off switches moved it. The tracking step of pump_range is unch
 control deciding every second cycle) was not rerun for lack of time, nor pump_range at
 tt, ss_hot and ff_cold with the final fast path, nor the taps bench (the line is
 unchanged, and the acquisition legs are off at the lock level).
+
+Cadence by rung
+---------------
+
+The fourth round took the list above as four trial commits, each kept on its own
+branch, and ran the lock bench with the copy of the deck that writes its waveform every
+100 ns, at a span of 560 ns (137.5 cycles after the release), 20 ps ceiling, reltol
+3e-3. A decision taken at a tap 0 edge reads the line of the edge launched two cycles
+before, and its pump pulse starts at tap 6 of the edge launched at it. The error in the
+traces below is that of each launched edge, read with the run's tap 0 and tap 16
+crossings.
+
+- ``1c5766a`` (loop-speed-4a): rung 3 climbs only after six decisions in one direction,
+  a reversal on rung 5 drops two rungs (to rung 3), and the acquire rungs decide every
+  second cycle until the first reversal in the window.
+- ``73ddfe2`` (loop-speed-4b): as 4a, with rungs 0 to 2 deciding every cycle.
+- ``dcb304e`` (loop-speed-4c): the acquire rungs decide every second cycle throughout,
+  and the step doubles after six decisions on the window legs and eight on the
+  tracking rungs (rungs 0 to 3), four on the acquire rungs after the first reversal.
+- ``6445b09`` (loop-speed-4d): as 4c, with the window legs deciding every second cycle
+  too.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run, schematic
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - 4a
+     - LOCKED at cycle 132.6, lock_cycles 91, static 2.38 ps, peak 18.08 ps (1392 s)
+     - no LOCKED in 137.5 cycles (1299 s)
+     - LOCKED at 97.9, lock_cycles 62, static 0.55 ps, peak 9.61 ps (1230 s)
+     - stopped at cycle 122 without LOCKED
+   * - 4b
+     - no LOCKED in 137.5 cycles
+     - as 4a
+     - LOCKED at 97.9
+     - stopped at cycle 122 without LOCKED
+   * - 4c
+     - no LOCKED in 137.5 cycles (rung 3 reached at 94.6)
+     - no LOCKED in 137.5 cycles
+     - LOCKED at 97.9
+     - stopped at cycle 122 without LOCKED (rung 1 at 117.8)
+   * - 4d
+     - stopped at cycle 72
+     - stopped at cycle 72
+     - stopped at cycle 72
+     - stopped at cycle 72
+
+CPU is ngspice's analysis time with up to twelve runs sharing the eight cores, so it
+is given only where the machine was less loaded. The 4b, 4c and 4d runs at ff_cold and
+the 4d runs were stopped by hand once their course was clear.
+
+What the traces show:
+
+- ss_cold was the same in 4a, 4b and 4c up to LOCKED. Rung 3 took six decisions from
+  -10 ps to zero without the climb to rung 4 that had kept ``971ee7c_ss_cold`` from
+  LOCKED, and LOCKED rose at cycle 97.9, the first run of the rework to raise it within
+  100 cycles.
+- Deciding every cycle on rungs 0 to 2 (4b) hunts at tt. With the answer two decisions
+  late, six decisions in one direction came in a row on rung 2 and the step doubled, so
+  the ladder cycled between rungs 1 and 3 to the end of the run.
+- ff_cold in 4a cycled between rungs 3 and 4. It reached rung 3 with the line 10 ps
+  short, rung 3 moved it only about 1.2 ps a decision, and after six decisions the
+  climb to rung 4 overshot by 9 ps. Eight decisions (4c) let rung 3 close the gap.
+- The window legs moved the line by 10 to 15 ps a decision on rung 5 at tt. Deciding
+  every second cycle there (4d) overshot at every corner (ss_cold from +54 to -33 ps,
+  ff_cold to -72 ps, tt to -60 ps), because vbp follows the tracking current with a lag
+  of about three periods.
+- At tt and ff_cold the walk from rung 3 down to rung 0 took 30 to 40 cycles in 4c, each
+  tracking rung taking five to eight decisions, and LOCKED, which asked for four
+  decisions at rung 0, came after the span.
+- ss_hot did not settle in any run. It enters the window about 500 ps short. In 4c the
+  ladder climbed to rung 10 by cycle 68, crossed lock near cycle 72 and overshot to
+  +175 ps, then swung to -96, +53 and -23 ps on the acquire rungs and window legs.
+  With the acquire rungs at every fourth cycle after the first reversal (4a) it overshot
+  to +175 ps as well and reached rung 3 only at cycle 117.8.
+
+From 4c the control takes one more change (``ffdf1e9``): LOCKED rises after four
+consecutive decisions on rungs 0 to 2 (the tracking current for 2, 4 and 8 sixteenths)
+that include both directions, and falls only past rung 3. A tracking event moves the
+line by at most 3 ps at every corner (pump_pulse row), so a locked line dithers by a
+few picoseconds on rung 2 at most, and the ladder climbs past rung 3 only after 16
+decisions in one direction. Its lock runs are those of the sign-off run below.
