@@ -37,6 +37,7 @@ vhold hold 0 pwl(0 1 {release} 1 {release + 10p} 0)
 xcontrol clk_dll rst_n early d4 d6 d8 d10 d12 d14 d15 up dn acq wide locked vddd vss dll_control
 
 .options klu reltol=3e-3
+.csparam span_end = {span}
 .tran 20p {span} 0 20p
 .control
 set num_threads=1
@@ -46,7 +47,7 @@ stop when v(locked) > 0.9
 run
 * resume only a stopped run; resuming a finished one runs it again from the start
 let stopped_at = time[length(time) - 1]
-if stopped_at < 849n
+if stopped_at < span_end - 1n
   let tail_end = stopped_at + 96n
   delete all
   stop when time > $&tail_end
