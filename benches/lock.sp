@@ -8,9 +8,9 @@ lock: DLL from reset, line and bias, detector, pump and DLL control as transisto
 
 .param period = 4n
 .param release = 10n
-* 162 cycles after the release, so that a LOCKED as late as cycle 138 still shows its
+* 187 cycles after the release, so that a LOCKED as late as cycle 163 still shows its
 * 24-cycle tail
-.param span = 660n
+.param span = 760n
 
 * SUPPLIES
 vdda vdda 0 {vdd}

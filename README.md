@@ -74,7 +74,7 @@ figures below are from single runs.
 | VALID | out | one reference cycle high when a result is loaded |
 | OVER | out | with VALID: the interval was 4096 LSB or more (START older than 384 cycles included), and the result reads 0xFFF |
 | NEG | out | with VALID: STOP came up to 32 LSB before START, and the result reads 4096 less its size |
-| LOCKED | out | the DLL has made four consecutive decisions at its tracking step, both directions among them |
+| LOCKED | out | the DLL has made four consecutive decisions on its three lowest steps (the tracking current for 2, 4 and 8 sixteenths of a period), both directions among them; low again once the step climbs past the fourth or the line leaves the lock window |
 | VDDA, VDDD, VSS | supply | line, bias, pump, detector and receivers on VDDA; logic on VDDD |
 
 ## Setting up and running
