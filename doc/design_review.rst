@@ -180,9 +180,8 @@ in it (findings 21 to 25). The numbers follow that review.
        the window legs and eight on the tracking rungs. A reversal drops one rung, or
        two from rung 5 and from the acquire rungs.
      - Logic testbench (cadence, drops and climbs by rung) and the lock bench at every
-       corner (lock_cycles, static_phase_error, peak_phase_error). peak_phase_error
-       stands in ``signoff/pending`` from the runs of an earlier control, and the
-       notes record no lock run of the control of commit ffdf1e9.
+       corner (lock_cycles, static_phase_error, peak_phase_error), all three met at
+       every corner in the sign-off run of commit ffdf1e9 (README).
    * - 13
      - The tap buffers' 0.42/0.15 um input devices set the DNL (0.249 LSB worst of
        20 samples against 0.25).
@@ -335,12 +334,13 @@ M4 are minor findings of the same review.
        path is wider, the 8/16 pulses are held to their end, and the control decides
        every second cycle except on the window legs (see 12).
      - Partly. Row locked_within_100 on the lock bench at every corner, and the
-       control of commit ffdf1e9 checked by the logic testbench.
-       ``doc/notes/dll_lock_speed.rst`` records lock runs of the earlier controls, in
-       none of which LOCKED rose within 100 cycles at any corner, and none of the
-       present control. Smaller starving devices were tried and dropped because they
-       slow the line (same note). No row holds the warm-start budget. Neither item is
-       in ``signoff/pending``.
+       control of commit ffdf1e9 checked by the logic testbench. In the sign-off run
+       of ffdf1e9 LOCKED rose at cycle 120.6 (tt), 157.8 (ss_hot), 81.9 (ss_cold) and
+       117.5 (ff_cold), so the row stands in ``signoff/pending``
+       (``doc/notes/dll_lock_speed.rst``). Smaller starving devices were tried and
+       dropped because they slow the line (same note). The warm starts of that run's
+       interval runs raised LOCKED 10 to 24 cycles after the release, but no row holds
+       the 48-cycle budget.
    * - 28
      - CI could not hold the rework, and its interval runs spent most of their
        cycles waiting for LOCKED.
@@ -363,8 +363,11 @@ M4 are minor findings of the same review.
      - Less switched capacitance per cell, with the power of line, tap buffers, logic
        and bias tabulated from one run. The fully-on row met on the extracted line,
        and power at tt held to 1.8 mW by a project row.
-     - Partly. Row power_project on the power bench (tt, at most 1.8 mW). The bench
-       prints analog and logic power apart, and no table by block exists yet.
+     - Partly. Row power_project on the power bench (tt, at most 1.8 mW), not met at
+       1.977 mW in the sign-off run of ffdf1e9 and in ``signoff/pending``. The bench
+       prints analog and logic power apart. The table by block in
+       ``doc/notes/power_by_block.rst`` was measured on the first circuit, and none
+       exists for this one.
        line_fully_on and line_fully_on/schematic are not met on the extracted line
        and stand in ``signoff/pending``, with the trade against power in
        ``doc/notes/line_layout.rst``.
@@ -418,11 +421,11 @@ M4 are minor findings of the same review.
      - Levels taken from a lock run at the bench's own ceiling, and LOCKED within
        48 cycles of a warm start.
      - Partly. ``benches/lock_level.inc`` holds levels from 50 ps lock runs, the
-       ceiling of the intervals and power benches, but those runs predate the
-       replica's acquisition legs and the present control. No row holds the
-       48 cycles, and the one packed interval run at tt raised LOCKED later than
-       that, for a reason not found (``doc/notes/interval_packing.rst``). Not in
-       ``signoff/pending``.
+       ceiling of the intervals and power benches. Scratch 50 ps lock runs with the
+       control of commit 1c5766a (acquisition legs included) ended within 0.5 mV of
+       them at tt, ss_hot and ss_cold. In the sign-off run of ffdf1e9 the warm starts
+       raised LOCKED 10 to 24 cycles after the release. No row holds the 48 cycles,
+       and the item is not in ``signoff/pending``.
    * - 35
      - A ceiling checked at tt alone can pass a failing lock at ff_cold, where the
        rework read 9 to 10 ps between detector and measurement at 50 ps.

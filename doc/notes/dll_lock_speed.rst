@@ -659,4 +659,60 @@ consecutive decisions on rungs 0 to 2 (the tracking current for 2, 4 and 8 sixte
 that include both directions, and falls only past rung 3. A tracking event moves the
 line by at most 3 ps at every corner (pump_pulse row), so a locked line dithers by a
 few picoseconds on rung 2 at most, and the ladder climbs past rung 3 only after 16
-decisions in one direction. Its lock runs are those of the sign-off run below.
+decisions in one direction.
+
+Its lock runs come from the sign-off run of ``ffdf1e9`` (``signoff run``, lock bench at
+20 ps, span 660 ns, six runs sharing the machine):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - lock_cycles
+     - Static error (ps)
+     - Peak error (ps)
+     - LOCKED rose at (cycles)
+     - LOCKED held
+     - CPU (s)
+   * - tt
+     - 91
+     - 1.29
+     - 7.01
+     - 120.6
+     - yes, 24 cycles
+     - 1433
+   * - ss_hot
+     - 129
+     - 0.42
+     - 7.21
+     - 157.8
+     - yes, to the end of the span 4.7 cycles later
+     - 1508
+   * - ss_cold
+     - 62
+     - 0.74
+     - 9.61
+     - 81.9
+     - yes, 24 cycles
+     - 1073
+   * - ff_cold
+     - 71
+     - 0.71
+     - 9.76
+     - 117.5
+     - yes, 24 cycles
+     - 1686
+
+Every corner now locks within the lock row (200 cycles) with its peak error within
+15 ps, and no pulse was lost. LOCKED within 100 cycles holds at ss_cold only. The lock
+bench's span is now 760 ns, so that ss_hot shows its whole 24-cycle tail.
+
+What we would do next, none of it run yet:
+
+- ss_hot: cap the climb before the first reversal at rung 9, or open the window's
+  upper rungs by tap 12, so that the line does not cross lock on the full acquire step.
+- tt and ff_cold: the tracking rungs move the line by about 1 ps (rung 3) down to a few
+  tenths of a picosecond (rung 0) a decision, while rung 4 moves it by 5 to 10 ps, so
+  rung 3 is often reached with 5 to 10 ps left. A larger tracking current within the
+  pump_pulse row (0.38 ps a tracking event at tt against 3 ps), with the window legs
+  scaled to keep the ladder's ratios, would shorten that walk.

@@ -31,36 +31,80 @@ procedure picks its code.
 ## Results
 
 Every figure below comes from the schematic (hand-written SPICE of the blocks and the
-synthesised logic as sky130_fd_sc_hd transistors) simulated in ngspice, from runs of
-`signoff sim signoff/tuned_taps.toml BENCH --corner C` on this circuit (the window
-legs of `doc/notes/dll_window_legs.rst`, the warm-start levels of
-`benches/lock_level.inc`). The delay line is drawn (`layout/delay_line.py`), and
-`signoff/delay_line.toml` checks it with DRC, LVS and its extracted line_range bench;
-the whole-circuit benches still use the line's schematic. The model rows and the flow
-rows have no bench yet. Every unmet row stands in `signoff/pending` with its reason.
-A whole sign-off run of this circuit has not ended at the time of writing; the
-figures below are from single runs.
+synthesised logic as sky130_fd_sc_hd transistors) simulated in ngspice, except the
+delay_line rows, which simulate the drawn line's extracted netlist. They come from the
+sign-off run of commit ffdf1e9 (`signoff run signoff/tuned_taps.toml -j 6` and
+`signoff run signoff/delay_line.toml`, started 2026-12-21 22:46). Three interval runs
+of it (tt sets 1 and 2, ss_hot set 2) were killed by the kernel for memory, with six
+whole-circuit runs and a lock run sharing 24 GB, so the tt sets were run again alone
+with `signoff sim signoff/tuned_taps.toml intervals --corner tt --at interval_set=N`,
+and ss_hot set 2 was not. Since that run the lock bench's span grew from 660 to 760 ns
+(ss_hot's LOCKED rose 4.7 cycles before the end of the shorter run), the false_lock
+deck's resume test follows its span, and CI runs five benches at once. The model rows
+and the flow rows have no bench yet. Every unmet row stands in `signoff/pending` with
+its reason.
 
-| Row | Limit | Result | Corners run | Status |
-|---|---|---|---|---|
-| Lock from reset (lock) | at most 200 cycles | 76 (tt), 72 (ss_cold), 163 (ff_cold), 157 (ss_hot) | all four | met |
-| LOCKED rises (lock) | within the run | 153.6, 146.9, 197.5 and 216.8 cycles | all four | rose in each run |
-| Static phase error (lock) | at most 15 ps | 0.11 (tt), 0.01 (ss_cold), 10.78 (ff_cold), 0.67 (ss_hot) | all four | met |
-| Peak error after lock (lock) | at most 15 ps | 8.99 (tt), 5.48 (ss_cold), 16.94 (ff_cold), 21.2 (ss_hot) | all four | not met |
-| Lock at slow, cold (stretch) | at most 100 cycles | 72 | ss_cold | met |
-| Tap DNL (taps, 20 samples) | at most 0.25 LSB | 0.0564 LSB worst (sample 10) | tt | met |
-| Tap INL (taps, 3 sigma of 20) | at most 0.5 LSB | 0.166 LSB | tt | met |
-| Conversion error (intervals) | at most 1 LSB | 0 LSB over the six intervals of set 1, LOCKED high at every hit; set 2 not run yet | tt | met where run |
-| Latency (intervals) | at most 4 cycles | 3.46 cycles (set 1) | tt | met where run |
-| Second edge inside the busy time (intervals set 1) | at most 1 LSB | 0 LSB, four second edges at the logic | tt | met |
-| Trim residual (trim) | at most 0.25 LSB | 0.150 LSB, 0 decode failures | tt | met |
-| Power (power) | at most 2.0 mW | 1.925 mW (1.254 analog, 0.671 logic), LOCKED high at the hit | tt | met |
-| Tracking pulse at the pump (pump_pulse) | at least 150 ps | 521.7 ps | tt | met |
-| Line step per tracking event (pump_pulse) | at most 3 ps | 0.416 ps | tt | met |
-| Acquire step (pump_range) | at least 25 mV | 24.1 mV | tt | not met |
-| Tracking step (pump_range) | at most 0.075 mV | 0.038 mV | tt | met |
-| Detector offset (phase_detector) | at most 3 ps | 0.36 ps | ff_cold | met |
-| No false lock from 2.2 T (false_lock) | 15 ps | 1.17 ps, 18 pulses lost at the start; the line started near 1.24 T, not 2.2 T | tt | met, start not as named |
+Numerical error. The lock, relock and false_lock decks run at a 20 ps step ceiling
+and reltol 3e-3, the interval and power decks at 50 ps, the trim bench at 20 ps, and
+the picosecond block benches at 10 ps. In `doc/notes/converged_ceilings.rst` a locked
+loop's decision point at 20 ps lies within 1 ps of a 5 ps, reltol 1e-4 run of the same
+deck at every corner (worst tt, +0.79 ps), and the block benches move by less than a
+fifth of their rows' limits from 20 ps to finer ceilings. An earlier 5 ps ramp deck
+read tt 3.2 ps lower, which is not explained, so the lock figures in picoseconds carry
+an error of up to about 3 ps. The interval rows count whole LSB (250 ps).
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
+|---|---|---|---|---|---|---|
+| Fully-on line (line_range) | at most 0.8 T | | 0.697 | | | met |
+| Most-starved line (line_range) | at least 1.2 T | | | | 1.210 | met |
+| Most-starved line, project row | below 4 T | | | 2.794 | | met |
+| Drawn line fully on, extracted (delay_line) | at most 0.8 T | | 0.855 | | | not met |
+| Drawn line most starved, extracted (delay_line) | at least 1.2 T | | | | 1.542 | met, bias not drawn |
+| Lock from reset (lock) | at most 200 cycles | 91 | 129 | 62 | 71 | met |
+| Static phase error (lock) | at most 15 ps | 1.29 | 0.42 | 0.74 | 0.71 | met |
+| Peak error after lock (lock, project row) | at most 15 ps | 7.01 | 7.21 | 9.61 | 9.76 | met |
+| LOCKED within 100 cycles (lock, project row) | at most 100 | 120.6 | 157.8 | 81.9 | 117.5 | met at ss_cold |
+| LOCKED held to the end of the run (lock, project row) | held | yes | yes | yes | yes | met |
+| Lock at slow, cold (stretch) | at most 100 cycles | | | 62 | | met |
+| Tap DNL (taps, 20 samples) | at most 0.25 LSB | 0.0744 (sample 14) | | | | met |
+| Tap INL (taps, 3 sigma of 20) | at most 0.5 LSB | 0.161 | | | | met |
+| Conversion error, sets 1 and 2 (intervals) | at most 1 LSB | 0 | 11 (set 1) | 12 (set 1), set 2 lost two results | 0 | not met |
+| Cycle slips (intervals) | 0 | 0 | 0 (set 1) | set 2 lost two results | 0 | not met |
+| Latency (intervals) | at most 4 cycles | 3.46 | 3.60 (set 1) | 4.37 (set 1) | 3.37 | not met |
+| Second edges inside the busy time (intervals set 1) | at most 1 LSB | 0, four second edges at the logic | | | | met |
+| Trim residual (trim) | at most 0.25 LSB | 0.150, 0 decode failures | | | | met |
+| Power (power) | at most 2.0 mW | 1.977 | | | | met |
+| Power, project row | at most 1.8 mW | 1.977 | | | | not met |
+| Narrowest pump pulse (pump_pulse) | at least 150 ps | 506.9 | 519.9 | 525.5 | 507.0 | met |
+| Line step per tracking event (pump_pulse) | at most 3 ps | 0.381 | 0.175 | 0.575 | 0.356 | met |
+| Acquire step (pump_range) | at least 25 mV | | | 15.7 | 32.7 | not met |
+| Pump ceiling (pump_range) | at least 1.5 V | | | 1.446 | | not met |
+| Tracking step (pump_range) | at most 0.075 mV | | | 0.0701 | | met |
+| Pump buffer phase margin | at least 60 degrees | | | | 85.2 | met |
+| Leakage into vctrl, ff 125 C (vctrl_leak) | at most 10 nA | | | | 0.107 (1.98 V), 0.098 (1.62 V) | met |
+| Detector offset (phase_detector) | at most 3 ps | 0.52 worst | | | | met |
+| Trim step per code (hit_receiver) | at least 54 ps, monotonic | | | | 62.6 | met |
+| Relock from vctrl = 0 V (relock) | lock, 15 ps | | 114 cycles, 1.99 ps, peak 14.00 ps, LOCKED at cycle 153.3 | | | met |
+| No false lock (false_lock) | 15 ps | 0.45 ps, LOCKED at cycle 56.1, 8 pulses lost at the start, line started near 1.24 T | | | | met, start not as named |
+| Logic testbench (logic) | 0 failures, 0 unknown | 547 checks passed | | | | met |
+
+A blank cell is a corner that the row does not name. LOCKED rose at every corner and
+stayed high to the end of each lock run, and the loop settles within the lock row at
+all four corners. LOCKED within 100 cycles is met only at ss_cold: the tracking rungs
+take 25 to 40 cycles to walk down at tt and ff_cold, and ss_hot enters the lock window
+about 500 ps short and overshoots on the acquire rungs (`doc/notes/dll_lock_speed.rst`).
+
+The warm starts of the interval runs raised LOCKED 10 to 24 cycles after the release at ss_hot, ss_cold and ff_cold, and 38 and 64 cycles after it at tt (sets 1 and 2).
+At ff_cold both sets read every interval and both second edges exactly. At ss_hot and
+ss_cold the hit receivers lost a first pulse 1.5 ns (START) or 1.75 ns (STOP) wide, so
+the ring that followed it was taken as the hit: in set 1 the 20 LSB pair read 9 at both
+corners and the 48 LSB pair 60 at ss_cold, and set 2 at ss_cold, whose fourth pair
+carries the same short START pulse without a ring, gave four results for six pairs.
+The receivers' response to short pulses is still to be reworked.
+
+The whole circuit holds 6,171 transistors counted from the netlists by
+`make count` (logic 5,229, analog 942), against a budget of 4,000. The synthesised
+logic is most of it.
 
 ## Ports
 
@@ -101,31 +145,29 @@ machine and not part of this repository. Its last line is the verdict: only
 
 | Bench | ngspice runs | analysis CPU (min) | per run (min) |
 |---|---|---|---|
-| line_range | 3 | 9.2 | 3.1 |
-| taps | 20 | 19.0 | 1.0 |
-| pump_buffer | 4 | 0.2 | 0.1 |
-| pump_range | 4 | 0.4 | 0.1 |
-| phase_detector | 4 | 6.6 | 1.7 |
-| hit_receiver | 4 | 5.9 | 1.5 |
-| pump_step | 4 | 28.1 | 7.0 |
-| lock | 4 | 100.6 | 25.2 |
-| relock | 1 | 12.8 | 12.8 |
-| false_lock | 1 | 11.8 | 11.8 |
-| intervals | 3 of 12 | 63.2 | 21.1 |
-| power | 1 | 20.7 | 20.7 |
-| trim | 4 decks | 43.1 | 43.1 for the bench |
+| lock | 4 | 95.0 | 17.9 to 28.1 |
+| intervals | 7 of 8 | 168.3 | 17.2 to 29.0 |
+| power | 1 | 15.6 | 15.6 |
+| pump_pulse | 4 | 53.7 | 12.2 to 15.1 |
+| relock | 1 | 24.7 | 24.7 |
+| false_lock | 1 | 11.9 | 11.9 |
+| trim | 4 decks | 10.5 | 10.5 for the bench |
+| taps | 20 | 11.5 | 0.6 |
+| line_range | 3 | 5.8 | 1.9 |
+| phase_detector | 4 | 2.2 | 0.6 |
+| hit_receiver | 4 | 1.9 | 0.5 |
+| pump_range | 4 | 2.1 | 0.5 |
+| pump_buffer, vctrl_leak | 6 | under 0.1 | |
 
-These come from the sign-off run of commit baa1b7c, an earlier circuit with shorter lock and
-interval decks, and are not yet measured on this circuit. They are its runs that ended normally, on a machine
-loaded with eight runs at once, so they overstate a quieter run. The twelve interval
-runs come to about 250 CPU-minutes, and the whole sign-off to about 510, which is
-above the plan's 480. The lock runs (600 ns each) and the trim bench exceed the plan's
-25 CPU-minutes a run. With six runs at once CI needs about 90 minutes on this 8-core
-machine. On this circuit one packed interval run (set 1 at tt, 483 ns) took 53.2
-CPU-minutes, 31 of them before LOCKED rose. The logic testbench and pytest take seconds.
-
-The per-bench time is ngspice's own report of its analyses (`python3 tools/bench_cpu.py`,
-which CI prints at its end); loading the models comes on top.
+These are ngspice's own reports of its analyses (`python3 tools/bench_cpu.py`, which
+CI prints at its end) from the sign-off run of commit ffdf1e9 named under Results,
+with six runs sharing the eight cores, and the two tt interval runs made again alone
+(20.1 and 24.6 minutes). ss_hot set 2 was not run again. Loading the models comes on
+top. The lock runs ran 434 to 660 ns at 20 ps, about 2.4 to 2.9 s a simulated ns, and
+the interval runs 260 to 371 ns at 50 ps, 3.5 s a ns at ss_hot and 6.4 at ff_cold. In
+all, about 420 CPU-minutes with ss_hot set 2. A whole-circuit run holds 3.7 GB, so CI runs five benches
+at once, which puts the sign-off at about 90 minutes on this machine; the clean-clone
+CI time is not measured yet. The logic testbench and pytest take seconds.
 
 ## Layout of the repository
 
