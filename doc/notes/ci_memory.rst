@@ -10,3 +10,10 @@ CI now passes ``-j`` to ``signoff run`` with at most six runs at once. The same 
 showed a bench error: the power deck computed its figure from ``.meas`` results,
 which its control section can't see, so it printed no power_mw. The measures now run
 in the control section after the transient.
+
+The loop rework's whole circuit (6,171 transistors) holds 3.7 GB a run, read from
+ngspice's own report and from the kernel's log. In the sign-off run of commit ffdf1e9
+with six runs at once, five interval runs and a power run overlapped with a lock run
+started beside them, and the kernel killed three interval runs (tt sets 1 and 2,
+ss_hot set 2). CI now runs at most five at once, 18.5 GB for five whole-circuit runs,
+and no other simulation may share the machine while it runs.

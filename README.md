@@ -94,13 +94,15 @@ all four corners. LOCKED within 100 cycles is met only at ss_cold: the tracking 
 take 25 to 40 cycles to walk down at tt and ff_cold, and ss_hot enters the lock window
 about 500 ps short and overshoots on the acquire rungs (`doc/notes/dll_lock_speed.rst`).
 
-The warm starts of the interval runs raised LOCKED 10 to 24 cycles after the release at ss_hot, ss_cold and ff_cold, and 38 and 64 cycles after it at tt (sets 1 and 2).
+The warm starts of the interval runs raised LOCKED 10 to 24 cycles after the release
+at ss_hot, ss_cold and ff_cold, and 38 and 64 cycles after it at tt (sets 1 and 2).
 At ff_cold both sets read every interval and both second edges exactly. At ss_hot and
 ss_cold the hit receivers lost a first pulse 1.5 ns (START) or 1.75 ns (STOP) wide, so
 the ring that followed it was taken as the hit: in set 1 the 20 LSB pair read 9 at both
 corners and the 48 LSB pair 60 at ss_cold, and set 2 at ss_cold, whose fourth pair
 carries the same short START pulse without a ring, gave four results for six pairs.
-The receivers' response to short pulses is still to be reworked.
+The receivers' response to short pulses is still to be reworked
+(`doc/notes/short_hit_pulses.rst`).
 
 The whole circuit holds 6,171 transistors counted from the netlists by
 `make count` (logic 5,229, analog 942), against a budget of 4,000. The synthesised
@@ -110,7 +112,7 @@ logic is most of it.
 
 | Port | Dir | Description |
 |---|---|---|
-| START, STOP | in | 1.8 V hits, rising edge, driven through 50 ohm with 100 ps edges; a second edge within 3 to 4 reference cycles of an accepted one is ignored |
+| START, STOP | in | 1.8 V hits, rising edge, driven through 50 ohm with 100 ps edges, high for at least 2.5 ns (the slow corners lose a 1.5 ns pulse, `doc/notes/short_hit_pulses.rst`); a second edge within 3 to 4 reference cycles of an accepted one is ignored |
 | CLK | in | 250 MHz reference, 50% duty |
 | TRIM[3:0] | in | STOP-path trim code, static while converting; code 8 matches START |
 | RST_N | in | asynchronous reset, low for at least 100 ns |
