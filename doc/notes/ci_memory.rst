@@ -13,7 +13,7 @@ in the control section after the transient.
 
 The loop rework's whole circuit (6,171 transistors) holds 3.7 GB a run, read from
 ngspice's own report and from the kernel's log. In the sign-off run of commit ffdf1e9
-with six runs at once, five interval runs and a power run overlapped with a lock run
+with six runs at once, its whole-circuit runs overlapped with a lock run
 started beside them, and the kernel killed three interval runs (tt sets 1 and 2,
 ss_hot set 2). CI now runs at most five at once, 18.5 GB for five whole-circuit runs,
 and no other simulation may share the machine while it runs.
