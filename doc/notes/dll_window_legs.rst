@@ -268,3 +268,14 @@ schematic.
        it and peaks of 7.4 and 16.3 ps after the settle point. ss_cold settled at
        cycle 61 but LOCKED did not rise (rung 3 climbs to rung 4 on a late answer),
        and ss_hot did not settle. pump_pulse at the other corners was not run.
+   * - lock speed, fourth round (1c5766a, 73ddfe2, dcb304e, 6445b09)
+     - four trial controls on the third round: decisions by rung, longer runs before
+       the step doubles on the lower rungs, a two-rung drop from rung 5
+       (``doc/notes/dll_lock_speed.rst``)
+     - ss_cold raised LOCKED at cycle 97.9. Deciding every cycle on the tracking rungs
+       hunted at tt, and deciding every second cycle on the window legs overshot at
+       every corner.
+
+The branches converged-2, false-lock pairing and packed intervals were merged into the
+control of ``dcb304e`` with LOCKED taken from rungs 0 to 2 (``ffdf1e9``), and that
+circuit replaced the first one on main. Its sign-off figures are in the README.
