@@ -712,7 +712,13 @@ What we would do next, none of it run yet:
 - ss_hot: cap the climb before the first reversal at rung 9, or open the window's
   upper rungs by tap 12, so that the line does not cross lock on the full acquire step.
 - tt and ff_cold: the tracking rungs move the line by about 1 ps (rung 3) down to a few
-  tenths of a picosecond (rung 0) a decision, while rung 4 moves it by 5 to 10 ps, so
-  rung 3 is often reached with 5 to 10 ps left. A larger tracking current within the
-  pump_pulse row (0.38 ps a tracking event at tt against 3 ps), with the window legs
-  scaled to keep the ladder's ratios, would shorten that walk.
+  tenths of a picosecond (rung 0) a decision, while the window legs move it by 5 to
+  15 ps, so the two-rung drop from rung 5 reaches rung 3 with 7 to 10 ps left (tt at
+  cycle 94.6, ff_cold at 77.5), and at ff_cold eight decisions on rung 3 still ended
+  in a climb to rung 4 and a second pass. Rung 3's static step is eight tracking events
+  (3 ps at tt from pump_pulse's 0.38 ps), but with a decision every second cycle only
+  about a third of it has reached the detector by the next one. A larger tracking
+  current within the pump_pulse row (at most 3 ps a tracking event), with the window
+  legs and the acquire current scaled with it to keep the ladder's ratios, would
+  shorten that walk, and the larger acquire current would also serve the
+  pump_acquire_step row, if vbp now follows it with the acquisition legs.
