@@ -33,16 +33,11 @@ procedure picks its code.
 Every figure below comes from the schematic (hand-written SPICE of the blocks and the
 synthesised logic as sky130_fd_sc_hd transistors) simulated in ngspice, except the
 delay_line rows, which simulate the drawn line's extracted netlist. They come from the
-sign-off run of commit ffdf1e9 (`signoff run signoff/tuned_taps.toml -j 6` and
-`signoff run signoff/delay_line.toml`, started 2026-12-21 22:46). Three interval runs
-of it (tt sets 1 and 2, ss_hot set 2) were killed by the kernel for memory, with six
-whole-circuit runs and a lock run sharing 24 GB, so the tt sets were run again alone
-with `signoff sim signoff/tuned_taps.toml intervals --corner tt --at interval_set=N`,
-and ss_hot set 2 was not. Since that run the lock bench's span grew from 660 to 760 ns
-(ss_hot's LOCKED rose 4.7 cycles before the end of the shorter run), the false_lock
-deck's resume test follows its span, and CI runs five benches at once. The model rows
-and the flow rows have no bench yet. Every unmet row stands in `signoff/pending` with
-its reason.
+clean-clone CI run (`bash .ci/run`, empty HOME, five runs at once) of commit e1a6f69 on
+2026-12-21, which ended `SIGNOFF OPEN` for both configurations with 34 of 49 tuned_taps
+items passed and every failure in `signoff/pending`, in 5398 s. Commits after e1a6f69
+change only documents and pending rows without a colon. The model rows and the flow
+rows have no bench yet.
 
 Numerical error. The lock, relock and false_lock decks run at a 20 ps step ceiling
 and reltol 3e-3, the interval and power decks at 50 ps, the trim bench at 20 ps, and
@@ -61,15 +56,15 @@ an error of up to about 3 ps. The interval rows count whole LSB (250 ps).
 | Drawn line fully on, extracted (delay_line) | at most 0.8 T | | 0.855 | | | not met |
 | Drawn line most starved, extracted (delay_line) | at least 1.2 T | | | | 1.542 | met, bias not drawn |
 | Lock from reset (lock) | at most 200 cycles | 91 | 129 | 62 | 71 | met |
-| Static phase error (lock) | at most 15 ps | 1.29 | 0.42 | 0.74 | 0.71 | met |
+| Static phase error (lock) | at most 15 ps | 1.29 | 0.28 | 0.74 | 0.71 | met |
 | Peak error after lock (lock, project row) | at most 15 ps | 7.01 | 7.21 | 9.61 | 9.76 | met |
 | LOCKED within 100 cycles (lock, project row) | at most 100 | 120.6 | 157.8 | 81.9 | 117.5 | met at ss_cold |
 | LOCKED held to the end of the run (lock, project row) | held | yes | yes | yes | yes | met |
 | Lock at slow, cold (stretch) | at most 100 cycles | | | 62 | | met |
 | Tap DNL (taps, 20 samples) | at most 0.25 LSB | 0.0744 (sample 14) | | | | met |
 | Tap INL (taps, 3 sigma of 20) | at most 0.5 LSB | 0.161 | | | | met |
-| Conversion error, sets 1 and 2 (intervals) | at most 1 LSB | 0 | 11 (set 1) | 12 (set 1), set 2 lost two results | 0 | not met |
-| Cycle slips (intervals) | 0 | 0 | 0 (set 1) | set 2 lost two results | 0 | not met |
+| Conversion error, sets 1 and 2 (intervals) | at most 1 LSB | 0 | 11 (set 1), set 2 lost one result | 12 (set 1), set 2 lost two results | 0 | not met |
+| Cycle slips (intervals) | 0 | 0 | 0 (set 1), set 2 lost one result | set 2 lost two results | 0 | not met |
 | Latency (intervals) | at most 4 cycles | 3.46 | 3.60 (set 1) | 4.37 (set 1) | 3.37 | not met |
 | Second edges inside the busy time (intervals set 1) | at most 1 LSB | 0, four second edges at the logic | | | | met |
 | Trim residual (trim) | at most 0.25 LSB | 0.150, 0 decode failures | | | | met |
@@ -99,8 +94,9 @@ at ss_hot, ss_cold and ff_cold, and 38 and 64 cycles after it at tt (sets 1 and 
 At ff_cold both sets read every interval and both second edges exactly. At ss_hot and
 ss_cold the hit receivers lost a first pulse 1.5 ns (START) or 1.75 ns (STOP) wide, so
 the ring that followed it was taken as the hit: in set 1 the 20 LSB pair read 9 at both
-corners and the 48 LSB pair 60 at ss_cold, and set 2 at ss_cold, whose fourth pair
-carries the same short START pulse without a ring, gave four results for six pairs.
+corners and the 48 LSB pair 60 at ss_cold. Set 2, which carries the same short pulses
+without the rings, gave five results for six pairs at ss_hot and four at ss_cold, and
+the bench prints failing figures for such a run.
 The receivers' response to short pulses is still to be reworked
 (`doc/notes/short_hit_pulses.rst`).
 
@@ -147,29 +143,28 @@ machine and not part of this repository. Its last line is the verdict: only
 
 | Bench | ngspice runs | analysis CPU (min) | per run (min) |
 |---|---|---|---|
-| lock | 4 | 95.0 | 17.9 to 28.1 |
-| intervals | 7 of 8 | 168.3 | 17.2 to 29.0 |
-| power | 1 | 15.6 | 15.6 |
-| pump_pulse | 4 | 53.7 | 12.2 to 15.1 |
-| relock | 1 | 24.7 | 24.7 |
-| false_lock | 1 | 11.9 | 11.9 |
-| trim | 4 decks | 10.5 | 10.5 for the bench |
-| taps | 20 | 11.5 | 0.6 |
-| line_range | 3 | 5.8 | 1.9 |
-| phase_detector | 4 | 2.2 | 0.6 |
-| hit_receiver | 4 | 1.9 | 0.5 |
+| intervals | 8 | 188.9 | 15.4 to 28.2 |
+| lock | 4 | 90.8 | 15.9 to 26.3 |
+| pump_pulse | 4 | 54.3 | 12.4 to 15.2 |
+| relock | 1 | 26.1 | 26.1 |
+| power | 1 | 14.7 | 14.7 |
+| false_lock | 1 | 12.3 | 12.3 |
+| taps | 20 | 9.8 | 0.5 |
+| trim | 4 decks | 9.6 | 9.6 for the bench |
+| line_range | 3 | 5.0 | 1.7 |
+| phase_detector | 4 | 2.3 | 0.6 |
 | pump_range | 4 | 2.1 | 0.5 |
+| hit_receiver | 4 | 2.0 | 0.5 |
 | pump_buffer, vctrl_leak | 6 | under 0.1 | |
+| all | 64 | 417.9 | |
 
 These are ngspice's own reports of its analyses (`python3 tools/bench_cpu.py`, which
-CI prints at its end) from the sign-off run of commit ffdf1e9 named under Results,
-with six runs sharing the eight cores, and the two tt interval runs made again alone
-(20.1 and 24.6 minutes). ss_hot set 2 was not run again. Loading the models comes on
-top. The lock runs ran 434 to 660 ns at 20 ps, about 2.4 to 2.9 s a simulated ns, and
-the interval runs 260 to 371 ns at 50 ps, 3.5 s a ns at ss_hot and 6.4 at ff_cold. In
-all, about 420 CPU-minutes with ss_hot set 2. A whole-circuit run holds 3.7 GB, so CI runs five benches
-at once, which puts the sign-off at about 90 minutes on this machine; the clean-clone
-CI time is not measured yet. The logic testbench and pytest take seconds.
+CI prints at its end) from the CI run named under Results, with the whole circuit at
+6,171 transistors. Loading the models comes on top. The CI took 5398 s (90 minutes)
+from `make clean` to its last line. A whole-circuit run holds 3.7 GB, so CI runs five
+benches at once. The lock runs ran 434 to 737 ns at 20 ps, about 2.1 to 2.7 s a
+simulated ns, and the interval runs 260 to 476 ns at 50 ps, from 3.1 s a ns at ss_hot
+to 6.2 at ff_cold. The logic testbench and pytest take seconds.
 
 ## Layout of the repository
 
