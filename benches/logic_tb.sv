@@ -279,8 +279,8 @@ module logic_tb;
     dll_check(dll_acq && dll_dn && !dll_up && !dll_locked, "acquires a short line");
 
     // WINDOW DECISIONS
-    // Inside the window the control enters at rung 7, decides every fourth cycle on the
-    // upper rungs, and climbs a rung after two decisions in one direction.
+    // Inside the window the control enters at rung 7, decides every second cycle on the
+    // acquire rungs, and climbs a rung after two decisions in one direction.
     dll_delay = PERIOD;
     dll_early = 1'b1;
     wait (loop.near && loop.was_near);
@@ -290,13 +290,13 @@ module logic_tb;
     rises = dll_rises;
     repeat (24) @(posedge dll_line[0]);
     #1;
-    dll_check(dll_rises - rises == 6, "decides every fourth cycle on the upper rungs");
+    dll_check(dll_rises - rises == 12, "decides every second cycle on the acquire rungs");
     dll_check(loop.step == 4'd10 && !dll_up, "climbs to the acquire step in one direction");
 
     // DESCENT AND LOCK
     // Alternating decisions halve the step at each reversal, and LOCKED rises after
-    // four decisions at rung 0 that include both directions. Decisions come every second
-    // cycle once the step is down to rung 3.
+    // four decisions at rung 0 that include both directions. Decisions come every fourth
+    // cycle on the window legs (rungs 4 to 6) and every second cycle elsewhere.
     decisions = 0;
     held = 1'b0;
     while (!dll_locked && decisions < 30) begin
@@ -305,23 +305,21 @@ module logic_tb;
       decide(held);
       decisions++;
       if (decisions > 1)
-        dll_check($time - decided == (rung <= 4'd3 ? 2 : 4) * PERIOD, "decision cadence follows the rung");
+        dll_check($time - decided == ((rung <= 4'd3 || rung >= 4'd7) ? 2 : 4) * PERIOD, "decision cadence follows the rung");
       decided = $time;
-      if (decisions > 1 && rung >= 4'd7)
-        dll_check(loop.step == rung - 4'd2, "a reversal on the acquire rungs drops two rungs");
+      if (decisions > 1 && (rung >= 4'd7 || rung == 4'd5))
+        dll_check(loop.step == rung - 4'd2, "a reversal on the acquire rungs or rung 5 drops two rungs");
       else if (decisions > 1 && rung != 4'd0)
-        dll_check(loop.step == rung - 4'd1, "a reversal below rung 7 drops one rung");
+        dll_check(loop.step == rung - 4'd1, "a reversal on the other rungs drops one rung");
       if (loop.step != 4'd0) dll_check(!dll_locked, "no LOCKED above rung 0");
     end
-    dll_check(dll_locked && decisions == 12, "locks after eight reversals and four decisions at rung 0");
-    dll_widths = 1'b0;
-    for (int r = 0; r <= 10; r++)
-      dll_check(pulses[r] > 0 && wrong_pulses[r] == 0, $sformatf("pulses at rung %0d last their on-time", r));
+    dll_check(dll_locked && decisions == 11, "locks after seven reversals and four decisions at rung 0");
 
     // LOCKED HYSTERESIS
-    // A line that sits on one side doubles the step, and LOCKED stays high up to rung 2.
+    // A line that sits on one side for eight decisions doubles the step, and LOCKED stays
+    // high up to rung 2.
     peak = 0;
-    while (loop.step <= 4'd2 && decisions < 60) begin
+    while (loop.step <= 4'd2 && decisions < 80) begin
       decide(1'b1);
       decisions++;
       if (loop.step <= 4'd2) begin
@@ -331,11 +329,12 @@ module logic_tb;
     end
     dll_check(peak == 2 && loop.step == 4'd3 && !dll_locked, "LOCKED falls past rung 2");
 
-    // After a reversal the upper rungs, too, double only after four decisions.
-    repeat (3) decide(1'b1);
-    dll_check(loop.step == 4'd3, "no climb from rung 3 before four decisions after a reversal");
+    // Rung 3 climbs only after eight decisions in one direction, because a correction
+    // reaches the detector two decisions late.
+    repeat (7) decide(1'b1);
+    dll_check(loop.step == 4'd3, "no climb from rung 3 before eight decisions after a reversal");
     decide(1'b1);
-    dll_check(loop.step == 4'd4, "climbs from rung 3 after four decisions");
+    dll_check(loop.step == 4'd4, "climbs from rung 3 after eight decisions");
 
     // LEAVING THE WINDOW
     // from rung 4, four reversals and four decisions at rung 0
@@ -344,6 +343,9 @@ module logic_tb;
       decide(held);
     end
     dll_check(dll_locked && loop.step == 4'd0, "locks again after the climb");
+    dll_widths = 1'b0;
+    for (int r = 0; r <= 10; r++)
+      dll_check(pulses[r] > 0 && wrong_pulses[r] == 0, $sformatf("pulses at rung %0d last their on-time", r));
     dll_delay = PERIOD / 2;
     repeat (3) @(posedge dll_line[0]);
     #1;
