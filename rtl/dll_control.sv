@@ -23,10 +23,11 @@ module dll_control (
   logic       up_en, dn_en, end8, end10, end14, whole, stop_tap, hold;
   logic       decide;
   logic [1:0] gap;                  // cycles to wait before the next decision
-  logic [1:0] run;                  // decisions in one direction, less one
+  logic [2:0] run;                  // decisions in one direction, less one
   logic [1:0] lock_count;           // decisions at the tracking step, less one
   logic       climb;                // enough decisions in one direction to double the step
   logic       reversed;             // a reversal since the window was entered
+  logic       reversed_now;         // the same, counting this decision
   logic [3:0] step, step_next;      // rungs 0-3 tracking, 4-6 window legs, 7-10 acquire current
   logic [1:0] on_time;              // 2, 4, 8 or 16 sixteenths
 
@@ -81,7 +82,9 @@ module dll_control (
   // acquisition starts at the acquire current for 2/16 of a period, because a whole
   // acquire step there throws the line out again. A reversal on the acquire rungs drops
   // two rungs, because rung 6 is only 1.3 times smaller than rung 7.
-  assign climb = (slower == last_slower) && ((step >= 4'd3 && !reversed) ? run >= 2'd1 : run == 2'd3);
+  assign climb = (slower == last_slower) &&
+                 ((step >= 4'd3 && !reversed) ? run >= 3'd1 : (step <= 4'd3) ? run == 3'd7 : (step <= 4'd6) ? run == 3'd5 : run == 3'd3);
+  assign reversed_now = reversed | (slower != last_slower);
 
   always_comb begin
     step_next = step;
@@ -91,7 +94,7 @@ module dll_control (
       step_next = first ? 4'd0 : 4'd7;
     else if (decide) begin
       if (slower != last_slower)
-        step_next = (step >= 4'd7) ? step - 4'd2 : (step == 4'd0) ? 4'd0 : step - 4'd1;
+        step_next = (step >= 4'd7 || step == 4'd5) ? step - 4'd2 : (step == 4'd0) ? 4'd0 : step - 4'd1;
       else if (climb)
         step_next = (step == 4'd10) ? 4'd10 : step + 4'd1;
     end
@@ -143,13 +146,13 @@ module dll_control (
         up_en       <= !near && !first && !slower;
         dn_en       <= !near && !first && slower;
       end else begin
-        gap   <= !decide ? gap - 2'd1 : (step_next <= 4'd3) ? 2'd1 : 2'd3;
+        gap   <= !decide ? gap - 2'd1 : 2'd1;
         up_en <= decide && !slower;
         dn_en <= decide && slower;
         if (decide) begin
           last_slower <= slower;
-          reversed    <= reversed | (slower != last_slower);
-          run         <= (slower != last_slower || climb) ? 2'd0 : run + 2'd1;
+          reversed    <= reversed_now;
+          run         <= (slower != last_slower || climb) ? 3'd0 : run + 3'd1;
         end
       end
     end
