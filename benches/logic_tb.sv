@@ -295,8 +295,8 @@ module logic_tb;
 
     // DESCENT AND LOCK
     // Alternating decisions halve the step at each reversal, and LOCKED rises after
-    // four decisions on rungs 0 to 2 that include both directions. Decisions come every fourth
-    // cycle on the window legs (rungs 4 to 6) and every second cycle elsewhere.
+    // four decisions on rungs 0 to 2 that include both directions. Decisions come every
+    // fourth cycle on the window legs (rungs 4 to 6) and every second cycle elsewhere.
     decisions = 0;
     held = 1'b0;
     while (!dll_locked && decisions < 30) begin
@@ -333,7 +333,7 @@ module logic_tb;
     dll_check(at_three == 8, "climbs from rung 3 after eight decisions in one direction");
 
     // LEAVING THE WINDOW
-    // from rung 4, four reversals and four decisions at rung 0
+    // from rung 4, alternating decisions down to rung 0 with LOCKED high
     repeat (8) begin
       held = ~held;
       decide(held);

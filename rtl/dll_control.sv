@@ -24,7 +24,7 @@ module dll_control (
   logic       decide;
   logic [1:0] gap;                  // cycles to wait before the next decision
   logic [2:0] run;                  // decisions in one direction, less one
-  logic [1:0] lock_count;           // decisions at the tracking step, less one
+  logic [1:0] lock_count;           // decisions on rungs 0 to 2, less one
   logic       climb;                // enough decisions in one direction to double the step
   logic       reversed;             // a reversal since the window was entered
   logic       reversed_now;         // the same, counting this decision
