@@ -87,12 +87,13 @@ let t_hit = 141.7n + delay
 meas tran analog_ma avg i(vdda) from=$&w0 to=$&w1
 meas tran logic_ma avg i(vddd) from=$&w0 to=$&w1
 meas tran locked_at_hit find v(locked) at=$&t_hit
+meas tran locked_at_end find v(locked) at=$&w1
 let supply = v(vdda)[0]
 let total_mw = -(analog_ma + logic_ma) * supply * 1e3
 let analog_mw = -analog_ma * supply * 1e3
 let logic_mw = -logic_ma * supply * 1e3
-* a run whose hit finds the DLL unlocked measures nothing of interest
-if locked_at_hit < supply / 2
+* a window that finds the DLL unlocked measures nothing of interest
+if locked_at_hit < supply / 2 or locked_at_end < supply / 2
   let total_mw = 999
 end
 print analog_mw logic_mw

@@ -133,3 +133,13 @@ Open points
 - The relock deck saves the three taps as well but was not run again.
 - Whether the same pairing also misread the landed circuit's false_lock run (pending
   for its stall and overshoot) was not checked.
+
+Resume test
+-----------
+
+When the false_lock deck's span went from 850 to 700 ns, its control section still
+tested the stop time against a typed 849 ns to tell a run stopped by LOCKED from one
+that had reached its end. A run whose LOCKED never rose would then have been resumed,
+and ngspice resumes a finished run from the start, so it would have run twice. The
+deck now compares against its own span (``span_end``) as the lock and relock decks do.
+Both sign-off runs of the deck since then raised LOCKED at cycle 56.1.
