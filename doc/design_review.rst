@@ -456,9 +456,8 @@ M4 are minor findings of the same review.
      - minor
      - A deck that stops on LOCKED resumes only a stopped run.
      - lock and relock compare the stop time with their span, and intervals and
-       power do so in ``benches/hits_after_lock.inc``. false_lock still compares it
-       with 849 ns while its span is 700 ns, so a run in which LOCKED never rises
-       would be resumed. Not in ``signoff/pending``.
+       power do so in ``benches/hits_after_lock.inc``, and false_lock compares it
+       with its 700 ns span.
    * - M4
      - The false-lock bench paired the first edge out of the line with the first
        edge launched, so a line that swallowed edges read 18 periods long.
@@ -467,3 +466,8 @@ M4 are minor findings of the same review.
        waveform.
      - ``measure/lock.py`` (see 16) and the lock_swallowed_start case of
        ``tests/test_lock.py`` (``doc/notes/false_lock_pairing.rst``).
+   * - M5
+     - Documents promised NEG for a STOP up to 32 LSB early and a trim pair every period.
+     - minor
+     - NEG, the pair spacing and fire() on a chip are stated as the logic behaves.
+     - README Ports table, ``doc/notes/trim_procedure.rst``.

@@ -22,7 +22,9 @@ class DecodeError(ValueError):
 def stratified_phases(count, seed):
     """Hit phases in LSB after a reference edge, one in each 1/count of an LSB, spread over the bins.
 
-    The phases come back in rising order so that hits fired one per period never crowd each other.
+    The phases come back in rising order. Pairs are fired one at a time, each after VALID of the
+    pair before has fallen, because a channel ignores edges for 3 to 4 reference cycles after an
+    accepted one.
     """
     if count < 2:
         raise ValueError("a burst needs at least two pairs")

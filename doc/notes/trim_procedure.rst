@@ -5,7 +5,12 @@ The STOP receiver carries the trim code, and START and the clock receiver are
 tied to code 8, so the trim reaches both signs. The procedure fires START
 and STOP from one edge, reads the offset from the converter and sets
 TRIM[3:0]. It is written as pure functions in model/trim.py, and the trim
-bench runs it on transistors.
+bench runs it on transistors. The procedure calls fire(code, phases), which
+returns the two sampler banks' patterns of each pair. On a chip, fire() hands
+back each pair as a START pattern with its front at bin 0 and a STOP pattern
+with its front at the pair's signed result (signed_result of 16 COUNT + CODE
+and NEG), which the decoder reads back exactly for results within 7 LSB
+either way.
 
 Normal operation
 ----------------
@@ -27,8 +32,9 @@ Normal operation
 
 The seeds of the two bursts are fixed strings ("trim first burst" and "trim
 second burst"), so every run fires the same phases. The phases are fired in
-rising order, one pair per reference period, so that consecutive hits are
-always at least one period apart. Bin 0 and bin 15 are always used, so a
+rising order, one pair at a time, each after VALID of the pair before has
+fallen, because a channel ignores edges for 3 to 4 reference cycles after an
+accepted one. Bin 0 and bin 15 are always used, so a
 burst holds a pair with a reference edge between its hits for either sign of
 an offset above one LSB.
 

@@ -115,7 +115,7 @@ logic is most of it.
 | COUNT[7:0], CODE[3:0] | out | result = 16 COUNT + CODE in LSB, held until the next result |
 | VALID | out | one reference cycle high when a result is loaded |
 | OVER | out | with VALID: the interval was 4096 LSB or more (START older than 384 cycles included), and the result reads 0xFFF |
-| NEG | out | with VALID: STOP came up to 32 LSB before START, and the result reads 4096 less its size |
+| NEG | out | with VALID: STOP was detected before START, in the same reference cycle or the one before, and the result reads 4096 less its size. A STOP detected earlier gives no result, and its START waits for the next STOP |
 | LOCKED | out | the DLL has made four consecutive decisions on its three lowest steps (the tracking current for 2, 4 and 8 sixteenths of a period), both directions among them; low again once the step climbs past the fourth or the line leaves the lock window |
 | VDDA, VDDD, VSS | supply | line, bias, pump, detector and receivers on VDDA; logic on VDDD |
 
