@@ -451,6 +451,12 @@ M4 are minor findings of the same review.
        24 cycles after its rise, with a dropped-lock case in ``tests/test_lock.py``.
        No lock run of this control is recorded yet, and relock and false_lock have
        no such row.
+   * - 37
+     - The benches ran the logic's kit cells without junctions, inner wiring or wire
+       estimates; extracted, power reads 2.58 mW, not 1.977.
+     - serious
+     - Extracted cells with wire estimates on branch logic-extracted, not merged.
+     - Pending row logic_extraction.
    * - M3
      - ngspice's ``resume`` after a finished transient runs it again from the start.
      - minor
