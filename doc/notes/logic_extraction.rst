@@ -113,14 +113,14 @@ DLL lock with the extracted control
 With the logic extracted, the DLL no longer locks at the slow corners. The lock bench
 runs 760 ns from the reset release at 20 ps.
 
-========  ============  ===============  ============  ===================
-Corner    lock cycles   static error ps  peak error ps LOCKED after cycles
-========  ============  ===============  ============  ===================
-tt        90            2.64             13.14         134.6
-ss_hot    none          none             none          never
-ss_cold   none          none             none          never
-ff_cold   70            0.11             6.51          87.5
-========  ============  ===============  ============  ===================
+========  ===========  ===============  =============  ===================
+Corner    lock cycles  static error ps  peak error ps  LOCKED after cycles
+========  ===========  ===============  =============  ===================
+tt        90           2.64             13.14          134.6
+ss_hot    none         none             none           never
+ss_cold   none         none             none           never
+ff_cold   70           0.11             6.51           87.5
+========  ===========  ===============  =============  ===================
 
 These come from the lock runs of the clean-clone CI run of commit aa154cf, which was
 stopped after them. With the kit's plain netlists the same bench had read 91, 129,
