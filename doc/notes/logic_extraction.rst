@@ -160,7 +160,9 @@ The branch's clean-clone CI run of commit b604e43 (started 22:35 on 2026-12-22)
 took longer than the tree on main. Its interval runs cost 1214 and 832 s of analysis
 at tt, 1757 and 1529 s at ss_hot, 1876 and 1610 s at ss_cold and 3058 s for set 1 at
 ff_cold, whose warm start raised LOCKED only at 328 ns. That is about 235 CPU-minutes
-for the eight runs against 189 on main, and the run was still going after 90 minutes.
-The landing CI has run up to 1.29 times as long as a clean-clone run here, so the
-branch would pass the 120-minute limit and is not merged. Set 1 at ff_cold read every
+for the eight runs against 189 on main (254 with set 2 at ff_cold). The run ended
+`SIGNOFF OPEN` for both configurations, every failure in the branch's pending list,
+after 6842 s and 511.5 CPU-minutes against 5398 s and 418 on main. The landing CI has
+run 1.29 times as long as a clean-clone run here, so the branch would pass the
+120-minute limit and is not merged. Set 1 at ff_cold read every
 interval within 1 LSB (68 read 67, 20 read 19, 4 read 5).
