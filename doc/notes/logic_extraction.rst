@@ -161,7 +161,7 @@ took longer than the tree on main. Its interval runs cost 1214 and 832 s of anal
 at tt, 1757 and 1529 s at ss_hot, 1876 and 1610 s at ss_cold and 3058 s for set 1 at
 ff_cold, whose warm start raised LOCKED only at 328 ns. That is about 235 CPU-minutes
 for the eight runs against 189 on main (254 with set 2 at ff_cold). The run ended
-`SIGNOFF OPEN` for both configurations, every failure in the branch's pending list,
+``SIGNOFF OPEN`` for both configurations, every failure in the branch's pending list,
 after 6842 s and 511.5 CPU-minutes against 5398 s and 418 on main. The landing CI has
 run 1.29 times as long as a clean-clone run here, so the branch would pass the
 120-minute limit and is not merged. Set 1 at ff_cold read every
