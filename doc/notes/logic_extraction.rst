@@ -17,7 +17,8 @@ in ``tdc_top`` and the taps in the taps and trim benches.
 
 With the plain netlists the power bench reads 1.977 mW at tt (0.720 mW logic), which
 meets the specification's 2.0 mW. With the extracted cells the same tree reads
-2.582 mW, so the power row fails. The extracted DLL control also no longer locks at
+2.582 mW (one ``signoff sim`` run at tt of the extraction before the clock gates
+below, a state not committed on its own), so the power row fails. The extracted DLL control also no longer locks at
 the slow corners, and the branch's CI takes too long to land (below).
 
 Cause
@@ -59,7 +60,8 @@ is closed at the reset release because pair is held low in reset, so no edge
 reaches those registers then. This STA was run by hand and is not part of CI.
 
 Result: 2.371 mW at tt (analog 1.269, logic 1.102), from ``signoff sim
-signoff/tuned_taps.toml power --corner tt``. The row still fails.
+signoff/tuned_taps.toml power --corner tt``, and the same in the branch's clean-clone
+CI run of b604e43. The row still fails.
 
 Where the logic's power goes
 ----------------------------
