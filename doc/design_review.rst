@@ -452,11 +452,11 @@ M4 are minor findings of the same review.
        No lock run of this control is recorded yet, and relock and false_lock have
        no such row.
    * - 37
-     - The benches ran the logic's kit cells without junctions, inner wiring or wire
-       estimates; extracted, power reads 2.58 mW, not 1.977.
+     - Logic cells simulated without junctions, wiring or wire estimates; extracted,
+       power reads 2.58 mW and the DLL control misses its period at ss.
      - serious
-     - Extracted cells with wire estimates on branch logic-extracted, not merged.
-     - Pending row logic_extraction.
+     - Extracted cells, delay-mapped control on branch logic-extracted, unmerged.
+     - Pending rows logic_extraction, flow_setup_slow.
    * - M3
      - ngspice's ``resume`` after a finished transient runs it again from the start.
      - minor

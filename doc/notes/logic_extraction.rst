@@ -138,22 +138,48 @@ What the runs show
 - At ss_hot the line enters the window at about 330 ns and tracks from 424 ns, within
   about 20 ps of one period, but LOCKED has not risen by the end of the run.
 
-Cause so far
-~~~~~~~~~~~~
+Cause and fix on the branch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The extracted control is the cause, and the branch's lighter clock-pin load on
-clk_int (16 pins for 36, ``benches/dll_loads.inc``) is not. The same bench at ss_cold with
-the control netlisted from the kit's plain cells and the new clock-pin load locked
-in 74 cycles with 1.52 ps of static error and LOCKED at cycle 98.9 (``signoff sim``,
-commit aa154cf with the old netlister, one run).
+A copy of the lock deck at ss_cold with the control's registers saved showed two
+faults (branch note ``doc/notes/extracted_control_lock.rst``).
 
-A hold race on early, which the phase detector may change 50 ps after clk_dll, does
-not explain it. In a scratch bench at ss, 1.62 V, -40 C, the extracted
-sky130_fd_sc_hd__dfxtp_1 needs its D input settled 260 ps before the clock edge,
-against 200 ps for the plain netlist. Its sampling instant moves earlier, which
-widens the hold margin. We have not yet looked inside the control
-during a failing run. The next runs should save up, dn, acq, the step register and
-near, and the pump pulses at the switch gates, at ss_cold.
+- The activity check read a live line as dead. The extracted
+  sky130_fd_sc_hd__dfxtp_1 took 540 to 700 ps from clock to output there, so at lock
+  the toggle on tap 15 changed about when clk_dll rose, and its samples missed
+  toggles.
+- The step register did not follow the ladder. OpenSTA on the hd Liberty puts the
+  control's longest path at 6.7 ns of the 4 ns period at ss_n40C_1v60; the area
+  mapping chose the kit's weakest cells on paths of eight to nine cells. The control
+  on main is as slow: worst setup slack -3.38 ns at ss_n40C_1v60 and -2.46 ns at
+  ss_100C_1v60, met at tt_025C_1v80 and ff_n40C_1v95. Its lock at the slow corners
+  holds only with the kit's plain cell netlists, which are faster.
+
+The branch samples the toggle on the falling edge of clk_dll, works out the rung that
+each answer would lead to from the registered state so that the answer only picks one,
+counts LOCKED a cycle after each decision, and maps the control for delay at
+ss_n40C_1v60 without the weakest cells. OpenSTA then reads -0.28 ns there and
+positive slack at the other three libraries. The lock bench locks at every corner
+(one ``signoff sim`` run a corner of branch commit 5f85adc):
+
+========  ===========  ===============  =============  ===================
+Corner    lock cycles  static error ps  peak error ps  LOCKED after cycles
+========  ===========  ===============  =============  ===================
+tt        104          0.20             12.57          139.6
+ss_hot    125          0.39             8.48           184.8
+ss_cold   62           1.34             10.79          84.9
+ff_cold   76           0.01             5.99           94.5
+========  ===========  ===============  =============  ===================
+
+The same branch commit reads 2.649 mW in the power bench at tt (analog 1.272, logic
+1.378), up from 2.371: the reworked control draws about 0.24 mW more, most of it
+from the restructured decision logic rather than its larger cells (scratch deck of
+the control alone: 611 uW before, 826 uW reworked with the area mapping, 850 uW with
+the delay mapping). Its runs also cost more: the lock runs took 119 CPU-minutes for
+the four corners against 105, and the interval runs at tt 1493 and 1134 s against
+1214 and 832. The control grew from 1,889 to 2,242 transistors and the whole logic
+to 5,579; these runs shared the machine with up to six others, so part of the rise
+may be contention. The reworked branch has not been through a clean-clone CI run.
 
 CI time
 -------

@@ -105,7 +105,9 @@ areas, inner wiring or wire estimates. Simulated from the schematic with the log
 cells extracted from the kit's layouts, the power bench reads 2.582 mW at tt (one
 `signoff sim` run of that extraction before its clock gates, not committed on its
 own) and 2.371 mW with the gates (clean-clone CI run of commit b604e43 on branch
-logic-extracted). The branch is not merged (`doc/notes/logic_extraction.rst`).
+logic-extracted). There the DLL control, reworked so that it keeps its 4 ns period at
+ss, reads 2.649 mW (`signoff sim` of branch commit 5f85adc). The branch is not merged
+(`doc/notes/logic_extraction.rst`).
 
 The whole circuit holds 6,171 transistors counted from the netlists by
 `make count` (logic 5,229, analog 942), against a budget of 4,000. The synthesised
