@@ -158,28 +158,29 @@ faults (branch note ``doc/notes/extracted_control_lock.rst``).
 The branch samples the toggle on the falling edge of clk_dll, works out the rung that
 each answer would lead to from the registered state so that the answer only picks one,
 counts LOCKED a cycle after each decision, and maps the control for delay at
-ss_n40C_1v60 without the weakest cells. OpenSTA then reads -0.28 ns there and
-positive slack at the other three libraries. The lock bench locks at every corner
-(one ``signoff sim`` run a corner of branch commit 5f85adc):
+ss_n40C_1v60 without the weakest cells (commit 5f85adc). That first version read
+2.649 mW in the power bench at tt: its selects switched every cycle between equal
+values on rung 0, where a locked line reverses at every decision. In commit 499d70e a
+reversal on rung 0 and a climb on rung 10 pick nothing. OpenSTA then reads -0.45 ns
+at ss_n40C_1v60 and positive slack at the other three libraries, and the lock bench
+locks at every corner (one ``signoff sim`` run a corner of 499d70e):
 
 ========  ===========  ===============  =============  ===================
 Corner    lock cycles  static error ps  peak error ps  LOCKED after cycles
 ========  ===========  ===============  =============  ===================
-tt        104          0.20             12.57          139.6
-ss_hot    125          0.39             8.48           184.8
-ss_cold   62           1.34             10.79          84.9
-ff_cold   76           0.01             5.99           94.5
+tt        103          0.24             13.34          139.6
+ss_hot    125          0.37             8.50           182.8
+ss_cold   62           1.34             10.74          84.9
+ff_cold   76           0.13             6.18           96.5
 ========  ===========  ===============  =============  ===================
 
-The same branch commit reads 2.649 mW in the power bench at tt (analog 1.272, logic
-1.378), up from 2.371: the reworked control draws about 0.24 mW more, most of it
-from the restructured decision logic rather than its larger cells (scratch deck of
-the control alone: 611 uW before, 826 uW reworked with the area mapping, 850 uW with
-the delay mapping). Its runs also cost more: the lock runs took 119 CPU-minutes for
-the four corners against 105, and the interval runs at tt 1493 and 1134 s against
-1214 and 832. The control grew from 1,889 to 2,242 transistors and the whole logic
-to 5,579; these runs shared the machine with up to six others, so part of the rise
-may be contention. The reworked branch has not been through a clean-clone CI run.
+The power bench reads 2.443 mW at tt (analog 1.274, logic 1.169; ``signoff sim`` of
+499d70e), against 2.371 before the rework. The runs cost more: the lock runs of
+5f85adc took 119 CPU-minutes for the four corners against 105, and its interval runs
+at tt 1493 and 1134 s against 1214 and 832. The control grew from 1,889 to 2,234
+transistors and the whole circuit to 6,513; these runs shared the machine with up to
+six others, so part of the rise may be contention. The reworked branch has not been
+through a clean-clone CI run.
 
 CI time
 -------

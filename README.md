@@ -106,7 +106,7 @@ cells extracted from the kit's layouts, the power bench reads 2.582 mW at tt (on
 `signoff sim` run of that extraction before its clock gates, not committed on its
 own) and 2.371 mW with the gates (clean-clone CI run of commit b604e43 on branch
 logic-extracted). There the DLL control, reworked so that it keeps its 4 ns period at
-ss, reads 2.649 mW (`signoff sim` of branch commit 5f85adc). The branch is not merged
+ss, reads 2.443 mW (`signoff sim` of branch commit 499d70e). The branch is not merged
 (`doc/notes/logic_extraction.rst`).
 
 The whole circuit holds 6,171 transistors counted from the netlists by
