@@ -457,6 +457,12 @@ M4 are minor findings of the same review.
      - serious
      - Extracted cells, delay-mapped control on branch logic-extracted, unmerged.
      - Pending rows logic_extraction, flow_setup_slow.
+   * - 38
+     - Slow-corner lock and power rows read met, true only on plain cell netlists; the
+       DLL control's slack stood as the logic's.
+     - minor
+     - Status cells and pending rows say so and quote the logic's worst slack.
+     - README Results, ``signoff/pending``.
    * - M3
      - ngspice's ``resume`` after a finished transient runs it again from the start.
      - minor

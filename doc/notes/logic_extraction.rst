@@ -19,7 +19,8 @@ With the plain netlists the power bench reads 1.977 mW at tt (0.720 mW logic), w
 meets the specification's 2.0 mW. With the extracted cells the same tree reads
 2.582 mW (one ``signoff sim`` run at tt of the extraction before the clock gates
 below, a state not committed on its own), so the power row fails. The extracted DLL control also no longer locks at
-the slow corners, and the branch's CI takes too long to land (below).
+the slow corners, and the branch's CI takes too long to land (below). The branch and
+its commits named in this note are not held in this repository.
 
 Cause
 -----
@@ -153,7 +154,9 @@ faults (branch note ``doc/notes/extracted_control_lock.rst``).
   mapping chose the kit's weakest cells on paths of eight to nine cells. The control
   on main is as slow: worst setup slack -3.38 ns at ss_n40C_1v60 and -2.46 ns at
   ss_100C_1v60, met at tt_025C_1v80 and ff_n40C_1v95. Its lock at the slow corners
-  holds only with the kit's plain cell netlists, which are faster.
+  holds only with the kit's plain cell netlists, which are faster. The reference
+  domain misses as well: the whole logic's worst slack is -5.01 ns at ss_n40C_1v60,
+  into the result register (``signoff/pending``, flow_setup_slow).
 
 The branch samples the toggle on the falling edge of clk_dll, works out the rung that
 each answer would lead to from the registered state so that the answer only picks one,

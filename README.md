@@ -31,7 +31,8 @@ procedure picks its code.
 ## Results
 
 Every figure below comes from the schematic (hand-written SPICE of the blocks and the
-synthesised logic as sky130_fd_sc_hd transistors) simulated in ngspice, except the
+synthesised logic as sky130_fd_sc_hd transistors from the kit's plain cell netlists,
+without junction areas, inner wiring or wire estimates) simulated in ngspice, except the
 delay_line rows, which simulate the drawn line's extracted netlist. They come from the
 clean-clone CI run (`bash .ci/run`, empty HOME, five runs at once) of commit e1a6f69 on
 2026-12-21, which ended `SIGNOFF OPEN` for both configurations with 34 of 49 tuned_taps
@@ -55,12 +56,12 @@ an error of up to about 3 ps. The interval rows count whole LSB (250 ps).
 | Most-starved line, project row | below 4 T | | | 2.794 | | met |
 | Drawn line fully on, extracted (delay_line) | at most 0.8 T | | 0.855 | | | not met |
 | Drawn line most starved, extracted (delay_line) | at least 1.2 T | | | | 1.542 | met, bias not drawn |
-| Lock from reset (lock) | at most 200 cycles | 91 | 129 | 62 | 71 | met |
-| Static phase error (lock) | at most 15 ps | 1.29 | 0.28 | 0.74 | 0.71 | met |
-| Peak error after lock (lock, project row) | at most 15 ps | 7.01 | 7.21 | 9.61 | 9.76 | met |
-| LOCKED within 100 cycles (lock, project row) | at most 100 | 120.6 | 157.8 | 81.9 | 117.5 | met at ss_cold |
-| LOCKED held to the end of the run (lock, project row) | held | yes | yes | yes | yes | met |
-| Lock at slow, cold (stretch) | at most 100 cycles | | | 62 | | met |
+| Lock from reset (lock) | at most 200 cycles | 91 | 129 | 62 | 71 | met with the kit's plain cell netlists; with the logic extracted, LOCKED never rose at ss_hot or ss_cold |
+| Static phase error (lock) | at most 15 ps | 1.29 | 0.28 | 0.74 | 0.71 | met with the kit's plain cell netlists; with the logic extracted, LOCKED never rose at ss_hot or ss_cold |
+| Peak error after lock (lock, project row) | at most 15 ps | 7.01 | 7.21 | 9.61 | 9.76 | met with the kit's plain cell netlists; with the logic extracted, LOCKED never rose at ss_hot or ss_cold |
+| LOCKED within 100 cycles (lock, project row) | at most 100 | 120.6 | 157.8 | 81.9 | 117.5 | met at ss_cold with the kit's plain cell netlists; with the logic extracted, LOCKED never rose at ss_hot or ss_cold |
+| LOCKED held to the end of the run (lock, project row) | held | yes | yes | yes | yes | met with the kit's plain cell netlists; with the logic extracted, LOCKED never rose at ss_hot or ss_cold |
+| Lock at slow, cold (stretch) | at most 100 cycles | | | 62 | | met with the kit's plain cell netlists; with the logic extracted, LOCKED never rose at ss_hot or ss_cold |
 | Tap DNL (taps, 20 samples) | at most 0.25 LSB | 0.0744 (sample 14) | | | | met |
 | Tap INL (taps, 3 sigma of 20) | at most 0.5 LSB | 0.161 | | | | met |
 | Conversion error, sets 1 and 2 (intervals) | at most 1 LSB | 0 | 11 (set 1), set 2 lost one result | 12 (set 1), set 2 lost two results | 0 | not met |
@@ -79,15 +80,20 @@ an error of up to about 3 ps. The interval rows count whole LSB (250 ps).
 | Leakage into vctrl, ff 125 C (vctrl_leak) | at most 10 nA | | | | 0.107 (1.98 V), 0.098 (1.62 V) | met |
 | Detector offset (phase_detector) | at most 3 ps | 0.52 worst | | | | met |
 | Trim step per code (hit_receiver) | at least 54 ps, monotonic | | | | 62.6 | met |
-| Relock from vctrl = 0 V (relock) | lock, 15 ps | | 114 cycles, 1.99 ps, peak 14.00 ps, LOCKED at cycle 153.3 | | | met |
+| Relock from vctrl = 0 V (relock) | lock, 15 ps | | 114 cycles, 1.99 ps, peak 14.00 ps, LOCKED at cycle 153.3 | | | met with the kit's plain cell netlists |
 | No false lock (false_lock) | 15 ps | 0.45 ps, LOCKED at cycle 56.1, 8 pulses lost at the start, line started near 1.24 T | | | | met, start not as named |
 | Logic testbench (logic) | 0 failures, 0 unknown | 547 checks passed | | | | met |
 
-A blank cell is a corner that the row does not name. LOCKED rose at every corner and
-stayed high to the end of each lock run, and the loop settles within the lock row at
-all four corners. LOCKED within 100 cycles is met only at ss_cold: the tracking rungs
-take 25 to 40 cycles to walk down at tt and ff_cold, and ss_hot enters the lock window
-about 500 ps short and overshoots on the acquire rungs (`doc/notes/dll_lock_speed.rst`).
+A blank cell is a corner that the row does not name. With the kit's plain cell
+netlists, LOCKED rose at every corner and stayed high to the end of each lock run, and
+the loop settles within the lock row at all four corners. With the logic simulated as
+cells extracted from the kit's layouts, LOCKED never rose at ss_hot or ss_cold in the
+760 ns of the lock run (`doc/notes/logic_extraction.rst`): OpenSTA on the hd Liberty
+reads the DLL control's worst setup slack at -3.38 ns at ss_n40C_1v60 against its 4 ns
+period (`signoff/pending`, flow_setup_slow). LOCKED within 100 cycles is met only at
+ss_cold: the tracking rungs take 25 to 40 cycles to walk down at tt and ff_cold, and
+ss_hot enters the lock window about 500 ps short and overshoots on the acquire rungs
+(`doc/notes/dll_lock_speed.rst`).
 
 The warm starts of the interval runs raised LOCKED 10 to 24 cycles after the release
 at ss_hot, ss_cold and ff_cold, and 38 and 64 cycles after it at tt (sets 1 and 2).
@@ -98,7 +104,11 @@ corners and the 48 LSB pair 60 at ss_cold. Set 2, which carries the same short p
 without the rings, gave five results for six pairs at ss_hot and four at ss_cold, and
 the bench prints failing figures for such a run.
 The receivers' response to short pulses is still to be reworked
-(`doc/notes/short_hit_pulses.rst`).
+(`doc/notes/short_hit_pulses.rst`). The slow corners also hang on the logic's timing:
+OpenSTA on the hd Liberty reads the conversion's path from the elapsed count through
+the difference to the result register, which every conversion uses, at 6.8 ns against
+the 4 ns period at ss_n40C_1v60 and 5.9 ns at ss_100C_1v60 (`signoff/pending`,
+flow_setup_slow).
 
 The power row is met only on the kit's plain cell netlists, which carry no junction
 areas, inner wiring or wire estimates. Simulated from the schematic with the logic as
@@ -106,8 +116,8 @@ cells extracted from the kit's layouts, the power bench reads 2.582 mW at tt (on
 `signoff sim` run of that extraction before its clock gates, not committed on its
 own) and 2.371 mW with the gates (clean-clone CI run of commit b604e43 on branch
 logic-extracted). There the DLL control, reworked so that it keeps its 4 ns period at
-ss, reads 2.443 mW (`signoff sim` of branch commit 499d70e). The branch is not merged
-(`doc/notes/logic_extraction.rst`).
+ss, reads 2.443 mW (`signoff sim` of branch commit 499d70e). The branch is not merged,
+and this repository does not hold its commits (`doc/notes/logic_extraction.rst`).
 
 The whole circuit holds 6,171 transistors counted from the netlists by
 `make count` (logic 5,229, analog 942), against a budget of 4,000. The synthesised
