@@ -84,16 +84,17 @@ an error of up to about 3 ps. The interval rows count whole LSB (250 ps).
 | No false lock (false_lock) | 15 ps | 0.45 ps, LOCKED at cycle 56.1, 8 pulses lost at the start, line started near 1.24 T | | | | met, start not as named |
 | Logic testbench (logic) | 0 failures, 0 unknown | 547 checks passed | | | | met |
 
-A blank cell is a corner that the row does not name. With the kit's plain cell
-netlists, LOCKED rose at every corner and stayed high to the end of each lock run, and
-the loop settles within the lock row at all four corners. With the logic simulated as
-cells extracted from the kit's layouts, LOCKED never rose at ss_hot or ss_cold in the
-760 ns of the lock run (`doc/notes/logic_extraction.rst`): OpenSTA on the hd Liberty
-reads the DLL control's worst setup slack at -3.38 ns at ss_n40C_1v60 against its 4 ns
-period (`signoff/pending`, flow_setup_slow). LOCKED within 100 cycles is met only at
-ss_cold: the tracking rungs take 25 to 40 cycles to walk down at tt and ff_cold, and
-ss_hot enters the lock window about 500 ps short and overshoots on the acquire rungs
-(`doc/notes/dll_lock_speed.rst`).
+A blank cell is a corner that the row does not name.
+
+With the kit's plain cell netlists, LOCKED rose at every corner and stayed high to the
+end of each lock run, and the loop settles within the lock row at all four corners.
+With the logic simulated as cells extracted from the kit's layouts, LOCKED never rose
+at ss_hot or ss_cold in the 760 ns of the lock run (`doc/notes/logic_extraction.rst`):
+OpenSTA on the hd Liberty reads the DLL control's worst setup slack at -3.38 ns at
+ss_n40C_1v60 against its 4 ns period (`signoff/pending`, flow_setup_slow). LOCKED
+within 100 cycles is met only at ss_cold: the tracking rungs take 25 to 40 cycles to
+walk down at tt and ff_cold, and ss_hot enters the lock window about 500 ps short and
+overshoots on the acquire rungs (`doc/notes/dll_lock_speed.rst`).
 
 The warm starts of the interval runs raised LOCKED 10 to 24 cycles after the release
 at ss_hot, ss_cold and ff_cold, and 38 and 64 cycles after it at tt (sets 1 and 2).
