@@ -89,12 +89,12 @@ A blank cell is a corner that the row does not name.
 With the kit's plain cell netlists, LOCKED rose at every corner and stayed high to the
 end of each lock run, and the loop settles within the lock row at all four corners.
 With the logic simulated as cells extracted from the kit's layouts, LOCKED never rose
-at ss_hot or ss_cold in the 760 ns of the lock run (`doc/notes/logic_extraction.rst`):
-OpenSTA on the hd Liberty reads the DLL control's worst setup slack at -3.38 ns at
-ss_n40C_1v60 against its 4 ns period (`signoff/pending`, flow_setup_slow). LOCKED
-within 100 cycles is met only at ss_cold: the tracking rungs take 25 to 40 cycles to
-walk down at tt and ff_cold, and ss_hot enters the lock window about 500 ps short and
-overshoots on the acquire rungs (`doc/notes/dll_lock_speed.rst`).
+at ss_hot or ss_cold in the 760 ns of the lock run (`doc/notes/logic_extraction.rst`),
+and in OpenSTA the DLL control misses its 4 ns period at the slow libraries
+(`signoff/pending`, flow_setup_slow). LOCKED within 100 cycles is met only at
+ss_cold: the tracking rungs take 25 to 40 cycles to walk down at tt and ff_cold, and
+ss_hot enters the lock window about 500 ps short and overshoots on the acquire rungs
+(`doc/notes/dll_lock_speed.rst`).
 
 The warm starts of the interval runs raised LOCKED 10 to 24 cycles after the release
 at ss_hot, ss_cold and ff_cold, and 38 and 64 cycles after it at tt (sets 1 and 2).
@@ -106,10 +106,8 @@ without the rings, gave five results for six pairs at ss_hot and four at ss_cold
 the bench prints failing figures for such a run.
 The receivers' response to short pulses is still to be reworked
 (`doc/notes/short_hit_pulses.rst`). The slow corners also hang on the logic's timing:
-OpenSTA on the hd Liberty reads the conversion's path from the elapsed count through
-the difference to the result register, which every conversion uses, at 6.8 ns against
-the 4 ns period at ss_n40C_1v60 and 5.9 ns at ss_100C_1v60 (`signoff/pending`,
-flow_setup_slow).
+in OpenSTA the conversion's result path, which every conversion uses, misses the 4 ns
+period at the slow libraries (`signoff/pending`, flow_setup_slow).
 
 The power row is met only on the kit's plain cell netlists, which carry no junction
 areas, inner wiring or wire estimates. Simulated from the schematic with the logic as
