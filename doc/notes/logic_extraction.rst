@@ -154,9 +154,9 @@ faults (branch note ``doc/notes/extracted_control_lock.rst``).
   mapping chose the kit's weakest cells on paths of eight to nine cells. The control
   on main is as slow: worst setup slack -3.38 ns at ss_n40C_1v60 and -2.46 ns at
   ss_100C_1v60, met at tt_025C_1v80 and ff_n40C_1v95. Its lock at the slow corners
-  holds only with the kit's plain cell netlists, which are faster. The reference
-  domain misses as well: the whole logic's worst slack is -5.01 ns at ss_n40C_1v60,
-  into the result register (``signoff/pending``, flow_setup_slow).
+  holds only with the kit's plain cell netlists, which are faster. The conversion's
+  paths into the result register miss the period there too (``signoff/pending``,
+  flow_setup_slow).
 
 The branch samples the toggle on the falling edge of clk_dll, works out the rung that
 each answer would lead to from the registered state so that the answer only picks one,
