@@ -185,6 +185,29 @@ transistors and the whole circuit to 6,513; these runs shared the machine with u
 six others, so part of the rise may be contention. The reworked branch has not been
 through a clean-clone CI run.
 
+Signoff's own extraction of the kit cells
+-----------------------------------------
+
+``signoff`` extracts a kit cell from the kit's layout when the configuration gives it
+``schematic = ""`` and ``parasitics = "c"`` in a ``[[cell]]`` entry, so no extraction
+script of the project's own is needed. A scratch copy of ``signoff/tuned_taps.toml``
+gave that entry to each of the 71 sky130_fd_sc_hd cells that a deck or the synthesised
+logic uses, and a scratch copy of ``tools/logic_netlist.py`` added the wire estimate
+above to each net that a logic cell drives. Cells inside the blocks listed in
+``[library] cells`` (the detector's gates, the line's buffers) stay the kit's plain
+netlists there, because signoff takes a listed block's children from the kit. On the
+tree of commit 91bf798, one ``signoff sim`` run each at tt, sharing the machine with a
+clean-clone CI run:
+
+- power: 2.952 mW (analog 1.338, logic 1.615), against 1.977 mW with the plain
+  netlists; 2039 s of analysis against 1816 s for the plain run in that CI.
+- lock: 91 cycles, static error 1.14 ps, peak 10.22 ps, LOCKED at cycle 136.7,
+  against 91, 1.29, 7.01 and 120.6 with the plain netlists; 3422 s of analysis
+  against 2842 s.
+
+This extraction reads 0.37 mW more than the branch's own (2.582 mW). Neither the
+scratch configuration nor the netlister change is committed.
+
 CI time
 -------
 

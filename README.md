@@ -116,7 +116,10 @@ cells extracted from the kit's layouts, the power bench reads 2.582 mW at tt (on
 own) and 2.371 mW with the gates (clean-clone CI run of commit b604e43 on branch
 logic-extracted). There the DLL control, reworked so that it keeps its 4 ns period at
 ss, reads 2.443 mW (`signoff sim` of branch commit 499d70e). The branch is not merged,
-and this repository does not hold its commits (`doc/notes/logic_extraction.rst`).
+and this repository does not hold its commits (`doc/notes/logic_extraction.rst`). On
+this tree, with signoff's own extraction of the kit cells and the same wire estimates,
+the power bench reads 2.952 mW at tt (one `signoff sim` run with a scratch
+configuration, not committed).
 
 The whole circuit holds 6,171 transistors counted from the netlists by
 `make count` (logic 5,229, analog 942), against a budget of 4,000. The synthesised
