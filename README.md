@@ -89,7 +89,8 @@ A blank cell is a corner that the row does not name.
 With the kit's plain cell netlists, LOCKED rose at every corner and stayed high to the
 end of each lock run, and the loop settles within the lock row at all four corners.
 With the logic simulated as cells extracted from the kit's layouts, LOCKED never rose
-at ss_hot or ss_cold in the 760 ns of the lock run (`doc/notes/logic_extraction.rst`),
+at ss_hot or ss_cold in the 760 ns of the lock run (schematic, lock runs of the
+clean-clone CI of branch commit aa154cf, `doc/notes/logic_extraction.rst`),
 and in OpenSTA the DLL control misses its 4 ns period at the slow libraries
 (`signoff/pending`, flow_setup_slow). LOCKED within 100 cycles is met only at
 ss_cold: the tracking rungs take 25 to 40 cycles to walk down at tt and ff_cold, and
@@ -117,9 +118,9 @@ own) and 2.371 mW with the gates (clean-clone CI run of commit b604e43 on branch
 logic-extracted). There the DLL control, reworked so that it keeps its 4 ns period at
 ss, reads 2.443 mW (`signoff sim` of branch commit 499d70e). The branch is not merged,
 and this repository does not hold its commits (`doc/notes/logic_extraction.rst`). On
-this tree, with signoff's own extraction of the kit cells and the same wire estimates,
-the power bench reads 2.952 mW at tt (one `signoff sim` run with a scratch
-configuration, not committed).
+the tree of commit 91bf798, simulated from the schematic with signoff's own extraction
+of the kit cells and the same wire estimates, the power bench reads 2.952 mW at tt (one
+`signoff sim` run with a scratch configuration, not committed).
 
 The whole circuit holds 6,171 transistors counted from the netlists by
 `make count` (logic 5,229, analog 942), against a budget of 4,000. The synthesised
