@@ -11,7 +11,7 @@ intervals: whole circuit as transistors from a warm start, six intervals a set
 * Bench switches hold vctrl and the replica's vbp at the corner's lock levels while
 * reset is held for five cycles with the clock running, and open 0.5 ns after the
 * release, once the pump's reset pull-up is off.
-.include lock_level.inc
+.include whole_level.inc
 swarm level xdut.vctrl hold 0 warm_switch
 swarmbp level_bp xdut.vbp hold 0 warm_switch
 vhold hold 0 pwl(0 1 {release + 500p} 1 {release + 510p} 0)
