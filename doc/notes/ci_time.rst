@@ -57,7 +57,17 @@ What was changed
   release. The whole-circuit decks (intervals, power) now read their levels from
   ``benches/whole_level.inc``, with that tt pair and the lock bench's levels at the
   other corners. The block benches that hold the line at the lock level (taps, trim,
-  pump_pulse, pump_range) keep ``benches/lock_level.inc``.
+  pump_pulse, pump_range) keep ``benches/lock_level.inc``. With the new pair,
+  ``signoff sim`` at tt read interval set 1 exact with LOCKED at 60.5 ns (10 cycles
+  after the release), set 2 exact with LOCKED at 184.5 ns (40 cycles after its
+  release at 23 ns), and 1.971 mW from the power bench (644 s of analysis, against
+  1.977 mW and 1010 s before).
+- Set 2 gains less because its bench switches open in the clock's high half. At the
+  opening vctrl steps up 1.17 mV (0.46 mV in set 1) and vbp down 2.6 mV, so the line
+  starts about 10 ps short. In scratch runs of set 2 with vctrl at 0.66860, 0.66885
+  and 0.66910 V every decision up to 130 ns was a down step. Opening the switches at
+  the same clock phase in both sets would give set 2 the gain of set 1, some 30 cycles
+  (about 400 s of analysis); we have not tried it.
 - Order. A sign-off run starts the runs of the specification's rows first, in the
   limits file's order, then the project's rows in theirs. The project's longest
   benches (relock, pump_pulse, false_lock) now come first among its own rows.

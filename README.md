@@ -34,10 +34,10 @@ Every figure below comes from the schematic (hand-written SPICE of the blocks an
 synthesised logic as sky130_fd_sc_hd transistors from the kit's plain cell netlists,
 without junction areas, inner wiring or wire estimates) simulated in ngspice, except the
 delay_line rows, which simulate the drawn line's extracted netlist. They come from the
-clean-clone CI run (`bash .ci/run`, empty HOME, five runs at once) of commit e1a6f69 on
-2026-12-21, which ended `SIGNOFF OPEN` for both configurations with 34 of 49 tuned_taps
-items passed and every failure in `signoff/pending`, in 5398 s. Commits after e1a6f69
-change only documents and pending rows without a colon. The model rows and the flow
+clean-clone CI run (`bash .ci/run`, empty HOME, five runs at once) of commit 3635b61 on
+2026-12-23, which ended `SIGNOFF OPEN` for both configurations with 34 of 49 tuned_taps
+items passed and every failure in `signoff/pending`, in 6480 s. Commits after 3635b61
+change only documents and pending rows. The model rows and the flow
 rows have no bench yet.
 
 Numerical error. The lock, relock and false_lock decks run at a 20 ps step ceiling
@@ -69,8 +69,8 @@ an error of up to about 3 ps. The interval rows count whole LSB (250 ps).
 | Latency (intervals) | at most 4 cycles | 3.46 | 3.60 (set 1) | 4.37 (set 1) | 3.37 | not met |
 | Second edges inside the busy time (intervals set 1) | at most 1 LSB | 0, four second edges at the logic | | | | met |
 | Trim residual (trim) | at most 0.25 LSB | 0.150, 0 decode failures | | | | met |
-| Power (power) | at most 2.0 mW | 1.977 with the kit's plain cell netlists; 2.582 with the logic extracted (see below) | | | | not met with the logic extracted |
-| Power, project row | at most 1.8 mW | 1.977; 2.582 with the logic extracted | | | | not met |
+| Power (power) | at most 2.0 mW | 1.971 with the kit's plain cell netlists; 2.952 with the kit cells extracted and wire estimates (see below) | | | | not met with the logic extracted |
+| Power, project row | at most 1.8 mW | 1.971; 2.952 with the kit cells extracted and wire estimates | | | | not met |
 | Narrowest pump pulse (pump_pulse) | at least 150 ps | 506.9 | 519.9 | 525.5 | 507.0 | met |
 | Line step per tracking event (pump_pulse) | at most 3 ps | 0.381 | 0.175 | 0.575 | 0.356 | met |
 | Acquire step (pump_range) | at least 25 mV | | | 15.7 | 32.7 | not met |
@@ -98,7 +98,8 @@ ss_hot enters the lock window about 500 ps short and overshoots on the acquire r
 (`doc/notes/dll_lock_speed.rst`).
 
 The warm starts of the interval runs raised LOCKED 10 to 24 cycles after the release
-at ss_hot, ss_cold and ff_cold, and 38 and 64 cycles after it at tt (sets 1 and 2).
+at ss_hot, ss_cold and ff_cold, and 10 and 40 cycles after it at tt (sets 1 and 2), where
+they start from the whole circuit's own lock level (`doc/notes/ci_time.rst`).
 At ff_cold both sets read every interval and both second edges exactly. At ss_hot and
 ss_cold the hit receivers lost a first pulse 1.5 ns (START) or 1.75 ns (STOP) wide, so
 the ring that followed it was taken as the hit: in set 1 the 20 LSB pair read 9 at both
@@ -165,28 +166,32 @@ machine and not part of this repository. Its last line is the verdict: only
 
 | Bench | ngspice runs | analysis CPU (min) | per run (min) |
 |---|---|---|---|
-| intervals | 8 | 188.9 | 15.4 to 28.2 |
-| lock | 4 | 90.8 | 15.9 to 26.3 |
-| pump_pulse | 4 | 54.3 | 12.4 to 15.2 |
-| relock | 1 | 26.1 | 26.1 |
-| power | 1 | 14.7 | 14.7 |
-| false_lock | 1 | 12.3 | 12.3 |
-| taps | 20 | 9.8 | 0.5 |
-| trim | 4 decks | 9.6 | 9.6 for the bench |
-| line_range | 3 | 5.0 | 1.7 |
-| phase_detector | 4 | 2.3 | 0.6 |
-| pump_range | 4 | 2.1 | 0.5 |
-| hit_receiver | 4 | 2.0 | 0.5 |
+| intervals | 8 | 226.0 | 17.1 to 38.8 |
+| lock | 4 | 117.7 | 21.3 to 33.8 |
+| pump_pulse | 4 | 68.9 | 15.6 to 19.3 |
+| relock | 1 | 35.2 | 35.2 |
+| false_lock | 1 | 16.6 | 16.6 |
+| taps | 20 | 15.0 | 0.6 to 1.0 |
+| trim | 4 decks | 14.9 | 14.9 for the bench |
+| power | 1 | 11.9 | 11.9 |
+| line_range | 3 | 6.7 | 1.8 to 2.8 |
+| hit_receiver | 4 | 2.6 | 0.6 to 0.7 |
+| phase_detector | 4 | 2.5 | 0.5 to 0.8 |
+| pump_range | 4 | 2.5 | 0.5 to 0.7 |
 | pump_buffer, vctrl_leak | 6 | under 0.1 | |
-| all | 64 | 417.9 | |
+| all | 64 | 520.4 | |
 
 These are ngspice's own reports of its analyses (`python3 tools/bench_cpu.py`, which
 CI prints at its end) from the CI run named under Results, with the whole circuit at
-6,171 transistors. Loading the models comes on top. The CI took 5398 s (90 minutes)
-from `make clean` to its last line. A whole-circuit run holds 3.7 GB, so CI runs five
-benches at once. The lock runs ran 434 to 737 ns at 20 ps, about 2.1 to 2.7 s a
-simulated ns, and the interval runs 260 to 476 ns at 50 ps, from 3.1 s a ns at ss_hot
-to 6.2 at ff_cold. The logic testbench and pytest take seconds.
+6,171 transistors. Loading the models comes on top. The CI took 6480 s (108 minutes)
+from `make clean` to its last line, over the 90-minute target and within 12 minutes of
+CI's 120-minute limit. The same tree less the changes of `doc/notes/ci_time.rst` took
+10449 s and 811.9 CPU-minutes on a slower machine, so the time depends on the machine
+as much as on the tree. A whole-circuit run holds 3.7 GB, so CI runs five benches at
+once, and the drawn line's configuration beside them on the cores left free. The lock
+runs ran 434 to 737 ns at 20 ps, about 2.8 to 3.5 s a simulated ns, and the interval
+runs 259 to 380 ns at 50 ps, from 3.4 s a ns at ss_hot to 8.6 at ff_cold. The logic
+testbench and pytest take seconds.
 
 ## Layout of the repository
 
