@@ -75,3 +75,13 @@ What was changed
   it leaves free (at most two runs), instead of before it.
 
 The results of these changes are under Simulation cost in the README.
+
+Levers left
+-----------
+
+- Open the set 2 bench switches at the clock phase of set 1 (about 400 s).
+- Lock within 100 cycles (pending row locked_within_100). Every closed-loop span pays
+  for the walk down the tracking rungs.
+- The logic's 5,229 transistors against the plan's 4,000 (pending row
+  transistor_budget). Fewer transistors cut each run's CPU and its memory, so more runs
+  could share the machine.

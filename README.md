@@ -37,8 +37,8 @@ delay_line rows, which simulate the drawn line's extracted netlist. They come fr
 clean-clone CI run (`bash .ci/run`, empty HOME, five runs at once) of commit 3635b61 on
 2026-12-23, which ended `SIGNOFF OPEN` for both configurations with 34 of 49 tuned_taps
 items passed and every failure in `signoff/pending`, in 6480 s. Commits after 3635b61
-change only documents and pending rows. The model rows and the flow
-rows have no bench yet.
+change only documents, pending rows and the interval runs' time-out. The model rows and
+the flow rows have no bench yet.
 
 Numerical error. The lock, relock and false_lock decks run at a 20 ps step ceiling
 and reltol 3e-3, the interval and power decks at 50 ps, the trim bench at 20 ps, and
