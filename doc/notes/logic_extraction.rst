@@ -1,32 +1,42 @@
 Logic simulated as extracted cells
 ==================================
 
-The benches on main simulate the synthesised logic from the kit's plain SPICE cell
-netlists, which carry no junction areas, no inner wiring and no wire estimate. Branch
-logic-extracted (commit b604e43, not merged) simulates it as the kit's
-sky130_fd_sc_hd cells extracted from their own layouts by Magic
-(``tools/extract_cells.py`` there), so each transistor has its junction areas and
-each cell its inner wiring. Its netlister adds a wire estimate to every net that a
-cell drives.
-Its length follows the fanout table of the hd Liberty's wire-load model and its
-capacitance is metal 1's 0.172 fF/um from the sky130hd platform's RC settings, so
-a net with one load gets 4.0 fF and one with six loads 14.5 fF. Input ports get
-no estimate inside the logic, because their wires are estimated in ``tdc_top``
-(the tap wires must stay equal there). The same extracted flip-flop loads tap 16
-in ``tdc_top`` and the taps in the taps and trim benches.
+Every bench simulates each sky130_fd_sc_hd cell as signoff extracts it from the kit's
+own layout, so each transistor has its junction areas and each cell its inner wiring.
+``signoff/tuned_taps.toml`` gives every cell that the logic netlists, the blocks or a
+deck instantiate a ``[[cell]]`` entry with ``schematic = ""`` and ``parasitics = "c"``,
+and ``tests/test_kit_cells.py`` fails when the list and the netlists part. Cells inside
+the blocks of ``[library] cells`` (the detector's gates, the line's buffers) stay the
+kit's plain netlists, because signoff takes a listed block's children from the kit.
 
-With the plain netlists the power bench reads 1.977 mW at tt (0.720 mW logic), which
-meets the specification's 2.0 mW. With the extracted cells the same tree reads
-2.582 mW (one ``signoff sim`` run at tt of the extraction before the clock gates
-below, a state not committed on its own), so the power row fails. The extracted DLL control also no longer locks at
-the slow corners, and the branch's CI takes too long to land (below). The branch and
-its commits named in this note are not held in this repository.
+``tools/logic_netlist.py`` puts a wire estimate on each net that a logic cell drives.
+Its length follows the fanout table of the hd Liberty's default wire load, and its
+capacitance is metal 1's 0.172 fF/um from the sky130hd platform's RC settings:
 
-Cause
------
+=======  ===========  ========
+Fanout   Length (um)  fF
+=======  ===========  ========
+1        23.3         4.01
+2        32.1         5.54
+4        64.1         11.05
+6        84.3         14.53
+8        101.0        17.41
+=======  ===========  ========
 
-The logic draws its power whether or not hits arrive. Per cell at tt, 1.8 V and
-250 MHz, from a scratch bench of the extracted cells with ideal sources:
+Past six loads the length grows by the table's slope of 8.36 um a load. Input ports get
+no estimate inside the logic, because their wires are estimated in ``tdc_top`` (the tap
+wires must stay equal there).
+
+Power with the extracted cells
+------------------------------
+
+The power row fails. One ``signoff sim`` run of the power bench at tt on commit 1d821ab
+reads 2.686 mW (1.305 analog, 1.381 logic) against the specification's 2.0 mW. The
+same bench read 1.971 mW with the kit's plain netlists (0.719 logic), so the plain
+netlists hid about half of the logic's switched capacitance.
+
+The logic draws its power whether or not hits arrive. Per cell at tt, 1.8 V and 250 MHz,
+from a scratch bench of the extracted cells with ideal sources:
 
 ======================================================  ========
 Cell and activity                                        uW
@@ -37,187 +47,132 @@ sky130_fd_sc_hd__dlclkp_1, clocked, gate closed          5.2
 sky130_fd_sc_hd__dfxtp_1, clock low, a tap on D          6.4
 ======================================================  ========
 
-The clock pins' own capacitance, about 1.5 uW a pin at 250 MHz, is drawn by the
-clock driver on top. Before this change the reference clock clk_int clocked 40
-flip-flops and clk_dll 36, so the clocks alone cost about 0.68 mW. The 34 samplers
-on the taps add about 0.22 mW while their banks wait for a hit, because a
-flip-flop's master latch is open while its clock is low.
+The clock pins' own capacitance, about 1.5 uW a pin, is drawn by the clock driver on
+top. An earlier split of the logic by module, on a version of this logic with the same
+registers (branch logic-extracted, not held in this repository), gave the DLL control
+0.592 mW, the samplers 0.231, the conversion 0.122, the coarse counter 0.070 and the
+hit channels 0.060.
 
-First attempt: gated clocks in the reference domain
----------------------------------------------------
+Reference-clock gates
+~~~~~~~~~~~~~~~~~~~~~
 
-On the branch the START stamp (4 bits), the result with OVER and NEG (14) and the
-elapsed count (9) sit behind sky130_fd_sc_hd__dlclkp_1 clock gates. The stamp loads on a
-START detect, the result on a pair, and the elapsed count from the START stamp
-until the pair is made, which is the only time it is read. clk_int then clocks 13
-flip-flops and 3 clock gates, and the DLL benches' clock-pin load follows. The
-logic testbench passes all 547 checks.
+Four sky130_fd_sc_hd__dlclkp_1 gates now hold 30 of the 40 reference-clock
+flip-flops:
 
-The gated clock arrives 0.25 to 0.43 ns after clk_int. We checked hold with
-OpenSTA on the hd Liberty at tt, ff_n40C_1v95 and ss_n40C_1v60, with propagated
-clocks. The gated registers have at least 0.27 ns of hold slack (elapsed at
-ff_n40C_1v95). The result's reset removal reads -0.02 to -0.43 ns, but the gate
-is closed at the reset release because pair is held low in reset, so no edge
-reaches those registers then. This STA was run by hand and is not part of CI.
+=================  ================================  =======================================
+Gate               Registers                         Open when
+=================  ================================  =======================================
+count_gate         elapsed count (9)                 START stamped, or a stamp waits and the
+                                                     count has not expired
+stamp_gate         START stamp (4)                   START detect
+result_gate        result, OVER, NEG (14)            a pair, out of reset
+control_gate       start_valid, stop_wait, VALID     a detect, stop_wait or VALID, out of reset
+=================  ================================  =======================================
 
-Result: 2.371 mW at tt (analog 1.269, logic 1.102), from ``signoff sim
-signoff/tuned_taps.toml power --corner tt``, and the same in the branch's clean-clone
-CI run of b604e43. The row still fails.
+a0, b0, the reset synchroniser and the hit channels' synchronisers stay on the free
+clock. The second synchroniser stage can't be gated, because its enable would come from
+the first stage, which sees an asynchronous flag. The control and result gates are shut
+in reset: a reset pulse shorter than a cycle with hits in flight can raise a detect in
+reset, and a gated edge at the release would race the synchronised reset. The logic
+testbench passes all 547 checks, and a scratch random comparison against the ungated
+RTL matched over 84,701 results.
 
-Where the logic's power goes
-----------------------------
+One run before the gates, with the first version of the control below, read 3.001 mW
+(1.340 analog, 1.661 logic). The row still fails by 0.69 mW, and the drawn line adds about
+0.16 mW more (extracted_line in ``signoff/pending``).
 
-We split the 1.102 mW of that run by RTL module. In a copy of the power deck, each
-cell of the logic netlist takes vddd through its own module's 0 V source, and the
-currents are averaged over the deck's window. Registers carry their module in
-Yosys's source attribute, and each combinational cell is given the module of the
-cells or outputs it drives. The run is of commit 55dd85c at tt, with the deck's
-50 ps ceiling, and gave the same total as the committed deck (2.371 mW).
+What is left
+~~~~~~~~~~~~
 
-=========================================================  ======
-Module                                                     mW
-=========================================================  ======
-dll_control (36 registers on clk_dll, tap and pump logic)  0.592
-sampler_bank (32 tap samplers and the A0, B0 captures)     0.231
-conversion                                                 0.122
-coarse_counter                                             0.070
-hit_channel (hit gates, flags, synchronisers)              0.060
-tdc_logic (reset synchroniser)                             0.015
-tap 16 dummies in tdc_top                                  0.013
-=========================================================  ======
+- The DLL control clocks 36 registers at 250 MHz, and most of its combinational logic
+  follows the taps. Its ladder now loads only on a decision (below), so a clock gate on
+  the load would stop its registers between decisions. The gated clock arrives some
+  0.3 ns after clk_dll, later than early may change (row detector_hold, 50 ps), so early
+  must be held for the gated registers first.
+- The samplers' open master latches follow the taps at 250 MHz in every cycle without
+  a hit.
+- The logic must fall to about 0.55 mW before the row is met with the line extracted.
 
-The DLL control draws over half. By the cell table its 36 registers account for
-about 0.26 mW. The rest is its combinational logic, which we have not split further.
+DLL control at the slow corners
+-------------------------------
 
-The DLL control was not gated
------------------------------
+Fault
+~~~~~
 
-Between decisions the step ladder, its run and the lock detect hold their values,
-so 18 of the 36 clk_dll registers could be gated on about half the cycles when
-locked. We wrote that gate and then removed it. The phase detector's early may
-change 50 ps after clk_dll rises (row detector_hold), and a gated clock arrives
-some 0.3 ns later, so the ladder would take the next cycle's early. A gate there
-needs early held for longer first, and then the lock runs at every corner again.
+With the extracted cells the control of commit a116536 never raised LOCKED at ss_hot or
+ss_cold in the 760 ns of the lock run (clean-clone CI of branch commit aa154cf, which
+had the same control). At ss_cold the line reached one period at 200 ns and then hunted
+about 40 ps either side of it with acq high to the end. Two faults were found:
 
-Next steps
-----------
+- The activity check sampled the tap 15 toggle on the rising edge of clk_dll, near which
+  it changes at lock once the extracted flip-flop's clock-to-output grows to 0.5 to
+  0.7 ns.
+- OpenSTA on the hd Liberty put the control's longest path at 7.0 ns of the 4 ns period
+  at ss_n40C_1v60, from the step register through the climb test, the next step and its
+  decode.
 
-- The DLL control, first its clock once early is held long enough for a gated
-  clock, then the tap-driven pulse logic and the decision counter.
-- The samplers' open master latches. They follow the taps at 250 MHz in every
-  cycle without a hit.
-- The analog side draws 1.27 mW with the schematic line. The drawn line adds about
-  0.16 mW (``signoff/pending``, extracted_line), so the logic must fall to about
-  0.55 mW before the row is met with the line extracted.
+Fix
+~~~
 
-DLL lock with the extracted control
------------------------------------
+- The toggle is first sampled on the falling edge of clk_dll.
+- The ladder loads only on a decision or outside the window. A decision comes at least
+  two cycles after the last load, so the paths from the step, run, reversal and last
+  answer registers have two cycles.
+- The rungs that a reversal, a climb or a hold would lead to are worked out from the
+  registered step and kept as their own nets, so that early only picks one.
+- LOCKED counts each decision a cycle after it, from the registered step and answer.
+- Synthesis maps for a 3 ns delay with buffering (``abc -D 3000`` with
+  ``tools/abc.constr``), without the weakest ``_0`` cells and the four-input gates.
 
-With the logic extracted, the DLL no longer locks at the slow corners. The lock bench
-runs 760 ns from the reset release at 20 ps.
+The pump pulses and the decisions are cycle for cycle as before, and LOCKED rises and
+falls a cycle later. The control grew from 1,889 to 2,136 transistors.
 
-========  ===========  ===============  =============  ===================
-Corner    lock cycles  static error ps  peak error ps  LOCKED after cycles
-========  ===========  ===============  =============  ===================
-tt        90           2.64             13.14          134.6
-ss_hot    none         none             none           never
-ss_cold   none         none             none           never
-ff_cold   70           0.11             6.51           87.5
-========  ===========  ===============  =============  ===================
+A first version with the first three changes, the lock detect still inside the ladder
+and the area mapping did not lock either: at ss_cold the line hunted 100 to 200 ps
+either side of one period with acq high to the end of the run, and at ss_hot LOCKED
+never rose (one ``signoff sim`` run a corner, not committed). Its paths from early read
+-1.4 ns at ss_n40C_1v60. A version that worked out the whole next state for both
+answers reached -0.2 ns there, but cost about 700 transistors more, and its lock runs
+were stopped before their end.
 
-These come from the lock runs of the clean-clone CI run of commit aa154cf, which was
-stopped after them. With the kit's plain netlists the same bench had read 91, 129,
-62 and 71 cycles, with LOCKED at every corner.
+OpenSTA on the synthesis netlists, run by hand and not in CI (hd Liberty, 4 ns on clk
+and on clk_dll as asynchronous clocks, propagated clocks, early arriving 1.0 ns after
+clk_dll, two cycles from the ladder's own registers, no wire load), in ns:
 
-What the runs show
-~~~~~~~~~~~~~~~~~~
+==============  ==========================  ==============  ===========
+Library         DLL control, worst setup    Whole logic     Worst hold
+==============  ==========================  ==============  ===========
+tt_025C_1v80    +1.15                       +0.69           +0.19
+ff_n40C_1v95    +1.76                       +2.08           +0.19
+ss_n40C_1v60    -1.50                       -4.03           +0.32
+ss_100C_1v60    -0.73                       -2.75           +0.44
+==============  ==========================  ==============  ===========
 
-- At ss_cold the line reaches one period at 200 ns and then hunts about 40 ps either
-  side of it with acq high to the end. The pump fires on every second cycle, which is
-  the cadence of the acquire rungs inside the window, so the ladder never walks down
-  to the tracking rungs.
-- At ss_hot the line enters the window at about 330 ns and tracks from 424 ns, within
-  about 20 ps of one period, but LOCKED has not risen by the end of the run.
+The control's worst paths at the slow libraries start at early, at the tap samples and
+at the activity check and end on the rung selection. The taps only change at a window
+edge, and at ss_cold early settles within 839 ps of the later input edge
+(phase_detector bench), less the clock driver's delay from tap 0 to clk_dll, which is
+sooner than the 1.0 ns taken here. The lock runs below lock with this negative slack on
+the Liberty, whose slow libraries are at 1.60 V against the corners' 1.62 V. The whole logic's worst path is the conversion's result path, as
+``signoff/pending`` (flow_setup_slow) states. The result registers' removal check reads
+-0.08 to -0.43 ns, at a release with their gate shut.
 
-Cause and fix on the branch
-~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Lock runs
+~~~~~~~~~
 
-A copy of the lock deck at ss_cold with the control's registers saved showed two
-faults (branch note ``doc/notes/extracted_control_lock.rst``).
-
-- The activity check read a live line as dead. The extracted
-  sky130_fd_sc_hd__dfxtp_1 took 540 to 700 ps from clock to output there, so at lock
-  the toggle on tap 15 changed about when clk_dll rose, and its samples missed
-  toggles.
-- The step register did not follow the ladder. OpenSTA on the hd Liberty puts the
-  control's longest path at 6.7 ns of the 4 ns period at ss_n40C_1v60; the area
-  mapping chose the kit's weakest cells on paths of eight to nine cells. The control
-  on main is as slow: worst setup slack -3.38 ns at ss_n40C_1v60 and -2.46 ns at
-  ss_100C_1v60, met at tt_025C_1v80 and ff_n40C_1v95. Its lock at the slow corners
-  holds only with the kit's plain cell netlists, which are faster. The conversion's
-  paths into the result register miss the period there too (``signoff/pending``,
-  flow_setup_slow).
-
-The branch samples the toggle on the falling edge of clk_dll, works out the rung that
-each answer would lead to from the registered state so that the answer only picks one,
-counts LOCKED a cycle after each decision, and maps the control for delay at
-ss_n40C_1v60 without the weakest cells (commit 5f85adc). That first version read
-2.649 mW in the power bench at tt: its selects switched every cycle between equal
-values on rung 0, where a locked line reverses at every decision. In commit 499d70e a
-reversal on rung 0 and a climb on rung 10 pick nothing. OpenSTA then reads -0.45 ns
-at ss_n40C_1v60 and positive slack at the other three libraries, and the lock bench
-locks at every corner (one ``signoff sim`` run a corner of 499d70e):
+One ``signoff sim`` run of the lock bench a corner, commit 1d821ab:
 
 ========  ===========  ===============  =============  ===================
 Corner    lock cycles  static error ps  peak error ps  LOCKED after cycles
 ========  ===========  ===============  =============  ===================
-tt        103          0.24             13.34          139.6
-ss_hot    125          0.37             8.50           182.8
-ss_cold   62           1.34             10.74          84.9
-ff_cold   76           0.13             6.18           96.5
+tt        91           1.39             10.71          139.7
+ss_hot    154          1.27             4.98           184.9
+ss_cold   112          0.65             10.38          141.0
+ff_cold   75           0.60             6.32           98.5
 ========  ===========  ===============  =============  ===================
 
-The power bench reads 2.443 mW at tt (analog 1.274, logic 1.169; ``signoff sim`` of
-499d70e), against 2.371 before the rework. The runs cost more: the lock runs of
-5f85adc took 119 CPU-minutes for the four corners against 105, and its interval runs
-at tt 1493 and 1134 s against 1214 and 832. The control grew from 1,889 to 2,234
-transistors and the whole circuit to 6,513; these runs shared the machine with up to
-six others, so part of the rise may be contention. The reworked branch has not been
-through a clean-clone CI run.
+Cost
+----
 
-Signoff's own extraction of the kit cells
------------------------------------------
-
-``signoff`` extracts a kit cell from the kit's layout when the configuration gives it
-``schematic = ""`` and ``parasitics = "c"`` in a ``[[cell]]`` entry, so no extraction
-script of the project's own is needed. A scratch copy of ``signoff/tuned_taps.toml``
-gave that entry to each of the 71 sky130_fd_sc_hd cells that a deck or the synthesised
-logic uses, and a scratch copy of ``tools/logic_netlist.py`` added the wire estimate
-above to each net that a logic cell drives. Cells inside the blocks listed in
-``[library] cells`` (the detector's gates, the line's buffers) stay the kit's plain
-netlists there, because signoff takes a listed block's children from the kit. On the
-tree of commit 91bf798, one ``signoff sim`` run each at tt, sharing the machine with a
-clean-clone CI run:
-
-- power: 2.952 mW (analog 1.338, logic 1.615), against 1.977 mW with the plain
-  netlists; 2039 s of analysis against 1816 s for the plain run in that CI.
-- lock: 91 cycles, static error 1.14 ps, peak 10.22 ps, LOCKED at cycle 136.7,
-  against 91, 1.29, 7.01 and 120.6 with the plain netlists; 3422 s of analysis
-  against 2842 s.
-
-This extraction reads 0.37 mW more than the branch's own (2.582 mW). Neither the
-scratch configuration nor the netlister change is committed.
-
-CI time
--------
-
-The branch's clean-clone CI run of commit b604e43 (started 22:35 on 2026-12-22)
-took longer than the tree on main. Its interval runs cost 1214 and 832 s of analysis
-at tt, 1757 and 1529 s at ss_hot, 1876 and 1610 s at ss_cold and 3058 s for set 1 at
-ff_cold, whose warm start raised LOCKED only at 328 ns. That is about 235 CPU-minutes
-for the eight runs against 189 on main (254 with set 2 at ff_cold). The run ended
-``SIGNOFF OPEN`` for both configurations, every failure in the branch's pending list,
-after 6842 s and 511.5 CPU-minutes against 5398 s and 418 on main. The landing CI has
-run 1.29 times as long as a clean-clone run here, so the branch would pass the
-120-minute limit and is not merged. Set 1 at ff_cold read every
-interval within 1 LSB (68 read 67, 20 read 19, 4 read 5).
+The whole circuit counts 6,542 transistors, against 6,171 with the plain netlists and
+the earlier control, and a whole-circuit run holds 4.0 GB instead of 3.7 GB.
