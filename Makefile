@@ -11,7 +11,7 @@ all: logic layout
 
 # LOGIC
 # The DLL control alone serves the lock benches, whose only logic it is.
-build/%.json: $(RTL) tools/synth.tcl tools/abc.constr
+build/%.json: $(RTL) tools/synth.tcl
 	@mkdir -p build
 	TMPDIR=/tmp RTL_SOURCES="$(RTL)" SYNTH_TOP=$* SYNTH_OUTPUT=$@ yosys -q -l build/synth_$*.log -c tools/synth.tcl
 

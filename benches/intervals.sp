@@ -9,15 +9,12 @@ intervals: whole circuit as transistors from a warm start, six intervals a set
 
 * WARM START
 * Bench switches hold vctrl and the replica's vbp at the corner's lock levels while
-* reset is held for five cycles with the clock running, and open once the pump's reset
-* pull-up is off. They open 2.6 ns after a rising clock edge in both sets, because the
-* step that vctrl takes at the opening depends on the clock phase (1.17 mV in the high
-* half against 0.46 mV in the low half at tt).
+* reset is held for five cycles with the clock running, and open 0.5 ns after the
+* release, once the pump's reset pull-up is off.
 .include whole_level.inc
 swarm level xdut.vctrl hold 0 warm_switch
 swarmbp level_bp xdut.vbp hold 0 warm_switch
-.param opening = {interval_set == 1 ? release + 500p : release + 1.6n}
-vhold hold 0 pwl(0 1 {opening} 1 {opening + 10p} 0)
+vhold hold 0 pwl(0 1 {release + 500p} 1 {release + 510p} 0)
 .model warm_switch sw vt=0.5 vh=0.1 ron=0.1 roff=1e15
 
 * SUPPLIES

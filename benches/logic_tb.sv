@@ -83,7 +83,7 @@ module logic_tb;
 
   always @(posedge dll_dn or posedge dll_up) begin
     pulse_start = $time;
-    pulse_rung  = loop.ladder.step;
+    pulse_rung  = loop.step;
   end
 
   always @(negedge dll_dn or negedge dll_up)
@@ -251,12 +251,10 @@ module logic_tb;
     repeat (25) @(posedge clk);
   endtask
 
-  // One decision inside the window with the given early, returning a cycle after it,
-  // once the lock detect has counted it
+  // One decision inside the window with the given early, returning just after it
   task automatic decide(input logic short_line);
     dll_early = short_line;
-    do @(posedge dll_line[0]); while (loop.ladder.gap != 2'd0 || !loop.near || !loop.was_near);
-    @(posedge dll_line[0]);
+    do @(posedge dll_line[0]); while (loop.gap != 2'd0 || !loop.near || !loop.was_near);
     #1;
   endtask
 
@@ -264,7 +262,7 @@ module logic_tb;
     checks++;
     if (!ok) begin
       failures++;
-      $display("FAIL dll %s at %0t ps: step %0d, locked %b", name, $time, loop.ladder.step, dll_locked);
+      $display("FAIL dll %s at %0t ps: step %0d, locked %b", name, $time, loop.step, dll_locked);
     end
   endtask
 
@@ -287,13 +285,13 @@ module logic_tb;
     dll_early = 1'b1;
     wait (loop.near && loop.was_near);
     #1;
-    dll_check(loop.ladder.step == 4'd7, "enters the window at rung 7");
+    dll_check(loop.step == 4'd7, "enters the window at rung 7");
     dll_widths = 1'b1;
     rises = dll_rises;
     repeat (24) @(posedge dll_line[0]);
     #1;
     dll_check(dll_rises - rises == 12, "decides every second cycle on the acquire rungs");
-    dll_check(loop.ladder.step == 4'd10 && !dll_up, "climbs to the acquire step in one direction");
+    dll_check(loop.step == 4'd10 && !dll_up, "climbs to the acquire step in one direction");
 
     // DESCENT AND LOCK
     // Alternating decisions halve the step at each reversal, and LOCKED rises after
@@ -302,7 +300,7 @@ module logic_tb;
     decisions = 0;
     held = 1'b0;
     while (!dll_locked && decisions < 30) begin
-      rung = loop.ladder.step;
+      rung = loop.step;
       held = ~held;
       decide(held);
       decisions++;
@@ -310,10 +308,10 @@ module logic_tb;
         dll_check($time - decided == ((rung <= 4'd3 || rung >= 4'd7) ? 2 : 4) * PERIOD, "decision cadence follows the rung");
       decided = $time;
       if (decisions > 1 && (rung >= 4'd7 || rung == 4'd5))
-        dll_check(loop.ladder.step == rung - 4'd2, "a reversal on the acquire rungs or rung 5 drops two rungs");
+        dll_check(loop.step == rung - 4'd2, "a reversal on the acquire rungs or rung 5 drops two rungs");
       else if (decisions > 1 && rung != 4'd0)
-        dll_check(loop.ladder.step == rung - 4'd1, "a reversal on the other rungs drops one rung");
-      if (loop.ladder.step > 4'd2) dll_check(!dll_locked, "no LOCKED above rung 2");
+        dll_check(loop.step == rung - 4'd1, "a reversal on the other rungs drops one rung");
+      if (loop.step > 4'd2) dll_check(!dll_locked, "no LOCKED above rung 2");
     end
     dll_check(dll_locked && decisions == 9, "locks after four decisions on rungs 0 to 2");
 
@@ -322,16 +320,16 @@ module logic_tb;
     // tracking rung, and LOCKED stays high up to rung 3.
     peak = 0;
     at_three = 0;
-    while (loop.ladder.step <= 4'd3 && decisions < 80) begin
-      if (loop.ladder.step == 4'd3) at_three++;
+    while (loop.step <= 4'd3 && decisions < 80) begin
+      if (loop.step == 4'd3) at_three++;
       decide(1'b1);
       decisions++;
-      if (loop.ladder.step <= 4'd3) begin
+      if (loop.step <= 4'd3) begin
         dll_check(dll_locked, "LOCKED held while the step stays within rung 3");
-        if (loop.ladder.step > peak) peak = loop.ladder.step;
+        if (loop.step > peak) peak = loop.step;
       end
     end
-    dll_check(peak == 3 && loop.ladder.step == 4'd4 && !dll_locked, "LOCKED falls past rung 3");
+    dll_check(peak == 3 && loop.step == 4'd4 && !dll_locked, "LOCKED falls past rung 3");
     dll_check(at_three == 8, "climbs from rung 3 after eight decisions in one direction");
 
     // LEAVING THE WINDOW
@@ -340,7 +338,7 @@ module logic_tb;
       held = ~held;
       decide(held);
     end
-    dll_check(dll_locked && loop.ladder.step == 4'd0, "locks again after the climb");
+    dll_check(dll_locked && loop.step == 4'd0, "locks again after the climb");
     dll_widths = 1'b0;
     for (int r = 0; r <= 10; r++)
       dll_check(pulses[r] > 0 && wrong_pulses[r] == 0, $sformatf("pulses at rung %0d last their on-time", r));
@@ -427,23 +425,8 @@ module logic_tb;
 
 endmodule
 
-// Behaviour of the kit's clock gates for RTL simulation: the enable is latched while CLK is low
+// Behaviour of the kit's clock gate for RTL simulation: the enable is latched while CLK is low
 module sky130_fd_sc_hd__dlclkp_4 (
-  input  logic CLK,
-  input  logic GATE,
-  output logic GCLK
-);
-
-  logic enable;
-
-  always @(CLK or GATE)
-    if (!CLK) enable <= GATE;
-
-  assign GCLK = CLK & enable;
-
-endmodule
-
-module sky130_fd_sc_hd__dlclkp_1 (
   input  logic CLK,
   input  logic GATE,
   output logic GCLK

@@ -1,4 +1,4 @@
-// One hit channel: gated sampler bank, hit flag, and its synchroniser and edge detect in the reference domain.
+// One hit channel: gated sampler bank, hit flag and its two-flop synchroniser into the reference domain.
 module hit_channel (
   input  logic        hit,
   input  logic [15:0] tap,

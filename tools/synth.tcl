@@ -10,9 +10,7 @@ read_liberty -lib $liberty
 yosys read_slang {*}$sources --top $top
 synth -top $top -flatten
 dfflibmap -liberty $liberty -dont_use sky130_fd_sc_hd__edfxtp_1
-# Mapped for a 3 ns delay with buffering, and without the weakest and four-input cells,
-# because the DLL control's paths from early must fit the 4 ns period at the slow corners.
-abc -D 3000 -constr tools/abc.constr -liberty $liberty -dont_use sky130_fd_sc_hd__lpflow_* -dont_use *_0 -dont_use *or4* -dont_use *nor4* -dont_use *and4* -dont_use *nand4*
+abc -liberty $liberty -dont_use sky130_fd_sc_hd__lpflow_isobufsrc_1 -dont_use sky130_fd_sc_hd__lpflow_inputiso1p_1
 opt_clean
 hilomap -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
 opt_clean

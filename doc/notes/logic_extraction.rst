@@ -1,15 +1,24 @@
 Logic simulated as extracted cells
 ==================================
 
-Every bench simulates each sky130_fd_sc_hd cell as signoff extracts it from the kit's
-own layout, so each transistor has its junction areas and each cell its inner wiring.
-``signoff/tuned_taps.toml`` gives every cell that the logic netlists, the blocks or a
-deck instantiate a ``[[cell]]`` entry with ``schematic = ""`` and ``parasitics = "c"``,
-and ``tests/test_kit_cells.py`` fails when the list and the netlists part. Cells inside
-the blocks of ``[library] cells`` (the detector's gates, the line's buffers) stay the
-kit's plain netlists, because signoff takes a listed block's children from the kit.
+The benches simulate the synthesised logic from the kit's plain SPICE cell netlists,
+which carry no junction areas, no inner wiring and no wire estimate, so the power row is
+met on a view that the specification does not allow (logic_extraction in
+``signoff/pending``).
 
-``tools/logic_netlist.py`` puts a wire estimate on each net that a logic cell drives.
+signoff extracts a kit cell from the kit's own layout when the configuration gives it a
+``[[cell]]`` entry with ``schematic = ""`` and ``parasitics = "c"``, so that each
+transistor has its junction areas and each cell its inner wiring. Commit 1d821ab gave
+every cell that the logic netlists, the blocks or a deck instantiate such an entry, with
+a test that held the list to the netlists, and changed the logic as described below.
+Cells inside the blocks of ``[library] cells`` (the detector's gates, the line's
+buffers) stay the kit's plain netlists there, because signoff takes a listed block's
+children from the kit. Neither that commit nor commit 72c158d, the same logic without
+the entries, fits CI's 120-minute limit (Cost, below), so the simulated files of this
+tree are again those of commit a116536. Everything below describes those two commits.
+
+Commit 1d821ab's ``tools/logic_netlist.py`` puts a wire estimate on each net that a
+logic cell drives.
 Its length follows the fanout table of the hd Liberty's default wire load, and its
 capacitance is metal 1's 0.172 fF/um from the sky130hd platform's RC settings:
 
@@ -30,10 +39,11 @@ wires must stay equal there).
 Power with the extracted cells
 ------------------------------
 
-The power row fails. One ``signoff sim`` run of the power bench at tt on commit 1d821ab
-reads 2.686 mW (1.305 analog, 1.381 logic) against the specification's 2.0 mW. The
-same bench read 1.971 mW with the kit's plain netlists (0.719 logic), so the plain
-netlists hid about half of the logic's switched capacitance.
+The power row fails on the extracted cells. One ``signoff sim`` run of the power bench
+at tt on commit 1d821ab reads 2.686 mW (1.305 analog, 1.381 logic) against the
+specification's 2.0 mW. This tree's CI read 1.971 mW (0.719 logic) with the plain
+netlists and its own logic, so the plain netlists hide about half of the logic's
+switched capacitance.
 
 The logic draws its power whether or not hits arrive. Per cell at tt, 1.8 V and 250 MHz,
 from a scratch bench of the extracted cells with ideal sources:
@@ -56,8 +66,8 @@ hit channels 0.060.
 Reference-clock gates
 ~~~~~~~~~~~~~~~~~~~~~
 
-Four sky130_fd_sc_hd__dlclkp_1 gates now hold 30 of the 40 reference-clock
-flip-flops:
+In commit 1d821ab four sky130_fd_sc_hd__dlclkp_1 gates hold 30 of the 40
+reference-clock flip-flops:
 
 =================  ================================  =======================================
 Gate               Registers                         Open when
@@ -85,8 +95,8 @@ What is left
 ~~~~~~~~~~~~
 
 - The DLL control clocks 36 registers at 250 MHz, and most of its combinational logic
-  follows the taps. Its ladder now loads only on a decision (below), so a clock gate on
-  the load would stop its registers between decisions. The gated clock arrives some
+  follows the taps. In commit 1d821ab its ladder loads only on a decision (below), so a
+  clock gate on the load would stop its registers between decisions. The gated clock arrives some
   0.3 ns after clk_dll, later than early may change (row detector_hold, 50 ps), so early
   must be held for the gated registers first.
 - The samplers' open master latches follow the taps at 250 MHz in every cycle without
@@ -111,8 +121,8 @@ about 40 ps either side of it with acq high to the end. Two faults were found:
   at ss_n40C_1v60, from the step register through the climb test, the next step and its
   decode.
 
-Fix
-~~~
+Fix in commit 1d821ab
+~~~~~~~~~~~~~~~~~~~~~
 
 - The toggle is first sampled on the falling edge of clk_dll.
 - The ladder loads only on a decision or outside the window. A decision comes at least
@@ -135,7 +145,7 @@ never rose (one ``signoff sim`` run a corner, not committed). Its paths from ear
 answers reached -0.2 ns there, but cost about 700 transistors more, and its lock runs
 were stopped before their end.
 
-OpenSTA on the synthesis netlists, run by hand and not in CI (hd Liberty, 4 ns on clk
+OpenSTA on that commit's synthesis netlists, run by hand and not in CI (hd Liberty, 4 ns on clk
 and on clk_dll as asynchronous clocks, propagated clocks, early arriving 1.0 ns after
 clk_dll, two cycles from the ladder's own registers, no wire load), in ns:
 
@@ -174,5 +184,32 @@ ff_cold   75           0.60             6.32           98.5
 Cost
 ----
 
-The whole circuit counts 6,542 transistors, against 6,171 with the plain netlists and
-the earlier control, and a whole-circuit run holds 4.0 GB instead of 3.7 GB.
+Commit 1d821ab's whole circuit counts 6,542 transistors, against 6,171 in this tree,
+and with the extracted cells a whole-circuit run holds 4.0 GB against 3.7 GB, so CI
+still runs five at once.
+
+With the extracted cells, in scratch runs on this machine with up to eight at once, the
+lock bench of commit 1d821ab took 47.7 CPU-minutes at ss_cold (21 to 34 a corner in
+the CI of commit 3635b61) and its power bench 31.5, and an interval set at tt with the
+first version of the control 35.7. From these we put its CI at about 650 CPU-minutes,
+or some 130 minutes with five runs at once, against 520 and 108 for commit 3635b61.
+Its clean-clone CI was stopped after 31 minutes.
+
+Commit 72c158d kept the reworked control, the gates, the delay mapping and the wire
+estimates, without the ``[[cell]]`` entries. Its clean-clone CI was stopped after 75
+minutes, with the ff_cold interval runs and the DLL benches still to run:
+
+- The four lock runs took 142.2 CPU-minutes against 117.7. They read 91, 121, 61 and
+  79 cycles at tt, ss_hot, ss_cold and ff_cold, with LOCKED after 141.6, 144.8, 84.9
+  and 104.5 cycles.
+- The warm starts raised LOCKED late. Interval set 1 at tt took 2794 s with its hits
+  delayed 336 ns, about 85 cycles after the release (10 cycles in this tree), and the
+  ss_hot sets took 2065 and 1828 s with delays of 248 and 196 ns. The warm-start levels
+  were those of this tree, read with its control and netlists, and were not read
+  again for the reworked control.
+- The taps bench, which does not contain the logic, took 17.6 CPU-minutes against 15.0,
+  so the machine itself was slower than in the CI of commit 3635b61.
+
+Fewer transistors in the logic would cut both the CPU and the memory of every run, and
+warm-start levels read again for a new control, with a lock within 100 cycles, would
+shorten every closed-loop span (``doc/notes/ci_time.rst``).

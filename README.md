@@ -37,7 +37,9 @@ delay_line rows, which simulate the drawn line's extracted netlist. They come fr
 clean-clone CI run (`bash .ci/run`, empty HOME, five runs at once) of commit 3635b61 on
 2026-12-23, which ended `SIGNOFF OPEN` for both configurations with 34 of 49 tuned_taps
 items passed and every failure in `signoff/pending`, in 6480 s. Commits after 3635b61
-change only documents, pending rows and the interval runs' time-out. The model rows and
+change only documents, pending rows and the interval runs' time-out, apart from commits
+1d821ab and 72c158d, whose changes to the logic and benches were taken out again
+(`doc/notes/logic_extraction.rst`). The model rows and
 the flow rows have no bench yet.
 
 Numerical error. The lock, relock and false_lock decks run at a 20 ps step ceiling
@@ -90,9 +92,11 @@ With the kit's plain cell netlists, LOCKED rose at every corner and stayed high 
 end of each lock run, and the loop settles within the lock row at all four corners.
 With the logic simulated as cells extracted from the kit's layouts, LOCKED never rose
 at ss_hot or ss_cold in the 760 ns of the lock run (schematic, lock runs of the
-clean-clone CI of branch commit aa154cf, `doc/notes/logic_extraction.rst`),
-and in OpenSTA the DLL control misses its 4 ns period at the slow libraries
-(`signoff/pending`, flow_setup_slow). LOCKED within 100 cycles is met only at
+clean-clone CI of branch commit aa154cf, `doc/notes/logic_extraction.rst`). The DLL
+control of commit 1d821ab, reworked for the slow corners, locked at every corner with
+the cells extracted (one `signoff sim` run a corner), but that commit is not in this
+tree's simulated files. In OpenSTA this tree's DLL control misses its 4 ns period at
+the slow libraries (`signoff/pending`, flow_setup_slow). LOCKED within 100 cycles is met only at
 ss_cold: the tracking rungs take 25 to 40 cycles to walk down at tt and ff_cold, and
 ss_hot enters the lock window about 500 ps short and overshoots on the acquire rungs
 (`doc/notes/dll_lock_speed.rst`).
@@ -121,7 +125,11 @@ ss, reads 2.443 mW (`signoff sim` of branch commit 499d70e). The branch is not m
 and this repository does not hold its commits (`doc/notes/logic_extraction.rst`). On
 the tree of commit 91bf798, simulated from the schematic with signoff's own extraction
 of the kit cells and the same wire estimates, the power bench reads 2.952 mW at tt (one
-`signoff sim` run with a scratch configuration, not committed).
+`signoff sim` run with a scratch configuration, not committed). Commit 1d821ab, which
+extracts the kit cells in every bench through the configuration, reworks the DLL
+control and gates 30 of the 40 reference-clock flip-flops, reads 2.686 mW (1.305
+analog, 1.381 logic; one `signoff sim` run). Its CI would have passed the 120-minute
+limit, so it is not in this tree's simulated files.
 
 The whole circuit holds 6,171 transistors counted from the netlists by
 `make count` (logic 5,229, analog 942), against a budget of 4,000. The synthesised
