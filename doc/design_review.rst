@@ -455,7 +455,8 @@ M4 are minor findings of the same review.
      - Logic cells simulated without junctions, wiring or wire estimates; extracted,
        power reads 2.58 mW and the DLL control misses its period at ss.
      - serious
-     - Extracted cells, delay-mapped control on branch logic-extracted, unmerged.
+     - Extracted cells, a control reworked for ss and clock gates in commit 1d821ab:
+       2.686 mW, lock at every corner. Taken out again, CI over 120 minutes.
      - Pending rows logic_extraction, flow_setup_slow.
    * - 38
      - Slow-corner lock and power rows read met, true only on plain cell netlists; the

@@ -88,17 +88,17 @@ testbench passes all 547 checks, and a scratch random comparison against the ung
 RTL matched over 84,701 results.
 
 One run before the gates, with the first version of the control below, read 3.001 mW
-(1.340 analog, 1.661 logic). The row still fails by 0.69 mW, and the drawn line adds about
-0.16 mW more (extracted_line in ``signoff/pending``).
+(1.340 analog, 1.661 logic). With the gates the row still fails by 0.69 mW, and the
+drawn line adds about 0.16 mW more (extracted_line in ``signoff/pending``).
 
 What is left
 ~~~~~~~~~~~~
 
 - The DLL control clocks 36 registers at 250 MHz, and most of its combinational logic
-  follows the taps. In commit 1d821ab its ladder loads only on a decision (below), so a
-  clock gate on the load would stop its registers between decisions. The gated clock arrives some
-  0.3 ns after clk_dll, later than early may change (row detector_hold, 50 ps), so early
-  must be held for the gated registers first.
+  follows the taps. In commit 1d821ab its ladder loads only on a decision (below), so
+  a clock gate on the load would stop its registers between decisions. The gated clock
+  arrives some 0.3 ns after clk_dll, later than early may change (row detector_hold,
+  50 ps), so early must be held for the gated registers first.
 - The samplers' open master latches follow the taps at 250 MHz in every cycle without
   a hit.
 - The logic must fall to about 0.55 mW before the row is met with the line extracted.
@@ -134,8 +134,9 @@ Fix in commit 1d821ab
 - Synthesis maps for a 3 ns delay with buffering (``abc -D 3000`` with
   ``tools/abc.constr``), without the weakest ``_0`` cells and the four-input gates.
 
-The pump pulses and the decisions are cycle for cycle as before, and LOCKED rises and
-falls a cycle later. The control grew from 1,889 to 2,136 transistors.
+The logic testbench's checks of the pump pulses, the rungs and the decision cadence pass
+unchanged, and LOCKED rises and falls a cycle later (the testbench now looks at LOCKED a
+cycle after each decision). The control grew from 1,889 to 2,136 transistors.
 
 A first version with the first three changes, the lock detect still inside the ladder
 and the area mapping did not lock either: at ss_cold the line hunted 100 to 200 ps
