@@ -207,7 +207,11 @@ minutes, with the ff_cold interval runs and the DLL benches still to run:
   delayed 336 ns, about 85 cycles after the release (10 cycles in this tree), and the
   ss_hot sets took 2065 and 1828 s with delays of 248 and 196 ns. The warm-start levels
   were those of this tree, read with its control and netlists, and were not read
-  again for the reworked control.
+  again for the reworked control. Its lock runs in that CI settled at vctrl 0.66885,
+  0.69672, 0.81581 and 0.61005 V (tt, ss_hot, ss_cold, ff_cold) against this tree's
+  0.6695, 0.7001, 0.8156 and 0.6108 V. The lock level moves with the control, by up to
+  3.4 mV at ss_hot, most likely through its gates' load on the detector-side taps, which
+  we have not checked. The levels must be read again with every new control.
 - The taps bench, which does not contain the logic, took 17.6 CPU-minutes against 15.0,
   so the machine itself was slower than in the CI of commit 3635b61.
 
