@@ -456,7 +456,7 @@ M4 are minor findings of the same review.
        power reads 2.58 mW and the DLL control misses its period at ss.
      - serious
      - Extracted cells, a control reworked for ss and clock gates in commit 1d821ab:
-       2.686 mW, lock at every corner. Taken out again, CI over 120 minutes.
+       2.686 mW, lock at every corner. Taken out again, its CI on course past 120 minutes.
      - Pending rows logic_extraction, flow_setup_slow.
    * - 38
      - Slow-corner lock and power rows read met, true only on plain cell netlists; the

@@ -212,6 +212,10 @@ minutes, with the ff_cold interval runs and the DLL benches still to run:
   0.6695, 0.7001, 0.8156 and 0.6108 V. The lock level moves with the control, by up to
   3.4 mV at ss_hot, most likely through its gates' load on the detector-side taps, which
   we have not checked. The levels must be read again with every new control.
+  A warm-start pair guessed from the lock bench's shift with the cells extracted
+  (0.66821 and 0.6125 V at tt) delayed the power bench's hits by 288 ns against 152 ns
+  from the old pair, so the whole circuit's tt pair has to be found by runs of the
+  whole circuit, as before.
 - The taps bench, which does not contain the logic, took 17.6 CPU-minutes against 15.0,
   so the machine itself was slower than in the CI of commit 3635b61.
 

@@ -94,10 +94,9 @@ With the logic simulated as cells extracted from the kit's layouts, LOCKED never
 at ss_hot or ss_cold in the 760 ns of the lock run (schematic, lock runs of the
 clean-clone CI of branch commit aa154cf, `doc/notes/logic_extraction.rst`). The DLL
 control of commit 1d821ab, reworked for the slow corners, locked at every corner with
-the cells extracted (one `signoff sim` run a corner), but that commit is not in this
-tree's simulated files. In OpenSTA this tree's DLL control misses its 4 ns period at
-the slow libraries (`signoff/pending`, flow_setup_slow). LOCKED within 100 cycles is met only at
-ss_cold: the tracking rungs take 25 to 40 cycles to walk down at tt and ff_cold, and
+the cells extracted (schematic, one `signoff sim` run a corner). In OpenSTA this
+tree's DLL control misses its 4 ns period at the slow libraries (`signoff/pending`,
+flow_setup_slow). LOCKED within 100 cycles is met only at ss_cold: the tracking rungs take 25 to 40 cycles to walk down at tt and ff_cold, and
 ss_hot enters the lock window about 500 ps short and overshoots on the acquire rungs
 (`doc/notes/dll_lock_speed.rst`).
 
@@ -128,8 +127,8 @@ of the kit cells and the same wire estimates, the power bench reads 2.952 mW at 
 `signoff sim` run with a scratch configuration, not committed). Commit 1d821ab, which
 extracts the kit cells in every bench through the configuration, reworks the DLL
 control and gates 30 of the 40 reference-clock flip-flops, reads 2.686 mW (1.305
-analog, 1.381 logic; one `signoff sim` run). Its CI would have passed the 120-minute
-limit, so it is not in this tree's simulated files.
+analog, 1.381 logic; schematic with the cells extracted, one `signoff sim` run). Its CI
+was estimated at about 130 minutes, over the 120-minute limit.
 
 The whole circuit holds 6,171 transistors counted from the netlists by
 `make count` (logic 5,229, analog 942), against a budget of 4,000. The synthesised
