@@ -188,9 +188,13 @@ def draw_cell(library):
             draw.square(LICON, position, y, 0.17)
             draw.mcon(position, y)
             position += 0.5
-    # one implant band a strip row, because strips 0.3 to 0.6 um apart leave implant slivers
-    draw.rect(NSDM, 0.075, N_BOTTOM - 0.125, width - 0.075, N_TOP + 0.125)
-    draw.rect(PSDM, 0.075, P_BOTTOM - 0.125, width - 0.075, P_TOP + 0.125)
+    # One implant band a strip row, because strips 0.3 to 0.6 um apart leave implant slivers.
+    # Each band encloses the strips by 0.125 um: the first strip starts 0.2 um in, and the
+    # last buffer's strips end 0.27 um before the stage's end. Bands of neighbouring cells
+    # stay 0.42 um apart.
+    left, right = 0.2 - 0.125, end - 0.27 + 0.125
+    draw.rect(NSDM, left, N_BOTTOM - 0.125, right, N_TOP + 0.125)
+    draw.rect(PSDM, left, P_BOTTOM - 0.125, right, P_TOP + 0.125)
     draw.rect(NWELL, -0.2, NWELL_BOTTOM, width + 0.2, HEIGHT + 0.2)
     return cell, width, pins
 
