@@ -189,12 +189,12 @@ def draw_cell(library):
             draw.mcon(position, y)
             position += 0.5
     # One implant band a strip row, because strips 0.3 to 0.6 um apart leave implant slivers.
-    # Each band encloses the strips by 0.125 um: the first strip starts 0.2 um in, and the
-    # last buffer's strips end 0.27 um before the stage's end. Bands of neighbouring cells
-    # stay 0.42 um apart.
-    left, right = 0.2 - 0.125, end - 0.27 + 0.125
-    draw.rect(NSDM, left, N_BOTTOM - 0.125, right, N_TOP + 0.125)
-    draw.rect(PSDM, left, P_BOTTOM - 0.125, right, P_TOP + 0.125)
+    # Each band encloses its row's diffusion by 0.125 um; bands of neighbouring cells stay
+    # 0.42 um apart.
+    for implant, bottom, top in ((NSDM, N_BOTTOM, N_TOP), (PSDM, P_BOTTOM, P_TOP)):
+        edges = [x for polygon in cell.get_polygons(layer=DIFF[0], datatype=DIFF[1])
+                 if bottom <= polygon.bounding_box()[0][1] < top for x in polygon.points[:, 0]]
+        draw.rect(implant, min(edges) - 0.125, bottom - 0.125, max(edges) + 0.125, top + 0.125)
     draw.rect(NWELL, -0.2, NWELL_BOTTOM, width + 0.2, HEIGHT + 0.2)
     return cell, width, pins
 
