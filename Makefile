@@ -18,7 +18,11 @@ build/%.json: $(RTL) tools/synth.tcl
 build/%.spice: build/%.json tools/logic_netlist.py
 	$(PYTHON) tools/logic_netlist.py --top $* $< $@
 
-logic: build/tdc_logic.spice build/dll_control.spice
+# The extracted-view power bench takes the logic with a wire estimate on each net.
+build/tdc_logic_wired.spice: build/tdc_logic.json tools/logic_netlist.py
+	$(PYTHON) tools/logic_netlist.py --wires --top tdc_logic $< $@
+
+logic: build/tdc_logic.spice build/tdc_logic_wired.spice build/dll_control.spice
 
 build/logic_tb.vvp: $(RTL) benches/logic_tb.sv
 	@mkdir -p build

@@ -464,6 +464,12 @@ M4 are minor findings of the same review.
      - minor
      - Status cells and pending rows say so and quote the logic's worst slack.
      - README Results, ``signoff/pending``.
+   * - 39
+     - The power row passed on plain cell netlists; with cells extracted, wire estimates
+       and the drawn line, the logic's clock load puts tt near 3 mW.
+     - serious
+     - Power bench on that view; three clock-load attempts.
+     - ``signoff/tuned_taps_extracted.toml``, ``doc/notes/power_attempts.rst``.
    * - M3
      - ngspice's ``resume`` after a finished transient runs it again from the start.
      - minor

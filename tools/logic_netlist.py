@@ -3,6 +3,12 @@
 
 Generated file: build/tdc_logic.spice, from Yosys's JSON netlist. Cell pins are put in
 the order of the kit's own SPICE subcircuits; VPWR and VPB go to vddd, VGND and VNB to vss.
+
+With --wires (build/tdc_logic_wired.spice), each net that a cell drives gets a wire estimate
+to vss: its length from the fanout table of the hd Liberty's default wire load ("Small",
+extended by its slope past six loads) and its capacitance at metal 1's 0.172 fF/um (the
+sky130hd platform's set_layer_rc). Input ports get none here, because the level above
+estimates their wires.
 """
 
 import argparse
@@ -13,6 +19,20 @@ import sys
 from pathlib import Path
 
 SUPPLY = {"VPWR": "vddd", "VPB": "vddd", "VGND": "vss", "VNB": "vss"}
+
+# sky130_fd_sc_hd Liberty, wire_load("Small"): length in um by fanout, and the slope past it
+FANOUT_LENGTH_UM = {1: 23.2746, 2: 32.1136, 3: 48.4862, 4: 64.0974, 5: 86.2649, 6: 84.2649}
+SLOPE_UM = 8.3631
+METAL1_FF_PER_UM = 0.172375
+
+
+def wire_ff(fanout):
+    """Estimated wire capacitance of a net with this many loads."""
+    if fanout < 1:
+        return 0.0
+    top = max(FANOUT_LENGTH_UM)
+    length = FANOUT_LENGTH_UM[fanout] if fanout <= top else FANOUT_LENGTH_UM[top] + (fanout - top) * SLOPE_UM
+    return length * METAL1_FF_PER_UM
 
 
 def kit_ports(path):
@@ -56,7 +76,7 @@ def port_list(module):
     return pins
 
 
-def write(netlist, top, library, out):
+def write(netlist, top, library, out, wires=False):
     module = netlist["modules"][top]
     ports = kit_ports(library)
     names = bit_names(module)
@@ -80,8 +100,38 @@ def write(netlist, top, library, out):
             else:
                 raise SystemExit(f"logic_netlist: {name} ({kind}) leaves pin {pin} unconnected")
         lines.append(f"x{index} {' '.join(pins)} {kind}")
+    if wires:
+        lines += wire_lines(module, names)
     lines.append(f".ends {top}")
     Path(out).write_text("\n".join(lines) + "\n")
+
+
+def wire_lines(module, names):
+    """A wire capacitor on each net that a cell drives, by its fanout (an output port is one load)."""
+    driven, loads = set(), {}
+    for cell in module["cells"].values():
+        for pin, bits in cell["connections"].items():
+            direction = cell.get("port_directions", {}).get(pin)
+            if direction is None:
+                raise SystemExit(f"logic_netlist: no direction for pin {pin} of {cell['type']}")
+            for bit in bits:
+                if isinstance(bit, str):
+                    continue
+                if direction == "output":
+                    driven.add(bit)
+                else:
+                    loads[bit] = loads.get(bit, 0) + 1
+    for port in module["ports"].values():
+        if port["direction"] == "output":
+            for bit in port["bits"]:
+                if isinstance(bit, int):
+                    loads[bit] = loads.get(bit, 0) + 1
+    lines = []
+    for bit in sorted(driven, key=lambda b: names[b]):
+        farads = wire_ff(loads.get(bit, 0))
+        if farads > 0:
+            lines.append(f"cw_{names[bit]} {names[bit]} vss {farads:.3f}f")
+    return lines
 
 
 def main():
@@ -89,10 +139,11 @@ def main():
     parser.add_argument("json")
     parser.add_argument("out")
     parser.add_argument("--top", default="tdc_logic")
+    parser.add_argument("--wires", action="store_true", help="add a wire estimate on each driven net")
     parser.add_argument("--library", default=os.path.expandvars(
         "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"))
     args = parser.parse_args()
-    write(json.loads(Path(args.json).read_text()), args.top, args.library, args.out)
+    write(json.loads(Path(args.json).read_text()), args.top, args.library, args.out, args.wires)
 
 
 if __name__ == "__main__":

@@ -1,24 +1,24 @@
 Logic simulated as extracted cells
 ==================================
 
-The benches simulate the synthesised logic from the kit's plain SPICE cell netlists,
-which carry no junction areas, no inner wiring and no wire estimate, so the power row is
-met on a view that the specification does not allow (logic_extraction in
-``signoff/pending``).
+The specification's power row is judged on the view that it asks for: the
+configuration ``signoff/tuned_taps_extracted.toml`` runs the power bench
+(``benches/power_extracted.sp``) with every sky130_fd_sc_hd cell extracted from the
+kit's own layout, a wire estimate on each logic net (``build/tdc_logic_wired.spice``)
+and the drawn delay line extracted. signoff extracts a kit cell when the configuration
+gives it a ``[[cell]]`` entry with ``schematic = ""`` and ``parasitics = "c"``.
+``tools/kit_cells.py`` writes one for every cell that the wired netlist, the top level
+and the deck instantiate, and ``tests/test_kit_cells.py`` holds the list to them. The
+power figures and the attempts to meet the row are in ``power_attempts.rst``.
 
-signoff extracts a kit cell from the kit's own layout when the configuration gives it a
-``[[cell]]`` entry with ``schematic = ""`` and ``parasitics = "c"``, so that each
-transistor has its junction areas and each cell its inner wiring. Commit 1d821ab gave
-every cell that the logic netlists, the blocks or a deck instantiate such an entry, with
-a test that held the list to the netlists, and changed the logic as described below.
-Cells inside the blocks of ``[library] cells`` (the detector's gates, the line's
-buffers) stay the kit's plain netlists there, because signoff takes a listed block's
-children from the kit. Neither that commit nor commit 72c158d, the same logic without
-the entries, fits CI's 120-minute limit (Cost, below), so the simulated files of this
-tree are again those of commit a116536. Everything below describes those two commits.
+Every other bench still simulates the logic from the kit's plain cell netlists, which
+carry no junction areas, inner wiring or wire estimate (logic_extraction in
+``signoff/pending``). With the cells extracted this tree's DLL control does not lock at
+ss_hot or ss_cold (below), and a CI with every bench on that view was put at about 130
+minutes.
 
-Commit 1d821ab's ``tools/logic_netlist.py`` puts a wire estimate on each net that a
-logic cell drives.
+``tools/logic_netlist.py --wires`` puts a wire estimate on each net that a logic cell
+drives.
 Its length follows the fanout table of the hd Liberty's default wire load, and its
 capacitance is metal 1's 0.172 fF/um from the sky130hd platform's RC settings:
 
@@ -36,80 +36,14 @@ Past six loads the length grows by the table's slope of 8.36 um a load. Input po
 no estimate inside the logic, because their wires are estimated in ``tdc_top`` (the tap
 wires must stay equal there).
 
-Power with the extracted cells
-------------------------------
-
-The power row fails on the extracted cells. One ``signoff sim`` run of the power bench
-at tt on commit 1d821ab reads 2.686 mW (1.305 analog, 1.381 logic) against the
-specification's 2.0 mW. This tree's CI read 1.971 mW (0.719 logic) with the plain
-netlists and its own logic, so the plain netlists hide about half of the logic's
-switched capacitance.
-
-The logic draws its power whether or not hits arrive. Per cell at tt, 1.8 V and 250 MHz,
-from a scratch bench of the extracted cells with ideal sources:
-
-======================================================  ========
-Cell and activity                                        uW
-======================================================  ========
-sky130_fd_sc_hd__dfxtp_1, clocked, D static              7.3
-sky130_fd_sc_hd__dfrtp_1, clocked, D static              7.5
-sky130_fd_sc_hd__dlclkp_1, clocked, gate closed          5.2
-sky130_fd_sc_hd__dfxtp_1, clock low, a tap on D          6.4
-======================================================  ========
-
-The clock pins' own capacitance, about 1.5 uW a pin, is drawn by the clock driver on
-top. An earlier split of the logic by module, on a version of this logic with the same
-registers (branch logic-extracted, not held in this repository), gave the DLL control
-0.592 mW, the samplers 0.231, the conversion 0.122, the coarse counter 0.070 and the
-hit channels 0.060.
-
-Reference-clock gates
-~~~~~~~~~~~~~~~~~~~~~
-
-In commit 1d821ab four sky130_fd_sc_hd__dlclkp_1 gates hold 30 of the 40
-reference-clock flip-flops:
-
-=================  ================================  =======================================
-Gate               Registers                         Open when
-=================  ================================  =======================================
-count_gate         elapsed count (9)                 START stamped, or a stamp waits and the
-                                                     count has not expired
-stamp_gate         START stamp (4)                   START detect
-result_gate        result, OVER, NEG (14)            a pair, out of reset
-control_gate       start_valid, stop_wait, VALID     a detect, stop_wait or VALID, out of reset
-=================  ================================  =======================================
-
-a0, b0, the reset synchroniser and the hit channels' synchronisers stay on the free
-clock. The second synchroniser stage can't be gated, because its enable would come from
-the first stage, which sees an asynchronous flag. The control and result gates are shut
-in reset: a reset pulse shorter than a cycle with hits in flight can raise a detect in
-reset, and a gated edge at the release would race the synchronised reset. The logic
-testbench passes all 547 checks, and a scratch random comparison against the ungated
-RTL matched over 84,701 results.
-
-One run before the gates, with the first version of the control below, read 3.001 mW
-(1.340 analog, 1.661 logic). With the gates the row still fails by 0.69 mW, and the
-drawn line adds about 0.16 mW more (extracted_line in ``signoff/pending``).
-
-What is left
-~~~~~~~~~~~~
-
-- The DLL control clocks 36 registers at 250 MHz, and most of its combinational logic
-  follows the taps. In commit 1d821ab its ladder loads only on a decision (below), so
-  a clock gate on the load would stop its registers between decisions. The gated clock
-  arrives some 0.3 ns after clk_dll, later than early may change (row detector_hold,
-  50 ps), so early must be held for the gated registers first.
-- The samplers' open master latches follow the taps at 250 MHz in every cycle without
-  a hit.
-- The logic must fall to about 0.55 mW before the row is met with the line extracted.
-
 DLL control at the slow corners
 -------------------------------
 
 Fault
 ~~~~~
 
-With the extracted cells the control of commit a116536 never raised LOCKED at ss_hot or
+With the extracted cells the control of commit a116536, which this tree keeps with
+one change after lock (``power_attempts.rst``), never raised LOCKED at ss_hot or
 ss_cold in the 760 ns of the lock run (clean-clone CI of branch commit aa154cf, which
 had the same control). At ss_cold the line reached one period at 200 ns and then hunted
 about 40 ps either side of it with acq high to the end. Two faults were found:
@@ -121,8 +55,11 @@ about 40 ps either side of it with acq high to the end. Two faults were found:
   at ss_n40C_1v60, from the step register through the climb test, the next step and its
   decode.
 
-Fix in commit 1d821ab
-~~~~~~~~~~~~~~~~~~~~~
+Fix tried in commit 1d821ab
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Commit 1d821ab reworked the control as below, and was taken out again for its CI time
+(Cost).
 
 - The toggle is first sampled on the falling edge of clk_dll.
 - The ladder loads only on a decision or outside the window. A decision comes at least
@@ -185,7 +122,7 @@ ff_cold   75           0.60             6.32           98.5
 Cost
 ----
 
-Commit 1d821ab's whole circuit counts 6,542 transistors, against 6,171 in this tree,
+Commit 1d821ab's whole circuit counts 6,542 transistors, against 6,187 in this tree,
 and with the extracted cells a whole-circuit run holds 4.0 GB against 3.7 GB, so CI
 still runs five at once.
 

@@ -1,7 +1,10 @@
 Power by block at tt
 ====================
 
-This table was measured on the first circuit, which the loop rework replaced later.
+This table was measured on the first circuit, which the loop rework replaced later,
+with the kit's plain cell netlists. The split of this tree on the view that the
+specification's power row asks for (cells extracted, wire estimates, drawn line) is in
+``power_attempts.rst``.
 
 The power deck (``benches/power.sp``) averages the vdda and vddd supply currents of
 the whole circuit over 100 ns after lock, with one START and STOP pair. We split that
