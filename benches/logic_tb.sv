@@ -267,7 +267,7 @@ module logic_tb;
   endtask
 
   initial begin
-    int rises, decisions, peak, rung, at_three, locked_run;
+    int rises, decisions, peak, rung, at_three;
     longint decided;
     logic held;
 
@@ -317,19 +317,13 @@ module logic_tb;
 
     // LOCKED HYSTERESIS
     // A line that sits on one side doubles the step after eight decisions on each
-    // tracking rung, and LOCKED stays high up to rung 3. With LOCKED up the tracking
-    // rungs decide every fourth cycle.
+    // tracking rung, and LOCKED stays high up to rung 3.
     peak = 0;
     at_three = 0;
-    locked_run = 1;
     while (loop.step <= 4'd3 && decisions < 80) begin
       if (loop.step == 4'd3) at_three++;
       decide(1'b1);
       decisions++;
-      if (locked_run >= 2)
-        dll_check($time - decided == 4 * PERIOD, "decides every fourth cycle while LOCKED");
-      decided = $time;
-      locked_run = dll_locked ? locked_run + 1 : 0;
       if (loop.step <= 4'd3) begin
         dll_check(dll_locked, "LOCKED held while the step stays within rung 3");
         if (loop.step > peak) peak = loop.step;
@@ -431,7 +425,7 @@ module logic_tb;
 
 endmodule
 
-// Behaviour of the kit's clock gates for RTL simulation: the enable is latched while CLK is low
+// Behaviour of the kit's clock gate for RTL simulation: the enable is latched while CLK is low
 module sky130_fd_sc_hd__dlclkp_4 (
   input  logic CLK,
   input  logic GATE,
@@ -446,14 +440,3 @@ module sky130_fd_sc_hd__dlclkp_4 (
   assign GCLK = CLK & enable;
 
 endmodule
-
-module sky130_fd_sc_hd__dlclkp_1 (
-  input  logic CLK,
-  input  logic GATE,
-  output logic GCLK
-);
-
-  sky130_fd_sc_hd__dlclkp_4 gate (.CLK, .GATE, .GCLK);
-
-endmodule
-

@@ -1,8 +1,7 @@
 * LOCK LEVELS OF VCTRL AND VBP IN THE WHOLE CIRCUIT
 * The lock bench's levels of lock_level.inc, except at tt, where the whole circuit
 * started about 5 ps short of the detector's decision point from them and took 38 to 64
-* cycles to walk there at the tracking step. The tt pair is the whole circuit's own,
-* averaged over the power bench's window. A stale value costs cycles, never
+* cycles to walk there at the tracking step. A stale value costs cycles, never
 * correctness.
-blevel level 0 v = temper > 100 ? 0.7001 : (vdd > 1.9 ? 0.6108 : (temper < 0 ? 0.8156 : 0.67041))
-blevelbp level_bp 0 v = temper > 100 ? 0.5319 : (vdd > 1.9 ? 0.6996 : (temper < 0 ? 0.2594 : 0.61205))
+blevel level 0 v = temper > 100 ? 0.7001 : (vdd > 1.9 ? 0.6108 : (temper < 0 ? 0.8156 : 0.66885))
+blevelbp level_bp 0 v = temper > 100 ? 0.5319 : (vdd > 1.9 ? 0.6996 : (temper < 0 ? 0.2594 : 0.6117))

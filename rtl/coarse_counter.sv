@@ -4,7 +4,6 @@ module coarse_counter (
   input  logic       rst_n,       // synchronised to the rising edge
   input  logic       restart,     // START stamped this cycle
   input  logic [8:0] restart_value,
-  input  logic       start_valid, // a START stamp waits for its STOP
   output logic       a0,
   output logic       b0,
   output logic [8:0] elapsed,
@@ -23,19 +22,12 @@ module coarse_counter (
     else        b0 <= ~b0;
 
   // ELAPSED COUNT
-  // Stops at 384, which is the watchdog. It is read only while a START stamp waits
-  // for its STOP, so its clock runs only from the stamp until the pair or the
-  // watchdog, and it needs no reset.
-  logic count_clock;
-
+  // Stops at 384, which is the watchdog. It is read only after a START has loaded
+  // it, so it needs no reset.
   assign expired = elapsed[8] & elapsed[7];
 
-  sky130_fd_sc_hd__dlclkp_1 count_gate (
-    .CLK(clk), .GATE(restart | (start_valid & ~expired)), .GCLK(count_clock)
-  );
-
-  always_ff @(posedge count_clock)
-    if (restart) elapsed <= restart_value;
-    else         elapsed <= elapsed + 9'd1;
+  always_ff @(posedge clk)
+    if (restart)       elapsed <= restart_value;
+    else if (!expired) elapsed <= elapsed + 9'd1;
 
 endmodule

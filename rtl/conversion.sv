@@ -18,7 +18,6 @@ module conversion #(
   input  logic        stop_detect,
   output logic        restart,
   output logic [8:0]  restart_value,
-  output logic        start_valid,   // a START stamp waits for its STOP
   output logic [11:0] result,
   output logic        valid,
   output logic        over,
@@ -51,8 +50,7 @@ module conversion #(
   logic [3:0]  start_front, start_code, stop_code;
   (* fsm_encoding = "none" *)
   logic [3:0]  start_held;     // a register, not a state machine to recode
-  logic        start_lag, stop_lag, stop_wait, pair;
-  logic        control_clock, stamp_clock, result_clock;
+  logic        start_lag, stop_lag, stop_wait, start_valid, pair;
   logic [8:0]  cycles;
   logic [12:0] difference;
 
@@ -76,55 +74,38 @@ module conversion #(
 
   assign pair = (stop_detect & (start_detect | start_valid)) | (stop_wait & start_detect);
 
-  // CLOCK GATES
-  // start_valid, stop_wait and valid change only on a detect or while stop_wait or
-  // valid is high. The control and result gates also stay shut in reset: a short
-  // reset pulse with hits in flight can raise a detect or pair in reset, and a gated
-  // edge at the release would race rst_n, which comes from the free clock.
-  sky130_fd_sc_hd__dlclkp_1 control_gate (
-    .CLK(clk), .GATE(rst_n & (start_detect | stop_detect | stop_wait | valid)), .GCLK(control_clock)
-  );
-
-  sky130_fd_sc_hd__dlclkp_1 stamp_gate (
-    .CLK(clk), .GATE(start_detect), .GCLK(stamp_clock)
-  );
-
-  sky130_fd_sc_hd__dlclkp_1 result_gate (
-    .CLK(clk), .GATE(rst_n & pair), .GCLK(result_clock)
-  );
-
   // REGISTERS
-  always_ff @(posedge control_clock or negedge rst_n)
+  always_ff @(posedge clk)
+    if (start_detect) start_held <= start_front;
+
+  always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       start_valid <= 1'b0;
       stop_wait   <= 1'b0;
+      result      <= '0;
       valid       <= 1'b0;
+      over        <= 1'b0;
+      neg         <= 1'b0;
     end else begin
-      valid       <= pair;
-      stop_wait   <= stop_detect & ~start_detect & ~start_valid;
-      start_valid <= ~pair & (start_detect | start_valid);
-    end
+      valid     <= pair;
+      stop_wait <= stop_detect & ~start_detect & ~start_valid;
 
-  always_ff @(posedge stamp_clock)
-    start_held <= start_front;
-
-  always_ff @(posedge result_clock or negedge rst_n)
-    if (!rst_n) begin
-      result <= '0;
-      over   <= 1'b0;
-      neg    <= 1'b0;
-    end else begin
-      result <= difference[11:0];
-      over   <= 1'b0;
-      neg    <= 1'b0;
-      if (expired & ~start_detect) begin
-        over   <= 1'b1;
-        result <= '1;
-      end else if (&difference[12:5]) begin
-        neg <= 1'b1;
-      end else if (difference[12]) begin
-        over   <= 1'b1;
-        result <= '1;
+      if (pair) begin
+        start_valid <= 1'b0;
+        neg         <= 1'b0;
+        over        <= 1'b0;
+        result      <= difference[11:0];
+        if (expired & ~start_detect) begin
+          over   <= 1'b1;
+          result <= '1;
+        end else if (&difference[12:5]) begin
+          neg <= 1'b1;
+        end else if (difference[12]) begin
+          over   <= 1'b1;
+          result <= '1;
+        end
+      end else if (start_detect) begin
+        start_valid <= 1'b1;
       end
     end
 

@@ -63,9 +63,7 @@ module dll_control (
   // tracking current with a lag of about three periods and a correction reaches the line
   // only in part before the next decision. The acquire rungs, where the replica's
   // acquisition legs shorten the lag to about a period, and the tracking rungs, where an
-  // overshoot of two decisions is a few picoseconds, decide every second cycle. Once
-  // LOCKED is up the tracking rungs decide every fourth cycle as well, which halves the
-  // control's switching while the line only holds its period.
+  // overshoot of two decisions is a few picoseconds, decide every second cycle.
   assign decide = gap == 2'd0;
 
   // RANGE DETECTOR
@@ -151,7 +149,7 @@ module dll_control (
         up_en       <= !near && !first && !slower;
         dn_en       <= !near && !first && slower;
       end else begin
-        gap   <= !decide ? gap - 2'd1 : ((step_next <= 4'd3 && !locked) || step_next >= 4'd7) ? 2'd1 : 2'd3;
+        gap   <= !decide ? gap - 2'd1 : (step_next <= 4'd3 || step_next >= 4'd7) ? 2'd1 : 2'd3;
         up_en <= decide && !slower;
         dn_en <= decide && slower;
         if (decide) begin

@@ -27,7 +27,7 @@ module tdc_logic (
 );
 
   logic        rst_meta, rst_clk_n;
-  logic        a0, b0, expired, restart, start_valid;
+  logic        a0, b0, expired, restart;
   logic [8:0]  elapsed, restart_value;
   logic [15:0] start_pattern, stop_pattern;
   logic        start_a0, start_b0, start_detect, stop_a0, stop_b0, stop_detect;
@@ -41,7 +41,7 @@ module tdc_logic (
 
   // CONVERSION
   coarse_counter counter (
-    .clk, .rst_n(rst_clk_n), .restart, .restart_value, .start_valid, .a0, .b0, .elapsed, .expired
+    .clk, .rst_n(rst_clk_n), .restart, .restart_value, .a0, .b0, .elapsed, .expired
   );
 
   hit_channel start_channel (
@@ -58,7 +58,7 @@ module tdc_logic (
     .clk, .rst_n(rst_clk_n), .a0, .elapsed, .expired,
     .start_pattern, .start_a0, .start_b0, .start_detect,
     .stop_pattern, .stop_a0, .stop_b0, .stop_detect,
-    .restart, .restart_value, .start_valid, .result, .valid, .over, .neg
+    .restart, .restart_value, .result, .valid, .over, .neg
   );
 
   assign count = result[11:4];

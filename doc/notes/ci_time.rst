@@ -56,8 +56,7 @@ What was changed
   0.6111 V not within 120 ns, 0.66885 and 0.6117 V at 60.5 ns, 10 cycles after the
   release. The whole-circuit decks (intervals, power) now read their levels from
   ``benches/whole_level.inc``, with that tt pair and the lock bench's levels at the
-  other corners. The tt pair has since been read again for the reference-clock gates
-  (``power_attempts.rst``). The block benches that hold the line at the lock level (taps, trim,
+  other corners. The block benches that hold the line at the lock level (taps, trim,
   pump_pulse, pump_range) keep ``benches/lock_level.inc``. With the new pair,
   ``signoff sim`` at tt read interval set 1 exact with LOCKED at 60.5 ns (10 cycles
   after the release), set 2 exact with LOCKED at 184.5 ns (40 cycles after its
@@ -83,6 +82,6 @@ Levers left
 - Open the set 2 bench switches at the clock phase of set 1 (about 400 s).
 - Lock within 100 cycles (pending row locked_within_100). Every closed-loop span pays
   for the walk down the tracking rungs.
-- The logic's 5,245 transistors against the plan's 4,000 (pending row
+- The logic's 5,229 transistors against the plan's 4,000 (pending row
   transistor_budget). Fewer transistors cut each run's CPU and its memory, so more runs
   could share the machine.

@@ -42,8 +42,8 @@ DLL control at the slow corners
 Fault
 ~~~~~
 
-With the extracted cells the control of commit a116536, which this tree keeps with
-one change after lock (``power_attempts.rst``), never raised LOCKED at ss_hot or
+With the extracted cells the control of commit a116536, which this tree keeps, never
+raised LOCKED at ss_hot or
 ss_cold in the 760 ns of the lock run (clean-clone CI of branch commit aa154cf, which
 had the same control). At ss_cold the line reached one period at 200 ns and then hunted
 about 40 ps either side of it with acq high to the end. Two faults were found:
@@ -122,7 +122,7 @@ ff_cold   75           0.60             6.32           98.5
 Cost
 ----
 
-Commit 1d821ab's whole circuit counts 6,542 transistors, against 6,187 in this tree,
+Commit 1d821ab's whole circuit counts 6,542 transistors, against 6,171 in this tree,
 and with the extracted cells a whole-circuit run holds 4.0 GB against 3.7 GB, so CI
 still runs five at once.
 

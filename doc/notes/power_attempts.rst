@@ -6,15 +6,16 @@ clock and a 10 MHz hit rate) is judged on the view that the specification asks f
 every logic cell extracted from the kit's layout, a wire estimate on every logic net,
 and the drawn line extracted (``signoff/tuned_taps_extracted.toml``,
 ``logic_extraction.rst``). On that view the row is not met. Three attempts on the
-logic's clock load are recorded below, each measured on that view, and the row stands
-in ``signoff/pending`` with the best figure.
+logic's clock load are recorded below, each measured on that view. None of them is in
+this tree, and the row stands in ``signoff/pending`` with this tree's figure, 3.179 mW
+at tt.
 
 Where the power goes
 --------------------
 
 A copy of the power deck with a 0 V source in the supply of each analog block (not
-committed) split the power at tt on the extracted view. Its logic is that of attempt 3
-below, and its window starts once LOCKED is up, as in the committed deck:
+committed) split the power at tt on the extracted view. Its logic is that of attempts
+1, 2 and 3 below, and its window starts once LOCKED is up, as in the committed deck:
 
 ==================================================  ======  ======
 Block                                                Supply  mW
@@ -29,12 +30,13 @@ Logic                                                vddd    1.085
 Total                                                        2.564
 ==================================================  ======  ======
 
-The block sources add up to the vdda total of the same run (1.479 mW). Against ``power_by_block.rst`` (the first
-circuit, schematic, plain cells) the line has doubled: its rework for the fully-on and
-most-starved rows and its drawn wiring cost about 0.5 mW.
+The block sources add up to the vdda total of the same run (1.479 mW). The line draws
+about twice the 0.494 mW of the first circuit's schematic (``power_by_block.rst``). The
+loop rework and the drawn wiring both lie between the two runs, and we have not split
+them.
 
 The DLL control is the largest part of the logic. A scratch deck of its wired netlist
-alone at tt, with ideal taps, clk_dll and early from kit buffers on a supply of their
+before attempt 3, alone at tt, with ideal taps, clk_dll and early from kit buffers on a supply of their
 own (not committed), read on the control's own supply:
 
 =============================================================  ========
@@ -61,14 +63,14 @@ run of the tree described, on 2026-12-25:
 =====================================================  =======  ======  ======
 Tree                                                    Total    vdda    vddd
 =====================================================  =======  ======  ======
-Before the attempts (commit e0d2c09's logic)            3.179    1.518   1.661
+This tree, before the attempts                          3.179    1.518   1.661
 Attempt 1                                               2.831    1.478   1.353
 Attempts 1 and 2                                        2.653    1.479   1.174
 Attempts 1, 2 and 3                                     2.575    1.478   1.097
-Attempts 1 and 3 (this tree)                            2.792    1.480   1.312
+Attempts 1 and 3                                        2.792    1.480   1.312
 =====================================================  =======  ======  ======
 
-1. Reference-clock gates, kept. Four ``sky130_fd_sc_hd__dlclkp_1`` gates hold 30 of
+1. Reference-clock gates, taken out for CI time (below). Four ``sky130_fd_sc_hd__dlclkp_1`` gates hold 30 of
    the 40 reference-clock flip-flops: the elapsed count (open from a START stamp until
    the pair or the watchdog), the START stamp (on START detect), the result with OVER
    and NEG (on a pair) and the conversion's control registers (on a detect, while a
@@ -84,11 +86,11 @@ Attempts 1 and 3 (this tree)                            2.792    1.480   1.312
    same in both channels. It saved 0.217 mW (attempts 1, 2 and 3 against 1 and 3),
    but the stamp came about 1 ns later at tt (0.43 ns of delay cell and 0.32 ns of
    clear in the tt Liberty, after the set), which put the latency of interval set 2
-   at 3.80 cycles at tt against 3.49 with attempt 1 alone. At the slow corners, where the latency row already fails (4.37
-   cycles at ss_cold, 3.60 in ss_hot set 1), the same change would add about half a
-   cycle, so it would make a listed miss worse. The latency budget has no room for a
+   at 3.80 cycles at tt against 3.49 with attempt 1 alone. At the slow corners, where
+   the latency row already fails (4.37 cycles at ss_cold, 3.60 in ss_hot set 1), the
+   same change would add about half a cycle, so it would make a listed miss worse. The latency budget has no room for a
    sample clock that opens on the hit.
-3. Fewer decisions after lock, kept. With LOCKED up, the tracking rungs decide every
+3. Fewer decisions after lock, taken out with attempt 1. With LOCKED up, the tracking rungs decide every
    fourth cycle instead of every second, which halves the decisions and the pump's
    tracking pulses while the line only holds its period. It saved only 0.041 mW
    (attempt 1 against attempts 1 and 3), because the control's clock and its gap
@@ -98,15 +100,15 @@ Attempts 1 and 3 (this tree)                            2.792    1.480   1.312
 Why the row is out of reach on the logic alone
 ----------------------------------------------
 
-With this tree's analog blocks drawing 1.480 mW on the extracted view, the row needs
-the logic at or below 0.520 mW, against 1.312 mW now. What the logic still spends at
-250 MHz without a hit, from the figures above:
+With the analog blocks drawing about 1.48 mW on the extracted view, the row needs the
+logic at or below about 0.52 mW, against 1.661 mW in this tree and 1.097 mW with all
+three attempts. What the logic still spends at 250 MHz without a hit, from the figures
+above:
 
-- The DLL control's clock, about 0.37 mW, which no gate can stop, because the control
-  decides on early at every decision cycle and samples the range taps every cycle. A
-  gated clock would arrive some 0.3 ns after clk_dll, later than early may change
-  (row detector_hold, 50 ps), so early would need a register on the free clock first,
-  one more cycle in the loop.
+- The DLL control's clock, about 0.37 mW. The control samples the range taps every
+  cycle and decides on early, and a gated clock would arrive some 0.3 ns after clk_dll,
+  later than early may change (row detector_hold, 50 ps), so early would need a
+  register on the free clock first, one more cycle in the loop.
 - The samplers' open master latches (attempt 2), which only a later stamp avoids.
 - a0, b0 and the synchronisers on the free reference clock, and the clock pins of
   the gates.
@@ -118,9 +120,9 @@ Checks of the attempts
 ----------------------
 
 The logic testbench passes all 578 checks, 31 of them the fourth-cycle cadence under
-LOCKED, which the control without attempt 3 fails. The lock benches simulate the DLL
-control alone, so their runs hold for this tree. ``signoff sim`` runs of the plain view
-with attempts 1, 2 and 3, against the figures before the attempts (README Results):
+LOCKED, which the control without attempt 3 fails (that testbench is not in this
+tree). ``signoff sim`` runs of the plain view with attempts 1, 2 and 3, against the
+figures before the attempts (README Results):
 
 ====================================  ================================  ================================
 Bench and corner                      Before                            Attempts 1, 2 and 3
@@ -139,15 +141,20 @@ intervals, ff_cold, sets 1 and 2      exact, latency 3.37               exact, l
 
 The peak errors after lock are unchanged at every corner (7.01, 7.20, 9.61 and 9.76
 ps). The interval runs of attempt 1 alone read tt sets 1 and 2 and ff_cold set 1
-exactly, with latencies 3.49, 3.49 and 3.39 cycles. The interval runs of this tree's
-exact logic (attempts 1 and 3) and those at ss_hot and ss_cold were not made before
-this record.
+exactly, with latencies 3.49, 3.49 and 3.39 cycles.
 
-The reference-clock gates move the whole circuit's lock level at tt, most likely
-through the smaller load on clk_int, which drives the line: from the warm-start pair of
-``benches/whole_level.inc`` LOCKED rose 340 and 192 ns after the release in the tt
-interval sets (40 and 160 ns before), and those runs took 2001 and 1471 s of analysis.
-The tt pair in ``whole_level.inc`` is now the whole circuit's own level over the
-window of the plain power run of this tree (0.67041 and 0.61205 V, against 0.66885 and
-0.6117 V, with which LOCKED rose 284 ns after the release in that run); no interval run
-has started from it yet.
+Cost in CI
+----------
+
+The reference-clock gates move the whole circuit's lock level, most likely through the
+smaller load on clk_int, which drives the line, so the warm starts of the interval and
+power runs, whose levels were read on the logic without gates, raise LOCKED late. From
+the pair of ``benches/whole_level.inc`` LOCKED rose 340 and 192 ns after the release
+in the tt interval sets (40 and 160 ns before), and those runs took 2001 and 1471 s of
+analysis. A tt pair read from the window of the plain power run with attempts 1 and 3
+(0.67041 and 0.61205 V) brought them to 100 and 128 ns in the clean-clone CI of commit
+7de84f4, but the other corners keep the lock bench's levels, and ss_hot raised LOCKED
+252 and 264 ns after the release there (40 to 96 ns before). That CI's whole-circuit
+sign-off had only started its power run 70 minutes in, against a CI that ends near 95
+minutes without the gates, so attempts 1 and 3 were taken out until the warm-start
+levels of every corner are read again for them on the whole circuit.

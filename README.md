@@ -35,18 +35,15 @@ synthesised logic as sky130_fd_sc_hd transistors from the kit's plain cell netli
 without junction areas, inner wiring or wire estimates) simulated in ngspice, except the
 delay_line rows, which simulate the drawn line's extracted netlist, and the
 specification's power row, which is judged on the logic's extracted cells with wire
-estimates and the drawn line (`signoff/tuned_taps_extracted.toml`). The logic of this
-tree gates 30 of the 40 reference-clock flip-flops and decides every fourth cycle once
-LOCKED is up (`doc/notes/power_attempts.rst`). The lock, relock, false_lock, pump_pulse
-and power rows and the logic testbench come from `signoff sim` runs on 2026-12-25 of
-this tree's logic, one run a bench and corner. The interval rows at tt (sets 1 and 2)
-and ff_cold (set 1) come from `signoff sim` runs of the reference-clock gates alone,
-whose conversion logic is this tree's; the DLL control's change after lock was not in
-them. The other rows come from the clean-clone CI run (`bash .ci/run`, empty HOME, five runs
-at once) of commit 3635b61 on 2026-12-23, which ended `SIGNOFF OPEN` for both
-configurations with 34 of 49 tuned_taps items passed and every failure in
-`signoff/pending`, in 6480 s. The interval rows at ss_hot and ss_cold were not run
-again on this tree's logic. The model rows and the flow rows have no bench yet.
+estimates and the drawn line (`signoff/tuned_taps_extracted.toml`, one `signoff sim` run
+on 2026-12-25). The other figures come from the clean-clone CI run (`bash .ci/run`,
+empty HOME, five runs at once) of commit 3635b61 on 2026-12-23, which ended `SIGNOFF OPEN` for both configurations with 34 of 49 tuned_taps
+items passed and every failure in `signoff/pending`, in 6480 s. Commits after 3635b61
+change only documents, pending rows, the interval runs' time-out and the power benches
+(the extracted-view configuration and the power deck split into `benches/power_run.inc`),
+apart from commits 1d821ab, 72c158d and 7de84f4, whose changes to the logic were taken
+out again (`doc/notes/logic_extraction.rst`, `doc/notes/power_attempts.rst`). The model
+rows and the flow rows have no bench yet.
 
 Numerical error. The lock, relock and false_lock decks run at a 20 ps step ceiling
 and reltol 3e-3, the interval and power decks at 50 ps, the trim bench at 20 ps, and
@@ -65,7 +62,7 @@ an error of up to about 3 ps. The interval rows count whole LSB (250 ps).
 | Drawn line fully on, extracted (delay_line) | at most 0.8 T | | 0.855 | | | not met |
 | Drawn line most starved, extracted (delay_line) | at least 1.2 T | | | | 1.542 | met, bias not drawn |
 | Lock from reset (lock) | at most 200 cycles | 91 | 129 | 62 | 71 | met with the kit's plain cell netlists; with the logic extracted, LOCKED never rose at ss_hot or ss_cold |
-| Static phase error (lock) | at most 15 ps | 1.47 | 0.12 | 1.11 | 0.65 | met with the kit's plain cell netlists; with the logic extracted, LOCKED never rose at ss_hot or ss_cold |
+| Static phase error (lock) | at most 15 ps | 1.29 | 0.28 | 0.74 | 0.71 | met with the kit's plain cell netlists; with the logic extracted, LOCKED never rose at ss_hot or ss_cold |
 | Peak error after lock (lock, project row) | at most 15 ps | 7.01 | 7.21 | 9.61 | 9.76 | met with the kit's plain cell netlists; with the logic extracted, LOCKED never rose at ss_hot or ss_cold |
 | LOCKED within 100 cycles (lock, project row) | at most 100 | 120.6 | 157.8 | 81.9 | 117.5 | met at ss_cold with the kit's plain cell netlists; with the logic extracted, LOCKED never rose at ss_hot or ss_cold |
 | LOCKED held to the end of the run (lock, project row) | held | yes | yes | yes | yes | met with the kit's plain cell netlists; with the logic extracted, LOCKED never rose at ss_hot or ss_cold |
@@ -74,11 +71,11 @@ an error of up to about 3 ps. The interval rows count whole LSB (250 ps).
 | Tap INL (taps, 3 sigma of 20) | at most 0.5 LSB | 0.161 | | | | met |
 | Conversion error, sets 1 and 2 (intervals) | at most 1 LSB | 0 | 11 (set 1), set 2 lost one result | 12 (set 1), set 2 lost two results | 0 | not met |
 | Cycle slips (intervals) | 0 | 0 | 0 (set 1), set 2 lost one result | set 2 lost two results | 0 | not met |
-| Latency (intervals) | at most 4 cycles | 3.49 | 3.60 (set 1) | 4.37 (set 1) | 3.39 (set 1) | not met |
+| Latency (intervals) | at most 4 cycles | 3.46 | 3.60 (set 1) | 4.37 (set 1) | 3.37 | not met |
 | Second edges inside the busy time (intervals set 1) | at most 1 LSB | 0, four second edges at the logic | | | | met |
 | Trim residual (trim) | at most 0.25 LSB | 0.150, 0 decode failures | | | | met |
-| Power (power, extracted view of tuned_taps_extracted) | at most 2.0 mW | 2.792; 1.841 with the kit's plain cell netlists (see below) | | | | not met |
-| Power, project row (plain cell netlists) | at most 1.8 mW | 1.841 | | | | not met |
+| Power (power, extracted view of tuned_taps_extracted) | at most 2.0 mW | 3.179; 1.971 with the kit's plain cell netlists (see below) | | | | not met |
+| Power, project row (plain cell netlists) | at most 1.8 mW | 1.971 | | | | not met |
 | Narrowest pump pulse (pump_pulse) | at least 150 ps | 506.9 | 519.9 | 525.5 | 507.0 | met |
 | Line step per tracking event (pump_pulse) | at most 3 ps | 0.381 | 0.175 | 0.575 | 0.356 | met |
 | Acquire step (pump_range) | at least 25 mV | | | 15.7 | 32.7 | not met |
@@ -88,9 +85,9 @@ an error of up to about 3 ps. The interval rows count whole LSB (250 ps).
 | Leakage into vctrl, ff 125 C (vctrl_leak) | at most 10 nA | | | | 0.107 (1.98 V), 0.098 (1.62 V) | met |
 | Detector offset (phase_detector) | at most 3 ps | 0.52 worst | | | | met |
 | Trim step per code (hit_receiver) | at least 54 ps, monotonic | | | | 62.6 | met |
-| Relock from vctrl = 0 V (relock) | lock, 15 ps | | 114 cycles, 1.95 ps, peak 14.00 ps, LOCKED at cycle 153.3 | | | met with the kit's plain cell netlists |
-| No false lock (false_lock) | 15 ps | 0.35 ps, LOCKED at cycle 56.1, 8 pulses lost at the start, line started near 1.24 T | | | | met, start not as named |
-| Logic testbench (logic) | 0 failures, 0 unknown | 578 checks passed | | | | met |
+| Relock from vctrl = 0 V (relock) | lock, 15 ps | | 114 cycles, 1.99 ps, peak 14.00 ps, LOCKED at cycle 153.3 | | | met with the kit's plain cell netlists |
+| No false lock (false_lock) | 15 ps | 0.45 ps, LOCKED at cycle 56.1, 8 pulses lost at the start, line started near 1.24 T | | | | met, start not as named |
+| Logic testbench (logic) | 0 failures, 0 unknown | 547 checks passed | | | | met |
 
 A blank cell is a corner that the row does not name.
 
@@ -123,16 +120,15 @@ period at the slow libraries (`signoff/pending`, flow_setup_slow).
 The specification's power row is judged on the view that it asks for: the logic's
 cells extracted from the kit's layouts, a wire estimate on every logic net and the
 drawn line extracted (`signoff/tuned_taps_extracted.toml`). There the power bench reads
-2.792 mW at tt (1.480 on vdda, 1.312 on vddd; one `signoff sim` run), against the
-specification's 2.0 mW, so the row is not met. Before the reference-clock gates and
-the decision cadence after lock it read 3.179 mW (1.518 and 1.661). Three attempts on
-the logic's clock load, the split by block on that view and why the logic alone can't
-meet the row are in `doc/notes/power_attempts.rst`. On the kit's plain cell netlists,
-which the other benches use, the same bench reads 1.841 mW (1.236 analog, 0.605
-logic; one `signoff sim` run).
+3.179 mW at tt (1.518 on vdda, 1.661 on vddd; one `signoff sim` run), against the
+specification's 2.0 mW, so the row is not met. Three attempts on the logic's clock load
+reached 2.575 mW at best and were taken out again, one for the latency row and two for
+CI time; they, the split by block on that view and why the logic alone can't meet the
+row are in `doc/notes/power_attempts.rst`. On the kit's plain cell netlists, which the
+other benches use, the same bench read 1.971 mW (CI run named above).
 
-The whole circuit holds 6,187 transistors counted from the netlists by
-`make count` (logic 5,245, analog 942), against a budget of 4,000. The synthesised
+The whole circuit holds 6,171 transistors counted from the netlists by
+`make count` (logic 5,229, analog 942), against a budget of 4,000. The synthesised
 logic is most of it.
 
 ## Ports
@@ -198,8 +194,7 @@ CI's 120-minute limit. The same tree less the changes of `doc/notes/ci_time.rst`
 as much as on the tree. A whole-circuit run holds 3.7 GB, so CI runs five benches at
 once, and the drawn line's configuration beside them on the cores left free. The
 extracted-view configuration's one run (4.0 GB) starts once the whole circuit has
-started its last whole-circuit run and 6 GB are free. The lock
-runs ran 434 to 737 ns at 20 ps, about 2.8 to 3.5 s a simulated ns, and the interval
+started its last whole-circuit run and 6 GB are free. The lock runs ran 434 to 737 ns at 20 ps, about 2.8 to 3.5 s a simulated ns, and the interval
 runs 259 to 380 ns at 50 ps, from 3.4 s a ns at ss_hot to 8.6 at ff_cold. The logic
 testbench and pytest take seconds.
 
