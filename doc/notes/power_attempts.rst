@@ -154,7 +154,8 @@ in the tt interval sets (40 and 160 ns before), and those runs took 2001 and 147
 analysis. A tt pair read from the window of the plain power run with attempts 1 and 3
 (0.67041 and 0.61205 V) brought them to 100 and 128 ns in the clean-clone CI of commit
 7de84f4, but the other corners keep the lock bench's levels, and ss_hot raised LOCKED
-252 and 264 ns after the release there (40 to 96 ns before). That CI's whole-circuit
-sign-off had only started its power run 70 minutes in, against a CI that ends near 95
-minutes without the gates, so attempts 1 and 3 were taken out until the warm-start
-levels of every corner are read again for them on the whole circuit.
+252 and 264 ns after the release there (40 to 96 ns before). That CI passed in 6830 s
+(113.8 minutes, 536.2 analysis CPU-minutes, the interval runs 245.6 of them) against
+5700 s and 187.8 for the interval runs in the CI of commit e0d2c09, which leaves no
+margin against the 120-minute limit. Attempts 1 and 3 were taken out until the
+warm-start levels of every corner are read again for them on the whole circuit.
